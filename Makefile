@@ -1,0 +1,38 @@
+# fusrec build and checks
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all channel bench unit signoff test pending clean
+
+all: channel
+
+# Run the channel bench at one corner
+channel:
+	signoff sim signoff/fusrec.toml channel --corner $(CORNER) --samples 0
+
+# Run any bench at one corner: make bench BENCH=gain CORNER=slow
+bench:
+	signoff sim signoff/fusrec.toml $(BENCH) --corner $(CORNER) --samples 0
+
+unit:
+	python3 -m pytest -q tests
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Sign off every configuration; SIGNOFF FAIL or ERROR exits non-zero
+signoff:
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	done
+
+test: unit pending signoff
+
+clean:
+	rm -rf build

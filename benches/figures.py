@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Figures of the transient benches, from the waveforms a deck wrote."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPIKE_PP_V = 200e-6
+SPIKE_WINDOW_S = 0.6e-3
+NOMINAL_GAIN = 89.1
+
+
+class FigureError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise FigureError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def deck_params(path):
+    """Evaluate the .param lines of a deck, in order."""
+    values = {}
+    with open(path) as deck:
+        for line in deck:
+            if not line.lower().startswith(".param"):
+                continue
+            for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                values[name.lower()] = evaluate(expression.strip("{}"), values)
+    return values
+
+
+def evaluate(expression, values):
+    def number(match):
+        return repr(spice_number(match.group(0)))
+
+    def name(match):
+        key = match.group(0).lower()
+        if key not in values:
+            raise FigureError(f"unknown parameter {key!r}")
+        return repr(values[key])
+
+    text = re.sub(r"(?<![\w.])(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?[a-z]*", number,
+                  expression, flags=re.I)
+    text = re.sub(r"\b[a-zA-Z_]\w*\b", name, text)
+    if not re.fullmatch(r"[\d.eE+\-*/() ']*", text):
+        raise FigureError(f"cannot evaluate {expression!r}")
+    return float(eval(text))
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of (time, value) pairs into time and value lists."""
+    time, values = [], [[] for _ in range(columns)]
+    with open(path) as data:
+        for number, line in enumerate(data, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * columns:
+                raise FigureError(f"{path}:{number}: expected {2 * columns} columns, found {len(fields)}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise FigureError(f"{path}:{number}: unparsed line") from None
+            if time and row[0] < time[-1]:
+                raise FigureError(f"{path}:{number}: time goes backwards")
+            time.append(row[0])
+            for index in range(columns):
+                values[index].append(row[2 * index + 1])
+    if len(time) < 3:
+        raise FigureError(f"{path}: too few points")
+    return time, values
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise FigureError(f"{instant:g} s is outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span == 0:
+        return values[high]
+    share = (instant - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def spike_amplitude(time, values, start, window=SPIKE_WINDOW_S):
+    """Peak-to-peak of a spike after the straight line between the window's ends is removed."""
+    first = value_at(time, values, start)
+    last = value_at(time, values, start + window)
+    inside = [(t, v) for t, v in zip(time, values) if start <= t <= start + window]
+    if len(inside) < 10:
+        raise FigureError(f"too few points in the spike window at {start:g} s")
+    detrended = [v - (first + (last - first) * (t - start) / window) for t, v in inside]
+    return max(detrended) - min(detrended)
+
+
+def channel_figures(time, out, params):
+    before = spike_amplitude(time, out, params["tspike1"])
+    after = spike_amplitude(time, out, params["tspike2"])
+    if before <= 0 or after <= 0:
+        raise FigureError("a test spike gave no output")
+    gain = before / SPIKE_PP_V
+    baseline = value_at(time, out, params["tblank"] - 1e-6)
+    residual = value_at(time, out, params["tend"] + 1e-3) - baseline
+    return {
+        "spike_gain_db": 20 * math.log10(gain),
+        "spike_change_db": 20 * math.log10(after / before),
+        "residual_uv": abs(residual) / gain * 1e6,
+    }
+
+
+def wake_figures(time, out, params, recording_level):
+    release = params["twake"]
+    settle = [abs(v - recording_level) for t, v in zip(time, out) if release + 500e-6 <= t <= release + 1e-3]
+    if len(settle) < 10:
+        raise FigureError("too few points from 500 us to 1 ms after release")
+    return {"settle_uv": max(settle) / NOMINAL_GAIN * 1e6}
+
+
+def recording_level_from_log(path, name):
+    with open(path) as log:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read(), flags=re.M)
+    if not found:
+        raise FigureError(f"{path}: no {name} printed")
+    return float(found[-1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["channel", "wake"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        params = deck_params(os.path.join(args.dir, "run.sp"))
+        time, (out,) = read_wrdata(os.path.join(args.dir, f"{args.bench}.txt"), 1)
+        if args.bench == "channel":
+            figures = channel_figures(time, out, params)
+        else:
+            level = recording_level_from_log(os.path.join(args.dir, "run.log"), "recording_out")
+            figures = wake_figures(time, out, params, level)
+    except (OSError, FigureError, KeyError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

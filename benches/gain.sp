@@ -1,0 +1,22 @@
+fusrec gain and band edges
+.include electrode.spice
+.include ../circuits/fusrec.spice
+.include recording.spice
+
+.control
+save v(out) v(xdut.lout) v(xdut.xlna.inn) v(xdut.vpr)
+op
+let op_inn = v(xdut.xlna.inn)
+let op_lout = v(xdut.lout)
+let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
+let op_vpr = v(xdut.vpr)
+print op_inn op_lout op_lout_minus_inn_mv op_vpr
+
+* Measure gain and both -3 dB corners
+ac dec 20 10m 1meg
+meas ac gain_db find vdb(out) at=1e3
+let corner_db = gain_db - 3
+meas ac f_low_hz when vdb(out)=$&corner_db rise=1
+meas ac f_high_hz when vdb(out)=$&corner_db fall=1
+.endc
+.end

@@ -1,0 +1,38 @@
+fusrec power-down current
+.include electrode.spice
+.include ../circuits/fusrec.spice
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vcounter counter 0 {vdd/2}
+xibias vdd ibias bias_source
+xelec elec counter electrode
+
+* Power-down state, as the sequencer leaves it
+vpd pd 0 {vdd}
+vrst rst 0 {vdd}
+vtrack track 0 {vdd}
+vrec rec 0 {vdd}
+vdrive drive 0 0
+vdis discharge 0 0
+vt0 t0 0 {vdd}
+vt1 t1 0 {vdd}
+vt2 t2 0 {vdd}
+vt3 t3 0 0
+
+* Channel and ADC sampling capacitor
+xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
+cadc out 0 2p
+
+* Take the supply current from a transient, because a failed operating point
+* would silently become a transient one anyway.
+.control
+save i(vdd) v(vdd)
+tran 1u 200u
+meas tran supply_a avg i(vdd) from=100u to=200u
+meas tran supply_v avg v(vdd) from=100u to=200u
+let current_na = -1e9*supply_a
+
+print current_na
+.endc
+.end

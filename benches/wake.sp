@@ -1,0 +1,51 @@
+fusrec wake from power-down
+.include electrode.spice
+.include ../circuits/fusrec.spice
+
+* Timeline
+* asleep = 0 gives the recording operating point, asleep = 1 the run from
+* power-down. pd falls at twake and rst 300 us later, as the sequencer does.
+.param asleep=0 twake=50u tr=5n
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vcounter counter 0 {vdd/2}
+xibias vdd ibias bias_source
+xelec elec counter electrode
+
+* Controls through 1 kOhm
+vpd pd_s 0 pwl(0 {vdd*asleep} {twake} {vdd*asleep} {twake+tr} 0)
+vrst rst_s 0 pwl(0 {vdd*asleep} {twake+300u} {vdd*asleep} {twake+300u+tr} 0)
+vtrack track_s 0 {vdd}
+vrec rec_s 0 {vdd}
+vdrive drive_s 0 0
+vdis dis_s 0 0
+rpd pd_s pd 1k
+rrst rst_s rst 1k
+rtrack track_s track 1k
+rrec rec_s rec 1k
+rdrive drive_s drive 1k
+rdis dis_s discharge 1k
+
+* Trim code 7
+vt0 t0 0 {vdd}
+vt1 t1 0 {vdd}
+vt2 t2 0 {vdd}
+vt3 t3 0 0
+
+* Channel and ADC sampling capacitor
+xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
+cadc out 0 2p
+
+.control
+save v(out) v(xdut.lout) v(xdut.xlna.inn)
+op
+let recording_out = v(out)
+let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
+print recording_out op_lout_minus_inn_mv
+alterparam asleep=1
+reset
+tran 1u 1.2m
+wrdata wake.txt v(out)
+.endc
+.end

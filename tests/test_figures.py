@@ -1,0 +1,97 @@
+"""Known-answer tests of the transient bench figures."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import figures  # noqa: E402
+
+PARAMS = {"tspike1": 0.5e-3, "tblank": 2.5e-3, "tend": 2.955e-3, "tspike2": 3.955e-3, "twake": 50e-6}
+
+
+def spike(t, start, amplitude):
+    """Biphasic test spike as the channel deck draws it, with 20 us ramps."""
+    points = [(0, 0), (20e-6, 1), (250e-6, 1), (290e-6, -1), (520e-6, -1), (540e-6, 0)]
+    offset = t - start
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= offset < t1:
+            return amplitude * (v0 + (v1 - v0) * (offset - t0) / (t1 - t0))
+    return 0.0
+
+
+def channel_wave(gain, after_gain, residual_v, baseline=1.4):
+    time = [index * 1e-6 for index in range(4700)]
+    out = []
+    for t in time:
+        value = baseline + gain * spike(t, PARAMS["tspike1"], 100e-6)
+        if t >= PARAMS["tend"]:
+            value += residual_v + after_gain * spike(t, PARAMS["tspike2"], 100e-6)
+        out.append(value)
+    return time, out
+
+
+def test_channel_known_answer():
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=9e-3)
+    result = figures.channel_figures(time, out, PARAMS)
+    assert result["spike_gain_db"] == pytest.approx(20 * math.log10(90), abs=0.01)
+    assert result["spike_change_db"] == pytest.approx(0.0, abs=0.01)
+    assert result["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_channel_smaller_spike_after_is_negative_change():
+    time, out = channel_wave(gain=90.0, after_gain=45.0, residual_v=0.0)
+    assert figures.channel_figures(time, out, PARAMS)["spike_change_db"] == pytest.approx(-6.02, abs=0.02)
+    time, out = channel_wave(gain=45.0, after_gain=90.0, residual_v=0.0)
+    assert figures.channel_figures(time, out, PARAMS)["spike_change_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_residual_divides_by_measured_gain():
+    time, out = channel_wave(gain=45.0, after_gain=45.0, residual_v=9e-3)
+    assert figures.channel_figures(time, out, PARAMS)["residual_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_residual_below_baseline_counts_the_same():
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=-9e-3)
+    assert figures.channel_figures(time, out, PARAMS)["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_wake_takes_worst_deviation_in_window():
+    time = [index * 1e-6 for index in range(1200)]
+    level = 1.4
+    out = [level + (0.05 if t < 540e-6 else 0.0) + (0.00891 if abs(t - 800e-6) < 1e-9 else 0.0) for t in time]
+    assert figures.wake_figures(time, out, PARAMS, level)["settle_uv"] == pytest.approx(100.0, rel=0.01)
+    out = [level - (0.00891 if abs(t - 600e-6) < 1e-9 else 0.0) for t in time]
+    assert figures.wake_figures(time, out, PARAMS, level)["settle_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_deck_params_evaluate_in_order(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param tblank=2.5m tr=5n\n.param tstim={tblank+50u} tend={tstim+405u}\n")
+    values = figures.deck_params(deck)
+    assert values["tstim"] == pytest.approx(2.55e-3)
+    assert values["tend"] == pytest.approx(2.955e-3)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    data = tmp_path / "channel.txt"
+    data.write_text("0 1.0\n1e-6 1.0\n2e-6 not-a-number\n")
+    with pytest.raises(figures.FigureError):
+        figures.read_wrdata(data, 1)
+
+
+def test_missing_files_fail(tmp_path):
+    assert figures.main(["channel", "--dir", str(tmp_path)]) == 1
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(figures.FigureError):
+        figures.evaluate("tmissing+1u", {})
+
+
+def test_flat_output_fails():
+    time = [index * 1e-6 for index in range(4700)]
+    with pytest.raises(figures.FigureError):
+        figures.channel_figures(time, [1.0] * len(time), PARAMS)
