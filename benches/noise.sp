@@ -5,7 +5,6 @@ fusrec input-referred noise
 
 * KLU breaks .noise, so keep the default sparse solver.
 .control
-save v(out)
 op
 noise v(out) vspike dec 50 100 10k 1
 setplot noise2

@@ -95,3 +95,41 @@ def test_flat_output_fails():
     time = [index * 1e-6 for index in range(4700)]
     with pytest.raises(figures.FigureError):
         figures.channel_figures(time, [1.0] * len(time), PARAMS)
+
+
+def trim_log(run, cold=None, hot=None):
+    lines = []
+    for label, values in (("run", run), ("0c", cold or run), ("70c", hot or run)):
+        lines += [f"f_low_{label}_code{code} = {value:g}" for code, value in enumerate(values)]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_picks_closest_in_log_distance():
+    # 0.8 Hz is closer to 1 Hz than 1.3 Hz in log distance, though not in linear distance
+    run = [0.2, 0.4, 0.6, 0.8, 1.3, 1.6] + [2.0 + code / 10 for code in range(10)]
+    corners = figures.trim_corners(trim_log(run, hot=[value * 2 for value in run]))
+    result = figures.trim_figures(corners)
+    assert result["trim_code"] == 3
+    assert result["f_low_hz"] == pytest.approx(0.8)
+    assert result["f_low_70c_hz"] == pytest.approx(1.6)
+    assert result["f_low_code15_hz"] == pytest.approx(2.9)
+
+
+def test_trim_pick_does_not_depend_on_order():
+    run = [2.0 + code / 10 for code in range(16)]
+    run[12], run[5] = 1.05, 0.9
+    assert figures.trim_figures(figures.trim_corners(trim_log(run)))["trim_code"] == 12
+    run[12], run[5] = 0.9, 1.05
+    assert figures.trim_figures(figures.trim_corners(trim_log(run)))["trim_code"] == 5
+
+
+def test_trim_missing_code_fails():
+    text = trim_log([1.0] * 16).replace("f_low_run_code9 = 1\n", "")
+    with pytest.raises(figures.FigureError):
+        figures.trim_figures(figures.trim_corners(text))
+
+
+def test_trim_garbled_value_fails():
+    text = trim_log([1.0] * 16).replace("f_low_0c_code0 = 1", "f_low_0c_code0 = nan?")
+    with pytest.raises(figures.FigureError):
+        figures.trim_figures(figures.trim_corners(text))

@@ -1,0 +1,31 @@
+* folded-cascode ota
+.subckt ota inp inn out vbp vbpc vbn vbnc vdd vss
+
+* tail
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight vbp units, 8 uA
+
+* input pair, well at the common source
+xinp fold_l inp tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ short L for V_SG <= 0.6 V at slow, 202 um2 for 1/f
+xinn fold_r inn tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ matches xinp
+
+* fold sinks
+xsink_l fold_l vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ five vbn units in width, 400 um2 for 1/f
+xsink_r fold_r vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches xsink_l
+
+* nmos cascodes
+xcasn_l mirror vbnc fold_l vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ moderate inversion for the highest gm*ro (about 360), twice the vbnc replica
+xcasn_r out vbnc fold_r vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xcasn_l
+
+* pmos cascode mirror load
+xcasp_l mirror vbpc top_l vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the vbpc replica at 1 uA
+xcasp_r out vbpc top_r vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xcasp_l
+xtop_l top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 192 um2 for 1/f, W/L 3 keeps the mirror node above fold_l at slow
+xtop_r top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches xtop_l
+
+* wire loads
+cw_tail tail vss 10f
+cw_fold_l fold_l vss 10f
+cw_fold_r fold_r vss 10f
+cw_mirror mirror vss 5f
+cw_out out vss 10f
+.ends

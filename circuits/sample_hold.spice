@@ -1,0 +1,76 @@
+* sample and hold
+
+.subckt sample_hold elec ain track rec drive discharge vbn vdd vss
+
+* control inverters
+* The track chain has a third stage so that each dummy turns on only after its main device is off.
+xtrack_invert track track_b vdd vss sample_hold_inverter
+xtrack_restore track_b track_t vdd vss sample_hold_inverter
+xtrack_delay track_t track_bd vdd vss sample_hold_inverter
+xrec_invert rec rec_b vdd vss sample_hold_inverter
+xrec_restore rec_b rec_t vdd vss sample_hold_inverter
+xdrive_invert drive drive_b vdd vss sample_hold_inverter
+xdrive_restore drive_b drive_t vdd vss sample_hold_inverter
+xdischarge_invert discharge discharge_b vdd vss sample_hold_inverter
+xdischarge_restore discharge_b discharge_t vdd vss sample_hold_inverter
+
+* sampling gate
+* W=2 gives well under 1 us of tracking time constant on C_H at slow, with little channel charge
+xsample_n hold track_t elec vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_p hold track_b elec vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half-size dummies on hold
+xdummy_n hold track_bd hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy_p hold track_t hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold capacitor, bottom plate on vss
+* 31.5 um square is 2.0 pF at 2 fF/um2
+xhold vss hold sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* hold buffer tail, two vbn units
+xtail_a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* hold buffer input pair
+* W/L=10 keeps each side in weak inversion at 1 uA, so 1/gm is near 36 kOhm. L=4 holds the systematic
+* offset from the pair's unequal V_DS to about 1 mV, and the 160 um2 gate area is for matching.
+xpair_plus mirror hold tail vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xpair_minus buf buf tail vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+
+* hold buffer mirror load
+* wide for a low V_SG and long for output resistance, because the two sides differ in V_SD by up to 0.3 V
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_out buf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* SW_rec, elec to ain
+* NMOS alone is 0.5 kOhm at vdd/2 at ss and 0 C with body effect. Both halves are weak between
+* 0.85 V and 1.0 V there, where the gate peaks at 2.5 kOhm.
+xrec_n ain rec_t elec vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xrec_p ain rec_b elec vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+
+* SW_drive, buf to ain
+* NMOS alone is 1.3 kOhm at vdd/2 at ss and 0 C
+xdrive_n ain drive_t buf vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdrive_p ain drive_b buf vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* SW_dis, buf to elec
+* sized as SW_rec
+xdischarge_n elec discharge_t buf vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xdischarge_p elec discharge_b buf vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+
+* wire loads
+cwire_elec elec vss 50f
+cwire_ain ain vss 30f
+cwire_buf buf vss 20f
+cwire_hold hold vss 5f
+cwire_mirror mirror vss 2f
+cwire_tail tail vss 2f
+
+.ends sample_hold
+
+* switch driver
+* Sized to switch a 100 um gate in about a nanosecond
+.subckt sample_hold_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sample_hold_inverter
