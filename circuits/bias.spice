@@ -16,12 +16,12 @@ xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * vbnc leg
 xsource_vbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half pmos unit, 0.5 uA
 xcasn_rep vbnc vbnc vbnc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota nmos cascode density at 0.5 uA
-xsinkn_rep vbnc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ triode, sets fold sink V_DS near 0.28 V
+xsinkn_rep vbnc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ triode, sets the fold sinks near 0.3 V V_DS
 
 * vbpc leg
 xsink_vbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half nmos unit, 0.5 uA
 xcasp_rep vbpc vbpc vbpc_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota pmos cascode density at 0.5 uA
-xtopp_rep vbpc_mid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets top mirror V_SD near 0.24 V
+xtopp_rep vbpc_mid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the top mirror near 0.23 V V_SD
 
 * dac reference, a series stack of four at about 1/100 of the pmos unit
 xiref_1 iref_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of four, narrow-width Vt shift included

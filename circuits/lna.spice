@@ -111,21 +111,22 @@ xc1_99 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc2 lout inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * pseudo-resistor, n-well at lout
-xpr1 inn vpr pr1 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr2 pr1 vpr pr2 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr3 pr2 vpr pr3 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr4 pr3 vpr pr4 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr5 pr4 vpr pr5 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr6 pr5 vpr pr6 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr7 pr6 vpr pr7 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
-xpr8 pr7 vpr lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the trim dac replica
+xpr1 inn vpr pr1 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr2 pr1 vpr pr2 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr3 pr2 vpr pr3 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr4 pr3 vpr pr4 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr5 pr4 vpr pr5 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr6 pr5 vpr pr6 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr7 pr6 vpr pr7 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr8 pr7 vpr lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
 
 * reset driver
 xinv_rst_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C
 xinv_rst_n rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 
 * reset switch, n-well at lout
-* Keep it minimum and without a dummy: every diffusion on inn adds about 2.6 pS of junction conductance at ff 70 C, four times the pseudo-resistor's.
+* The switch is minimum and has no dummy, because every diffusion on inn adds about 2.6 pS of
+* junction conductance at ff and 70 C, four times the conductance of the pseudo-resistor.
 xrst inn rst_b lout lout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, release charge under 0.4 fC
 
 * power-down clamp of lout to ref
@@ -133,6 +134,11 @@ xinv_pd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.24
 xinv_pd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 xclamp_n lout pd ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds lout against leakage only
 xclamp_p lout pd_b ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds lout against leakage only
+
+* compensation
+* Load lout so that the reset loop, in which ain sees only the hold buffer,
+* keeps its phase margin.
+xcomp lout vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ about 3.6 pF
 
 * wire loads
 cw_ain ain vss 50f

@@ -15,7 +15,7 @@ xdischarge_invert discharge discharge_b vdd vss sample_hold_inverter
 xdischarge_restore discharge_b discharge_t vdd vss sample_hold_inverter
 
 * sampling gate
-* W=2 gives well under 1 us of tracking time constant on C_H at slow, with little channel charge
+* W=2 gives well under 1 us of tracking time constant on C_H at vdd/2 at slow, with little channel charge
 xsample_n hold track_t elec vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsample_p hold track_b elec vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -32,10 +32,10 @@ xtail_a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.5
 xtail_b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold buffer input pair
-* W/L=10 keeps each side in weak inversion at 1 uA, so 1/gm is near 36 kOhm. L=4 holds the systematic
-* offset from the pair's unequal V_DS to about 1 mV, and the 160 um2 gate area is for matching.
-xpair_plus mirror hold tail vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xpair_minus buf buf tail vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* W/L=20 keeps each side in weak inversion at 1 uA, so 1/gm is about 40 kOhm. The pair's gate
+* capacitance is kept small because it couples hold to tail and slows the electrode discharge.
+xpair_plus mirror hold tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_minus buf buf tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * hold buffer mirror load
 * wide for a low V_SG and long for output resistance, because the two sides differ in V_SD by up to 0.3 V
@@ -69,8 +69,10 @@ cwire_tail tail vss 2f
 .ends sample_hold
 
 * switch driver
-* Sized to switch a 100 um gate in about a nanosecond
+* Long channels, because a 0.15 um stage leaks about 50 nA at ff and 70 C,
+* ten times the power-down budget over ten stages. The 10 us slots leave the
+* slower edges uncritical.
 .subckt sample_hold_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for low leakage
 .ends sample_hold_inverter

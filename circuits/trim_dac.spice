@@ -67,55 +67,56 @@ xpdiode15 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xpcopy ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 19.5 pA
 
 * output diode
-* Two-finger units share one small drain, which keeps n+ leakage near 7% of a unit at 70 C.
-xndiode0 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode3 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode4 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode5 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode6 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode7 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode8 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode9 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode10 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode11 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode12 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode13 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode14 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
-xndiode15 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit, 1.22 pA
+* Narrow, long units keep the zero-V_GS current of a leg well under 1.22 pA at ff and 70 C, and their
+* small drains leak about 5% of a unit there.
+xndiode0 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode3 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode4 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode5 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode6 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode7 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode8 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode9 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode10 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode11 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode12 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode13 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode14 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
+xndiode15 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 1.22 pA
 
 * always-on unit
-xunit vpr ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ one LSB
+xunit vpr ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one LSB
 
 * bit 0, 1 unit
-xbit0_0 branch0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
+xbit0_0 branch0 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 xselect0 vpr trim0_b branch0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum n+ drain on vpr
 xdump0 vdd trim0_n branch0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the select switch
 
 * bit 1, 2 units
-xbit1_0 branch1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit1_1 branch1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
+xbit1_0 branch1 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit1_1 branch1 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 xselect1 vpr trim1_b branch1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum n+ drain on vpr
 xdump1 vdd trim1_n branch1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the select switch
 
 * bit 2, 4 units
-xbit2_0 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit2_1 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit2_2 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit2_3 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
+xbit2_0 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit2_1 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit2_2 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit2_3 branch2 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 xselect2 vpr trim2_b branch2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum n+ drain on vpr
 xdump2 vdd trim2_n branch2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the select switch
 
 * bit 3, 8 units
-xbit3_0 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_1 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_2 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_3 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_4 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_5 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_6 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
-xbit3_7 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ unit
+xbit3_0 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_1 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_2 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_3 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_4 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_5 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_6 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+xbit3_7 branch3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 xselect3 vpr trim3_b branch3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum n+ drain on vpr
 xdump3 vdd trim3_n branch3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the select switch
 

@@ -12,7 +12,7 @@ PORTS = {
     "lna": "ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss",
     "trim_dac": "ref vpr iref trim0 trim1 trim2 trim3 vdd vss",
     "sample_hold": "elec ain track rec drive discharge vbn vdd vss",
-    "output_stage": "lout out vbp vdd vss",
+    "output_stage": "lout out vbp pd vdd vss",
     "bias": "ibias pd vbp vbpc vbn vbnc iref vdd vss",
     "fusrec": "elec ref out ibias trim0 trim1 trim2 trim3 pd track rec drive discharge rst vdd vss",
 }
