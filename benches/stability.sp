@@ -1,4 +1,4 @@
-fusrec loop stability of the LNA
+fusrec loop stability of the LNA and the hold buffer
 .include electrode.spice
 
 * Bias and trim as in the channel
@@ -11,7 +11,7 @@ xdac counter vpr iref vdd vdd vdd 0 vdd 0 trim_dac
 * LNA with a test source on its own reference input
 * inn is driven only through the feedback network, so the loop gain is
 * v(inn) / (v(refac) - v(inn)).
-vrefac refac counter dc 0 ac 1
+vrefac refac counter dc 0 ac {1 - probing}
 xlna ain refac lout rst pd vpr vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 cadc out 0 2p
@@ -20,17 +20,26 @@ cadc out 0 2p
 xsh elec ain track rec drive discharge vbn vdd 0 sample_hold
 xelec elec counter electrode
 
+* Hold buffer probe
+* The hold node is driven through a large capacitor only in the buffer runs,
+* where track is low and the node holds. The buffer's own input then carries
+* the test signal, so the loop gain is v(buf) / (v(hold) - v(buf)).
+.param probing=0
+vprobe probe 0 dc 0 ac 1
+cprobe xsh.hold probe {1e-18 + probing}
+rprobe xsh.hold counter 1e12
+
 * Controls, recording at blanking = 0 and blanked with reset at blanking = 1
-.param blanking=0
+.param blanking=0 discharging=0
 vpd pd 0 0
 vrst rst 0 {vdd*blanking}
 vtrack track 0 {vdd*(1 - blanking)}
 vrec rec 0 {vdd*(1 - blanking)}
 vdrive drive 0 {vdd*blanking}
-vdis discharge 0 0
+vdis discharge 0 {vdd*discharging}
 
 .control
-save v(xlna.inn) v(refac)
+save v(xlna.inn) v(refac) v(xsh.buf) v(xsh.hold)
 
 * Recording loop
 ac dec 40 10 1g
@@ -60,5 +69,37 @@ if $recording_pm < lna_reset_pm_deg
   let lna_pm_deg = $recording_pm
 end
 print lna_pm_deg
+destroy all
+
+* Hold buffer driving C1 during blanking
+alterparam probing = 1
+reset
+ac dec 40 10 1g
+let loop = v(xsh.buf)/(v(xsh.hold) - v(xsh.buf))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac buffer_c1_crossover_hz when loop_db=0 fall=1
+meas ac buffer_c1_phase_deg find loop_deg when loop_db=0 fall=1
+let buffer_c1_pm_deg = 180 + buffer_c1_phase_deg
+print buffer_c1_crossover_hz buffer_c1_pm_deg
+set c1_pm = "$&buffer_c1_pm_deg"
+destroy all
+
+* Hold buffer driving C1 and the electrode after the stimulus
+alterparam discharging = 1
+reset
+ac dec 40 10 1g
+let loop = v(xsh.buf)/(v(xsh.hold) - v(xsh.buf))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac buffer_electrode_crossover_hz when loop_db=0 fall=1
+meas ac buffer_electrode_phase_deg find loop_deg when loop_db=0 fall=1
+let buffer_electrode_pm_deg = 180 + buffer_electrode_phase_deg
+print buffer_electrode_crossover_hz buffer_electrode_pm_deg
+let buffer_pm_deg = buffer_electrode_pm_deg
+if $c1_pm < buffer_electrode_pm_deg
+  let buffer_pm_deg = $c1_pm
+end
+print buffer_pm_deg
 .endc
 .end
