@@ -36,9 +36,9 @@ xoff_vbp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xoff_vbpc vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * wire loads
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 20f
-cw_vbnc vbnc vss 20f
-cw_vbpc vbpc vss 20f
-cw_iref iref vss 20f
+cwire_vbn vbn vss 20f
+cwire_vbp vbp vss 20f
+cwire_vbnc vbnc vss 20f
+cwire_vbpc vbpc vss 20f
+cwire_iref iref vss 20f
 .ends

@@ -141,7 +141,7 @@ xclamp_p lout pd_b ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xcomp lout vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ about 3.6 pF
 
 * wire loads
-cw_ain ain vss 50f
-cw_inn inn vss 20f
-cw_lout lout vss 30f
+cwire_ain ain vss 50f
+cwire_inn inn vss 20f
+cwire_lout lout vss 30f
 .ends

@@ -23,9 +23,9 @@ xtop_l top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.2
 xtop_r top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches xtop_l
 
 * wire loads
-cw_tail tail vss 10f
-cw_fold_l fold_l vss 10f
-cw_fold_r fold_r vss 10f
-cw_mirror mirror vss 5f
-cw_out out vss 10f
+cwire_tail tail vss 10f
+cwire_fold_l fold_l vss 10f
+cwire_fold_r fold_r vss 10f
+cwire_mirror mirror vss 5f
+cwire_out out vss 10f
 .ends

@@ -22,7 +22,7 @@ def logical_lines(path):
     """Join continuation lines and drop comments."""
     lines = []
     for raw in path.read_text().splitlines():
-        text = raw.split(";")[0].rstrip()
+        text = re.split(r"\s[;$]", raw)[0].rstrip()
         if text.startswith("+") and lines:
             lines[-1] += " " + text[1:]
         elif text and not text.lstrip().startswith("*"):
