@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit signoff test pending clean
+.PHONY: all channel bench unit signoff test pending results clean
 
 all: channel
 
@@ -33,6 +33,10 @@ signoff:
 	done
 
 test: unit pending signoff
+
+# Print the README's results table from the last sign-off run
+results:
+	python3 scripts/results_table.py build/signoff/fusrec/spec/values.csv
 
 clean:
 	rm -rf build
