@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit signoff test pending results clean
+.PHONY: all channel bench unit signoff test pending results review clean
 
 all: channel
 
@@ -33,6 +33,11 @@ signoff:
 	done
 
 test: unit pending signoff
+
+# Run the design-review decks, outside CI
+review:
+	@mkdir -p build
+	signoff run benches/review/review.toml -j 2 2>&1 | tee build/fusrec-review.signoff.log
 
 # Print the README's results table from the last sign-off run
 results:

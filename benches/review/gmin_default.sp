@@ -11,9 +11,11 @@ save v(out) v(xdut.lout) v(xdut.xlna.inn) v(xdut.vpr)
 
 * Print the operating point of inn, lout and vpr
 op
+let op_inn = v(xdut.xlna.inn)
+let op_lout = v(xdut.lout)
 let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
 let op_vpr = v(xdut.vpr)
-print op_vpr op_lout_minus_inn_mv
+print op_inn op_lout op_lout_minus_inn_mv op_vpr
 
 * Find the lower -3 dB corner
 ac dec 20 10m 1meg

@@ -1,0 +1,18 @@
+fusrec operating point in recording
+.include ../electrode.spice
+.include ../../circuits/fusrec.spice
+.include ../recording.spice
+
+.control
+save v(counter) v(xdut.lout) v(xdut.xlna.inn) v(xdut.vpr)
+op
+
+* Print inn, lout and vpr
+let inn_v = v(xdut.xlna.inn)
+let lout_v = v(xdut.lout)
+let lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
+let vpr_v = v(xdut.vpr)
+let ref_minus_vpr_v = v(counter) - v(xdut.vpr)
+print inn_v lout_v lout_minus_inn_mv vpr_v ref_minus_vpr_v
+.endc
+.end
