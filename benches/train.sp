@@ -1,0 +1,125 @@
+fusrec restore at the 100 Hz steady level
+.include electrode.spice
+.include ../circuits/fusrec.spice
+
+* Timeline
+* Every 10 ms from tblank, with the blank, stimulus and restore slots of the
+* channel bench. Only the first test spike is applied, for the gain.
+.param tspike1=0.5m tblank=2.5m period=10m
+.param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u}
+.param trestore={tfall+200u} trelease={tfall+220u}
+.param tr=5n
+
+* Steady electrode level
+* elec_error is the electrode error of one restore from the drift bench at tt.
+* The electrode relaxes only from one restore to the next blank, because each
+* restore returns it to the level sampled at blank. The steady level before a
+* blank is therefore e r / (1 - r) with r = exp(-(period - (trestore - tblank)) / tau),
+* and the start is set so that the first blank sees it. start_share = 0 starts
+* the train from rest.
+.param elec_error=-0.9944m tau={200meg*1n} start_share=1
+.param ratio={exp(-(period-(trestore-tblank))/tau)}
+.param steady={elec_error*ratio/(1-ratio)}
+.param start_level={start_share*steady*exp(tblank/tau)}
+.ic v(xelec.interface)={vdd/2+start_level}
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vcounter counter 0 {vdd/2}
+xibias vdd ibias bias_source
+
+* Electrode, test spike and stimulus train
+xelec elec tissue electrode
+vspike tissue counter pwl(0 0 {tspike1} 0 {tspike1+20u} 100u {tspike1+250u} 100u {tspike1+290u} -100u
++ {tspike1+520u} -100u {tspike1+540u} 0)
+istim_anodic counter elec pulse(0 2u {tstim} 5u 5u 195u {period})
+istim_cathodic counter elec pulse(0 -2u {tstim+200u} 5u 5u 195u {period})
+
+* Controls through 1 kOhm, repeated every period
+vtrack track_s 0 pulse({vdd} 0 {tblank} {tr} {tr} {trestore-tblank-tr} {period})
+vrec rec_s 0 pulse({vdd} 0 {tblank+10u} {tr} {tr} {trestore-tblank-10u-tr} {period})
+vdrive drive_s 0 pulse(0 {vdd} {tblank+10u} {tr} {tr} {trestore-tblank-10u-tr} {period})
+vdis dis_s 0 pulse(0 {vdd} {tfall} {tr} {tr} {trestore-tfall-tr} {period})
+vrst rst_s 0 pulse(0 {vdd} {tblank+10u} {tr} {tr} {trelease-tblank-10u-tr} {period})
+vpd pd_s 0 0
+rtrack track_s track 1k
+rrec rec_s rec 1k
+rdrive drive_s drive 1k
+rdis dis_s discharge 1k
+rrst rst_s rst 1k
+rpd pd_s pd 1k
+
+* Trim code 7
+vt0 t0 0 {vdd}
+vt1 t1 0 {vdd}
+vt2 t2 0 {vdd}
+vt3 t3 0 0
+
+* Channel and ADC sampling capacitor
+xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
+cadc out 0 2p
+
+.control
+save v(out) v(elec) v(counter) v(xelec.interface) v(xdut.lout) v(xdut.xlna.inn)
+
+* Print the operating point of inn and lout
+op
+let op_inn = v(xdut.xlna.inn)
+let op_lout = v(xdut.lout)
+let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
+print op_inn op_lout op_lout_minus_inn_mv
+
+* Run ten stimuli
+tran 0.5u 98m
+
+* Measure the gain on the detrended test spike
+meas tran spike_start find v(out) at=0.5m
+meas tran spike_stop find v(out) at=1.1m
+let spike_detrended = v(out) - spike_start - (spike_stop - spike_start)*(time - 0.5m)/0.6m
+meas tran spike_pp pp spike_detrended from=0.5m to=1.1m
+let gain = spike_pp/200u
+let gain_db = 20*log10(gain)
+print gain gain_db
+
+* Measure each stimulus
+let level = v(xelec.interface) - v(counter)
+let stimuli = 10
+let residual_worst_uv = 0
+let index = 0
+while index < stimuli
+  let tblank = 2.5m + index*10m
+  let tend = tblank + 455u
+  let trelease = tend + 225u
+  let tbefore = tblank - 1u
+  let tfirst = tend + 1m
+  let tsecond = tend + 2m
+  meas tran out_before find v(out) at=$&tbefore
+  meas tran out_first find v(out) at=$&tfirst
+  meas tran out_second find v(out) at=$&tsecond
+  meas tran level_before find level at=$&tbefore
+  meas tran level_release find level at=$&trelease
+  let level_mv = 1e3*level_before
+  let error_mv = 1e3*(level_release - level_before)
+  let residual_each_uv = 1e6*abs(out_first - out_before)/gain
+  let rate_each = 1e6*(out_second - out_first)/gain
+  let number = index + 1
+  echo "stimulus $&number: level before blank $&level_mv mV, restore error $&error_mv mV, residual $&residual_each_uv uV, drift $&rate_each uV/ms"
+  if residual_each_uv > residual_worst_uv
+    let residual_worst_uv = residual_each_uv
+  end
+  if index = 0
+    let level_before_mv = level_mv
+    let elec_error_mv = error_mv
+    let residual_uv = residual_each_uv
+    let drift_rate_uv_per_ms = rate_each
+    print level_before_mv elec_error_mv residual_uv drift_rate_uv_per_ms
+  end
+  let index = index + 1
+end
+
+* Summarise the train
+let level_last_mv = level_mv
+let residual_last_uv = residual_each_uv
+print level_last_mv residual_last_uv residual_worst_uv
+.endc
+.end
