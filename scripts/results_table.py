@@ -30,7 +30,8 @@ def limit_text(row):
 
 
 def main(values_path):
-    limits = tomllib.loads((ROOT / "signoff/fusrec.limits.toml").read_text())
+    rows = tomllib.loads((ROOT / "signoff/fusrec.limits.toml").read_text())["spec"]
+    rows += tomllib.loads((ROOT / "signoff/fusrec.toml").read_text()).get("spec", [])
     pending = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.strip():
@@ -49,7 +50,7 @@ def main(values_path):
 
     print("| Row | Limit | tt | slow | fast | Netlist | Status |")
     print("|---|---|---|---|---|---|---|")
-    for row in limits["spec"]:
+    for row in rows:
         name = row["name"]
         found = values.get(name, {})
         cells, netlists, worst = [], set(), None
