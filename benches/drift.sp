@@ -55,7 +55,7 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 cadc out 0 2p
 
 .control
-save v(out) v(elec) v(xelec.interface) v(xdut.xsh.hold) v(xdut.xsh.buf) v(xdut.lout) v(xdut.xlna.inn)
+save v(out) v(elec) v(counter) v(xelec.interface) v(xdut.xsh.top) v(xdut.xsh.buf) v(xdut.lout) v(xdut.xlna.inn)
 
 * Print the operating point of inn and lout
 op
@@ -89,18 +89,37 @@ print gain gain_db
 * v(elec) at the release edge carries a few tens of uV of switching transient
 * through the 10 kOhm spread resistance, which moves with the time step. The
 * interface capacitor's own voltage does not, so it sets the restore error.
+* The buffer's offset is stored on C_H while tracking. What reaches buf in hold
+* is the pedestal of the top-plate sample plus the loop's failure to return top
+* to its tracked voltage.
 meas tran out_before find v(out) at=$&tbefore
 meas tran elec_before find v(elec) at=$&tbefore
 meas tran interface_before find v(xelec.interface) at=$&tbefore
-meas tran hold_restore find v(xdut.xsh.hold) at=$&trestore
+meas tran ref_before find v(counter) at=$&tbefore
+meas tran top_before find v(xdut.xsh.top) at=$&tbefore
+meas tran top_restore find v(xdut.xsh.top) at=$&trestore
 meas tran buf_restore find v(xdut.xsh.buf) at=$&trestore
 meas tran elec_release find v(elec) at=$&trelease
 meas tran interface_release find v(xelec.interface) at=$&trelease
-let pedestal_mv = 1e3*(hold_restore - elec_before)
-let buffer_offset_mv = 1e3*(buf_restore - hold_restore)
+let buffer_offset_mv = 1e3*(top_before - ref_before)
+let top_return_mv = 1e3*(top_restore - top_before)
+let hold_error_mv = 1e3*(buf_restore - elec_before)
+let pedestal_mv = hold_error_mv - top_return_mv
 let elec_error_mv = 1e3*(elec_release - elec_before)
 let interface_error_mv = 1e3*(interface_release - interface_before)
-print pedestal_mv buffer_offset_mv elec_error_mv interface_error_mv
+print buffer_offset_mv top_return_mv pedestal_mv hold_error_mv elec_error_mv interface_error_mv
+
+* Estimate the electrode discharge time constant
+* The interface settles toward the held level on buf, so two points on the way
+* give tau.
+let tdischarge1 = tfall + 10u
+let tdischarge2 = tfall + 60u
+meas tran interface_discharge1 find v(xelec.interface) at=$&tdischarge1
+meas tran interface_discharge2 find v(xelec.interface) at=$&tdischarge2
+let discharge_ratio = (interface_discharge1 - buf_restore)/(interface_discharge2 - buf_restore)
+let discharge_tau_us = 1e6*(tdischarge2 - tdischarge1)/ln(discharge_ratio)
+let discharge_start_mv = 1e3*(interface_discharge1 - buf_restore)
+print discharge_start_mv discharge_tau_us
 
 * Refer the output error to the input
 let error_uv = 1e6*(v(out) - out_before)/gain

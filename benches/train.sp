@@ -11,17 +11,20 @@ fusrec restore at the 100 Hz steady level
 .param tr=5n
 
 * Steady electrode level
-* elec_error is the electrode error of one restore from the drift bench at tt.
-* The electrode relaxes only from one restore to the next blank, because each
-* restore returns it to the level sampled at blank. The steady level before a
-* blank is therefore e r / (1 - r) with r = exp(-(period - (trestore - tblank)) / tau),
-* and the start is set so that the first blank sees it. start_share = 0 starts
-* the train from rest.
-.param elec_error=-0.9944m tau={200meg*1n} start_share=1
+* elec_error is the electrode error of one restore, which the first run of the
+* control section measures from rest. The electrode relaxes only from one
+* restore to the next blank, because each restore returns it to the level
+* sampled at blank. The steady level before a blank is therefore e r / (1 - r)
+* with r = exp(-(period - (trestore - tblank)) / tau), and the start is set so
+* that the first blank sees it. start_share = 0 starts from rest.
+* The rest is not exactly vdd/2, because the channel's junction leakage into
+* elec drops a few mV across the 200 MOhm at 70 C. rest_offset holds it, from
+* the operating point.
+.param elec_error=0 tau={200meg*1n} start_share=0 rest_offset=0
 .param ratio={exp(-(period-(trestore-tblank))/tau)}
 .param steady={elec_error*ratio/(1-ratio)}
 .param start_level={start_share*steady*exp(tblank/tau)}
-.ic v(xelec.interface)={vdd/2+start_level}
+.ic v(xelec.interface)={vdd/2+rest_offset+start_level}
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -69,8 +72,32 @@ let op_lout = v(xdut.lout)
 let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
 print op_inn op_lout op_lout_minus_inn_mv
 
-* Run ten stimuli
-tran 0.5u 98m
+* Take the electrode's rest from the operating point
+let rest_offset_mv = 1e3*(v(xelec.interface) - v(counter))
+print rest_offset_mv
+let rest_offset = v(xelec.interface) - v(counter)
+set rest_offset = "$&rest_offset"
+destroy all
+alterparam rest_offset = $rest_offset
+reset
+
+* Measure the restore error of one stimulus from rest
+tran 0.5u 3.3m
+let tbefore = 2.5m - 1u
+let trelease = 2.5m + 455u + 225u
+meas tran interface_rest find v(xelec.interface) at=$&tbefore
+meas tran interface_restored find v(xelec.interface) at=$&trelease
+let restore_error_mv = 1e3*(interface_restored - interface_rest)
+print restore_error_mv
+let restore_error = interface_restored - interface_rest
+set restore_error = "$&restore_error"
+destroy all
+
+* Start the train at its steady level
+alterparam elec_error = $restore_error
+alterparam start_share = 1
+reset
+tran 0.5u 25.5m
 
 * Measure the gain on the detrended test spike
 meas tran spike_start find v(out) at=0.5m
@@ -82,8 +109,9 @@ let gain_db = 20*log10(gain)
 print gain gain_db
 
 * Measure each stimulus
-let level = v(xelec.interface) - v(counter)
-let stimuli = 10
+* The first one understates the residual, because the LNA starts the train at rest.
+let level = v(xelec.interface) - v(counter) - $rest_offset
+let stimuli = 3
 let residual_worst_uv = 0
 let index = 0
 while index < stimuli
@@ -106,13 +134,6 @@ while index < stimuli
   echo "stimulus $&number: level before blank $&level_mv mV, restore error $&error_mv mV, residual $&residual_each_uv uV, drift $&rate_each uV/ms"
   if residual_each_uv > residual_worst_uv
     let residual_worst_uv = residual_each_uv
-  end
-  if index = 0
-    let level_before_mv = level_mv
-    let elec_error_mv = error_mv
-    let residual_uv = residual_each_uv
-    let drift_rate_uv_per_ms = rate_each
-    print level_before_mv elec_error_mv residual_uv drift_rate_uv_per_ms
   end
   let index = index + 1
 end

@@ -1,6 +1,6 @@
 * sample and hold
 
-.subckt sample_hold elec ain track rec drive discharge vbn vdd vss
+.subckt sample_hold elec ain ref track rec drive discharge vbn vdd vss
 
 * control inverters
 * The track chain has a third stage so that each dummy turns on only after its main device is off.
@@ -14,18 +14,39 @@ xdrive_restore drive_b drive_t vdd vss sample_hold_inverter
 xdischarge_invert discharge discharge_b vdd vss sample_hold_inverter
 xdischarge_restore discharge_b discharge_t vdd vss sample_hold_inverter
 
-* sampling gate
-* W=2 gives well under 1 us of tracking time constant on C_H at vdd/2 at slow, with little channel charge
-xsample_n hold track_t elec vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsample_p hold track_b elec vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* non-overlap delay
+* S_in and S_fb switch 20 ns to 65 ns after S_zero opens, so the sample is taken on the top plate
+* before the bottom plate moves. The slow edge is the rising one of late_bs, through the PMOS.
+xlate_slow track_t late_bs vdd vss sample_hold_slow_inverter
+xlate_load vss late_bs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xlate_restore late_bs late_t vdd vss sample_hold_inverter
+xlate_invert late_t late_b vdd vss sample_hold_inverter
 
-* half-size dummies on hold
-xdummy_n hold track_bd hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_p hold track_t hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S_zero, top to buf
+* Opening it is the sampling instant, so its net injection onto top is the pedestal.
+* W=2 keeps the tracking time constant through S_in, C_H and buf under 1 us at slow, where
+* each of the two gates peaks near 130 kOhm.
+xzero_n top track_t buf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzero_p top track_b buf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold capacitor, bottom plate on vss
-* 31.5 um square is 2.0 pF at 2 fF/um2
-xhold vss hold sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* half-size dummies on top
+xdummy_n top track_bd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy_p top track_t top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S_in, elec to bottom, closed in track
+* sized as S_zero, because the two are in series while tracking
+xinput_n bottom late_t elec vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_p bottom late_b elec vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* S_fb, buf to bottom, closed in hold
+* W=2 puts its pole with the top-node parasitics above 100 MHz, far beyond the loop's crossover.
+xfeedback_n bottom late_b buf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeedback_p bottom late_t buf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold capacitor
+* 31.5 um square is 2.0 pF at 2 fF/um2. The metal 3 plate is on bottom, which is always
+* driven, so its larger parasitic stays off the sampled node.
+xhold bottom top sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * hold buffer tail, two vbn units
 xtail_a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,14 +54,23 @@ xtail_b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.5
 
 * hold buffer input pair
 * W/L=20 keeps each side in weak inversion at 1 uA, so 1/gm is about 40 kOhm. The pair's gate
-* capacitance is kept small because it couples hold to tail and slows the electrode discharge.
-xpair_plus mirror hold tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_minus buf buf tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* capacitance is kept small because it loads top and divides the feedback through C_H.
+xpair_plus mirror ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_minus buf top tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * hold buffer mirror load
 * wide for a low V_SG and long for output resistance, because the two sides differ in V_SD by up to 0.3 V
 xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xload_out buf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* hold buffer compensation
+* In the first slot of a blank the auto-zero loop drives only its own parasitics and crosses over
+* near 6 MHz with 57 degrees at slow, so 1.2 pF is switched onto buf while drive is low. It is
+* off while buf drives C1, because there it costs the LNA's reset loop 4 degrees. The switch's
+* resistance adds a zero in the tens of MHz.
+xcompensate_n buf drive_b compensate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcompensate_p buf drive_t compensate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcompensate vss compensate sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * SW_rec, elec to ain
 * NMOS alone is 0.5 kOhm at vdd/2 at ss and 0 C with body effect. Both halves are weak between
@@ -62,7 +92,9 @@ xdischarge_p elec discharge_b buf vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29
 cwire_elec elec vss 50f
 cwire_ain ain vss 30f
 cwire_buf buf vss 20f
-cwire_hold hold vss 5f
+cwire_compensate compensate vss 2f
+cwire_top top vss 5f
+cwire_bottom bottom vss 20f $ metal 3 plate over the substrate
 cwire_mirror mirror vss 2f
 cwire_tail tail vss 2f
 
@@ -76,3 +108,10 @@ cwire_tail tail vss 2f
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for low leakage
 .ends sample_hold_inverter
+
+* slow switch driver
+* L=4 with a 0.2 pF load sets the non-overlap delay.
+.subckt sample_hold_slow_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sample_hold_slow_inverter

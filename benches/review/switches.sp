@@ -13,27 +13,27 @@ enode node 0 fraction 0 {vdd}
 * Every node around the switch sits at the swept voltage and its test side 1 mV
 * above, so the open switches on the test node carry almost nothing.
 
-* S/H track switch, elec to hold
-xtrack node node vdd 0 0 0 vbn vdd 0 sample_hold
-vtest_track xtrack.hold node dc 1m
+* S/H input switch, elec to the bottom plate of C_H
+xtrack node node node vdd 0 0 0 vbn vdd 0 sample_hold
+vtest_track xtrack.bottom node dc 1m
 vbuf_track xtrack.buf node dc 0
 
 * SW_rec, elec to ain
-xrec node rec_ain 0 vdd 0 0 vbn vdd 0 sample_hold
+xrec node rec_ain node 0 vdd 0 0 vbn vdd 0 sample_hold
 vtest_rec rec_ain node dc 1m
-vhold_rec xrec.hold node dc 0
+vbottom_rec xrec.bottom node dc 0
 vbuf_rec xrec.buf node dc 0
 
 * SW_dis, buf to elec
-xdis dis_elec node 0 0 0 vdd vbn vdd 0 sample_hold
+xdis dis_elec node node 0 0 0 vdd vbn vdd 0 sample_hold
 vtest_dis dis_elec node dc 1m
-vhold_dis xdis.hold node dc 0
+vbottom_dis xdis.bottom node dc 0
 vbuf_dis xdis.buf node dc 0
 
 * SW_drive, buf to ain
-xdrive node drive_ain 0 0 vdd 0 vbn vdd 0 sample_hold
+xdrive node drive_ain node 0 0 vdd 0 vbn vdd 0 sample_hold
 vtest_drive drive_ain node dc 1m
-vhold_drive xdrive.hold node dc 0
+vbottom_drive xdrive.bottom node dc 0
 vbuf_drive xdrive.buf node dc 0
 
 * LNA reset switch, inn to lout
