@@ -26,6 +26,12 @@ vrefhold refhold counter dc 0 ac {probing}
 xsh elec ain refhold track rec drive discharge vbn vdd 0 sample_hold
 xelec elec counter electrode
 
+* DC path for top in hold
+* In hold top is held only through C_H, so its operating point would float.
+* 1 TOhm from buf sets it as it was at the sampling instant and is invisible
+* against C_H above a few Hz.
+rtop_dc xsh.top xsh.buf 1e12
+
 * Controls, recording at blanking = 0 and blanked with reset at blanking = 1
 * sampled = 1 holds while the LNA still records, as in the first slot of a
 * blank before SW_drive closes.
