@@ -37,17 +37,17 @@ The OTA's input pair first had L = 0.25 um. At ss, 1.62 V, 0 C its V_SG at 4 uA 
 Reset-loop phase margin
 -----------------------
 
-With rst closed during a stimulus, ain is driven by the hold buffer instead of the electrode, and the LNA's feedback factor rises from C2 / (C1 + C2) towards one. The loop then had 48 degrees of phase margin at tt, below the specification's 60 degrees. A reset switch of half the width barely changed it, because the OTA's own output pole sets the margin. A 3.6 pF MIM capacitor (42 um x 42 um) on lout lowers the loop's crossover, and the margin in reset is now 82 degrees at tt and the worst margin of the loop is 65.5 degrees at slow (sign-off run, stability bench).
+With rst closed during a stimulus, ain is driven by the hold buffer instead of the electrode, and the LNA's feedback factor rises from C2 / (C1 + C2) towards one. The loop then had 48 degrees of phase margin at tt, below the specification's 60 degrees. A reset switch of half the width barely changed it, because the OTA's own output pole sets the margin. A 3.6 pF MIM capacitor (42 um x 42 um) on lout lowers the loop's crossover, and the worst margin of the loop is now 81.9 degrees at tt, 66.1 degrees at slow and 82.0 degrees at fast (sign-off run, stability bench).
 
 Power-down current
 ------------------
 
-The first power-down run drew 269 nA at the fast corner against the 100 nA limit. The inverters and switch drivers had L = 0.15 um, and each leaked about 54 nA at ff and 70 C through its off device. Every driver that stays powered in power-down now has L = 0.5 um, and the channel draws 0.168 nA at the fast corner (sign-off run, pd bench).
+The first power-down run drew 269 nA at the fast corner against the 100 nA limit. The inverters and switch drivers had L = 0.15 um, and each leaked about 54 nA at ff and 70 C through its off device. Every driver that stays powered in power-down now has L = 0.5 um, and the channel draws 0.176 nA at the fast corner (sign-off run, pd bench).
 
 Wake and the output in power-down
 ---------------------------------
 
-The first wake run settled 4.9 mV away from the recording level. In power-down the follower's 7 nA source was off while its path to vss was not, so out fell to about 0 V, and at wake the 7 nA source had to slew out and both 2 pF loads back up by more than 1 V. The output stage now has a pd input: in power-down it opens the follower's path to vss and holds out at vdd through a small PMOS, so at wake out only has to fall by about 0.4 V, which the follower does quickly. lout is clamped to ref by a transmission gate in the lna while pd is high, so the follower's gate starts from its recording level. Holding lout at vdd instead was rejected, because C1 then has to slew back through the OTA, which takes about 7 ms. The wake figure is now 13.95 uV at tt and 23.5 uV at fast (sign-off run, wake bench).
+The first wake run settled 4.9 mV away from the recording level. In power-down the follower's 7 nA source was off while its path to vss was not, so out fell to about 0 V, and at wake the 7 nA source had to slew out and both 2 pF loads back up by more than 1 V. The output stage now has a pd input: in power-down it opens the follower's path to vss and holds out at vdd through a small PMOS, so at wake out only has to fall by about 0.4 V, which the follower does quickly. lout is clamped to ref by a transmission gate in the lna while pd is high, so the follower's gate starts from its recording level. Holding lout at vdd instead was rejected, because C1 then has to slew back through the OTA, which takes about 7 ms. The wake figure is now 13.9 uV at tt, 10.1 uV at slow and 23.4 uV at fast (sign-off run, wake bench).
 
 In ngspice the power-down operating point of the whole channel at the slow corner converges only through the transient fallback, which signoff notes for the wake bench. The output stage alone converges once lout is defined. The cause is not found yet, and the note stays open until it is.
 
@@ -60,6 +60,17 @@ The plan asked for at least 55 pA from the DAC at code 7, with a replica K = 400
 
 An R-2R ladder for the DAC was tried first and dropped, because its junctions leaked more than an LSB at 70 C. The DAC's output diodes were first W = 0.42 um at L = 20 um, with which the operating point at the slow corner did not converge; at W = 0.6 um it does.
 
+Hold buffer offset on the electrode
+-----------------------------------
+
+The first hold buffer was a unity-gain follower of the level on C_H. Its offset (-1.0 mV at tt without mismatch, several millivolts with it) and the S/H pedestal were left on the electrode by every restore. The electrode then relaxes with its 0.2 s time constant, and the 1 Hz high-pass passes most of that relaxation. The residual at 1.0 ms was only 16.6 uV, but the output error peaked at 365 uV input-referred 195 ms after the stimulus and passed 200 uV at 49.5 ms. At 100 Hz each restore added the same error, the electrode walked to about 21 times it, and the residual at 1.0 ms reached 830 uV to 860 uV. These figures come from the drift and train benches at tt on the follower design.
+
+The buffer is now auto-zeroed by flipping C_H around it. While tracking, the buffer runs at unity gain with its non-inverting input on ref, and C_H sits between elec and the buffer's inverting input, so it stores the electrode level less ref and the offset. The switch across the buffer opens first and takes the sample, and 20 ns to 65 ns later a slow inverter moves C_H's other plate from elec to the buffer's output. The loop then returns the inverting input to ref plus the offset, and the output equals the sampled level with the offset and the parasitics of the sampled node cancelled. The restore error is now 0.022 mV at tt and 0.14 mV at fast, set by the sampling switch's charge, and the rows for drift after one stimulus and for a 100 Hz train are met at every corner (sign-off run, drift and train benches).
+
+In the first slot of a blank the flipped buffer drives only its own parasitics. The stability bench first gave 56.7 degrees at slow for that state, but that bench had no DC path on the sampled node, whose operating point then came from ngspice's transient fallback and was not the hold state's. A fixed capacitor on the buffer's output cost the LNA's reset loop 4 degrees, because that loop sees the buffer through C1, so a 1.2 pF MIM capacitor is switched onto the output only while drive is low. With the switched capacitor the worst margin of the buffer is 71.1 degrees at tt, 80.9 degrees at slow and 70.4 degrees at fast (sign-off run). The bench now ties the sampled node to the buffer's output through 1 TOhm, which sets its operating point as at the sampling instant and is invisible against C_H above a few hertz.
+
+The buffer's gain is 41 dB at slow, so the restore keeps an error of the electrode's distance from ref divided by that gain. The electrode model rests at ref and no bench shows the term yet. A 100 mV electrode offset would leave about 1 mV per restore by estimate, and the case stands on the pending list.
+
 Lower corner at 70 C
 --------------------
 
@@ -67,5 +78,7 @@ With the 37 C code the lower corner at 70 C is 7.9 Hz to 9.1 Hz, outside the 0.3
 
 Bench faults
 ------------
+
+The train bench first started the electrode at vdd/2. At 70 C the junction leakage of the switches on elec sets the electrode's rest 2.78 mV lower, and that relaxation showed up as a 164 uV residual at fast. The bench now takes the rest level from the operating point first.
 
 The trim bench first reported the 37 C corner at 0 C and 70 C as well, because ngspice keeps the temperature through ``reset`` unless ``option temp`` is set again after it. The deck now sets the temperature after each reset.

@@ -27,7 +27,7 @@ Plan review
      - high
      - The eight-device pseudo-resistor and a PMOS-only reset switch share one n-well tied to lout. Nothing else but the OTA gate and C1 and C2 touch inn. The power-down clamp acts on lout, not on inn.
      - operating review bench at tt, slow and fast; gain and wake rows at fast.
-     - Fixed. lout - inn is 0.020 mV at tt, 0.253 mV at slow and -0.005 mV at fast (review run), within 5 mV.
+     - Fixed. lout - inn is 0.018 mV at tt, 0.224 mV at slow and -0.005 mV at fast (review run), within 5 mV.
    * - R3
      - The replica's drain leakage at 70 C exceeds the pseudo-resistor's unit current, so the DAC cannot hold vpr, and the reference, LSB and replica ratio did not add up.
      - high
@@ -63,7 +63,7 @@ Plan review
      - medium
      - Fold sinks of W = 20 um, L = 20 um (400 um2) each.
      - noise_devices review bench, each device's contribution at tt, slow and fast.
-     - Fixed for the row: 5.36 uVrms at fast against 8 uVrms. The fold sinks still give 2.8 to 2.9 uVrms each, above the plan's 2.6 uVrms for both together, and the bias's PMOS diode adds up to 1.28 uVrms that the budget has no line for (review run).
+     - Fixed for the row: the noise row gives 6.12 uVrms at fast against 8 uVrms (sign-off run). The fold sinks still give 2.8 to 2.9 uVrms each, above the plan's 2.6 uVrms for both together, and the bias's PMOS diode adds up to 1.28 uVrms that the budget has no line for (review run).
    * - R9
      - With a two-flop synchroniser the input disconnects 20 to 30 us after blank rises, later than the plan assumed.
      - medium
@@ -88,15 +88,15 @@ A second reading of the plan found three more cases. Each was run on the first c
    * - 1
      - The hold buffer's offset leaves the electrode off its rested level after the restore. The electrode relaxes with tau 0.2 s, the 1 Hz high-pass passes the relaxation, and the output leaves the 200 uV band long after the 1.0 ms instant at which recovery is judged.
      - high
-     - CASE1_FIX
-     - CASE1_STATUS
+     - The hold buffer is auto-zeroed by flipping C_H around it, so the restore leaves only the sampling switch's charge on the electrode. The project's own row drift_after_restore holds the worst error from 1.0 ms to 250 ms after one stimulus to the recovery limit.
+     - Fixed. Before: 365 uV peak at 195 ms, past 200 uV from 49.5 ms (drift bench at tt). After: the worst error is the 1.0 ms value itself, 12.8 uV at tt, 6.9 uV at slow and 21.2 uV at fast (sign-off run).
    * - 2
      - At 100 Hz every restore adds the same error, so the electrode walks to about 21 times the error of one restore and the residual at 1.0 ms grows with it.
      - high
-     - CASE2_FIX
-     - CASE2_STATUS
+     - Fixed by the same auto-zero. The project's own row train_recovery starts the electrode at the steady level of a 100 Hz train, computed in the same run from the measured error of one restore, and holds the residual of each of three stimuli to the recovery limit.
+     - Fixed. Before: 830 uV to 860 uV at tt (train bench). After: 19.7 uV at tt, 9.4 uV at slow and 100.9 uV at fast, where the sampling switch's charge is largest (sign-off run). An electrode resting away from ref is not run yet and stands on the pending list.
    * - 3
      - In power-down nothing held lout, so leakage could take the follower's output low and the 7 nA source could not bring it back within the wake time.
      - medium
      - lout is clamped to ref by a transmission gate in the lna while pd is high, and the output stage holds out at vdd with its path to vss open, so at wake the follower only has to pull out down by about 0.4 V. The kit's pfet_01v8 model has no n-well-to-substrate diode, so the wake bench cannot include it. Both wells (lout and out) sit on driven nodes in power-down, so a well leakage only loads the clamp and the hold-up device.
-     - Fixed. Wake error 13.95 uV at tt and 23.5 uV at fast (sign-off run, wake bench), against 200 uV.
+     - Fixed. Wake error 13.9 uV at tt, 10.1 uV at slow and 23.4 uV at fast (sign-off run, wake bench), against 200 uV.

@@ -2,27 +2,36 @@
 
 fusrec is one recording channel for a multielectrode-array chip that stimulates and records cultured neurons and brain slices. It is a hard macro in SKY130, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, and it is meant to be placed 16 times in an array. The channel amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner, and it records spikes again 1.0 ms after a stimulus on the same electrode ends.
 
-Recovery comes from fast stimulation reset. Before the stimulus the sample-and-hold stores the electrode's resting level on C_H. During the stimulus the amplifier input is taken off the electrode and driven by the hold buffer, with the amplifier held in reset. After the stimulus the same buffer drives the electrode back to the held level through a low-impedance switch, and the input switch reconnects with the buffer's offset on both sides, so no step reaches C1. The reset is released last.
+Recovery comes from fast stimulation reset. Before the stimulus the sample-and-hold stores the electrode's resting level on C_H. During the stimulus the amplifier input is taken off the electrode and driven by the hold buffer, with the amplifier held in reset. After the stimulus the same buffer drives the electrode back to the held level through a low-impedance switch, and the input switch reconnects with both of its sides at that level, so no step reaches C1. The reset is released last. The hold buffer is auto-zeroed: C_H is flipped around it for the hold, so its offset is not left on the electrode, and the electrode's slow relaxation after the restore stays inside the recovery limit long after the 1.0 ms instant.
 
 ## Block diagram
 
 ```
-                      rec                      +-------------------- lna ----------------------+
- elec --+---------[SW_rec]-------+-- ain --|C1|--+-- inn --[OTA -]                                 |
-        |                        |               |         [OTA +]-- ref                            |
-        |                  [SW_drive]            +--C2--+   OTA out --+-- lout --+-- output_stage -- out
-        |                        |               +--PR--+             |          |  (PMOS follower)    |
-        +--[SW_dis]--+-----------+               +-rst--+-------------+       C_comp               2 pF ADC
-        |            |                            PR gates <-- vpr <-- trim_dac <-- trim[3:0]
-        +--[S/H TG]--C_H--> hold buffer (unity gain)
-                                 bias: ibias (1 uA) --> vbp vbpc vbn vbnc iref, all cut by pd
+                   rec                            lna
+ elec --+-------[SW_rec]-------+-- ain --|C1|--+-- inn --[OTA -]
+        |                      |               |         [OTA +]-- ref
+        |                 [SW_drive]           +--C2--+
+        |                      |               +--PR--+-- lout --+-- output_stage -- out (2 pF ADC)
+        +-------[SW_dis]-------+-- buf         +-rst--+          |   (PMOS follower)
+        |                           |                          C_comp
+        +-----> sample_hold --------+          PR gates <-- vpr <-- trim_dac <-- trim[3:0]
+                                               bias: ibias (1 uA) --> vbp vbpc vbn vbnc iref, cut by pd
+```
+
+The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; in hold, S_fb is closed.
+
+```
+ elec --[S_in]--+-- bottom --|C_H|-- top --+------------[S_zero]--+
+                |                          |                      |
+ buf ---[S_fb]--+                          +--(-) hold buffer ----+-- buf
+                                      ref ----(+)
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS and a PMOS reset switch in one n-well tied to lout, a 3.6 pF MIM compensation capacitor on lout, and a power-down clamp of lout to ref |
 | trim_dac | circuits/trim_dac.spice | 4-bit current-steering DAC into a diode-connected multi-finger PMOS replica whose gate is vpr, with a leakage compensator |
-| sample_hold | circuits/sample_hold.spice | S/H transmission gate with half-size dummies, 2 pF C_H, NMOS-input unity-gain hold buffer, SW_rec, SW_drive, SW_dis and their inverters |
+| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, NMOS-input hold buffer referred to ref, sampling switch S_zero with half-size dummies, S_in and S_fb behind a 20 ns to 65 ns non-overlap delay, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA with a 2 pF MIM load; in power-down its path to vss opens and out is held at vdd |
 | bias | circuits/bias.spice | cascode bias legs from ibias and a 10 nA DAC reference, all cut by pd |
 | fusrec | circuits/fusrec.spice | top level, connections only |
@@ -46,37 +55,39 @@ Recovery comes from fast stimulation reset. Before the stimulus the sample-and-h
 
 ## Results
 
-Every row of the specification is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. All figures are from the schematic netlists, with junction areas and estimated wire loads and no extracted layout. The gain row takes the worst of 16 mismatch samples at each corner.
+Every row of the specification, and the project's own rows drift_after_restore and train_recovery (recovery after the 1.0 ms instant and over a 100 Hz train), is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. All figures are from the schematic netlists, with junction areas and estimated wire loads and no extracted layout. The gain row takes the worst of 16 mismatch samples at each corner.
 
 The figures come from `signoff run signoff/fusrec.toml`, the run that `make test` makes in CI, whose table is build/signoff/fusrec/spec/table.md. The table below was generated by `make results` (scripts/results_table.py) from that run's values.csv on the commit that last changed it.
 
 <!-- generated by scripts/results_table.py -->
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gain | 39 to 41 dB | 39.5 | 39.53 | 39.44 | schematic | met |
+| gain | 39 to 41 dB | 39.49 | 39.53 | 39.44 | schematic | met |
 | noise | <= 8 uVrms | 5.783 | 5.589 | 6.121 | schematic | met |
 | lower_corner | 0.5 to 2 Hz | 1.041 | 1.023 | 1.01 | schematic | met |
 | recovery | <= 200 uV | - | - | - | - | not built, pending |
-| wake | <= 200 uV | 13.95 | 16.84 | 23.54 | schematic | met |
+| wake | <= 200 uV | 13.87 | 10.05 | 23.38 | schematic | met |
 | active_power | <= 60 uW | 28.12 | - | - | schematic | met |
-| pd_current | <= 100 nA | - | - | 0.1677 | schematic | met |
-| lower_corner_0c | 0.3 to 3 Hz | 0.5557 | 0.5874 | 0.4687 | schematic | met (stretch) |
+| pd_current | <= 100 nA | - | - | 0.1757 | schematic | met |
+| lower_corner_0c | 0.3 to 3 Hz | 0.5555 | 0.587 | 0.469 | schematic | met (stretch) |
 | lower_corner_70c | 0.3 to 3 Hz | 8.543 | 7.897 | 9.147 | schematic | missed (stretch) |
-| spike_after_stimulus_typical | -1 to 1 dB | 0.0006078 | - | - | schematic | met |
-| spike_after_stimulus | -1 to 1 dB | 0.0006078 | 0.0004598 | 0.0001822 | schematic | met |
-| lna_phase_margin | >= 60 deg | 82.5 | 65.55 | 82.64 | schematic | met |
-| buffer_phase_margin | >= 60 deg | 103.9 | 105.1 | 102.5 | schematic | met |
+| spike_after_stimulus_typical | -1 to 1 dB | 0.0003656 | - | - | schematic | met |
+| spike_after_stimulus | -1 to 1 dB | 0.0003656 | 0.0002099 | 0.0001479 | schematic | met |
+| lna_phase_margin | >= 60 deg | 81.91 | 66.1 | 82.02 | schematic | met |
+| buffer_phase_margin | >= 60 deg | 71.14 | 80.85 | 70.37 | schematic | met |
 | model_lower_corner | <= 20 % | - | - | - | - | not built, pending |
 | sequencer_bench | <= 0 | - | - | - | - | not built, pending |
 | sequencer_reset | <= 0 | - | - | - | - | not built, pending |
 | flow_routed | <= 0 | - | - | - | - | not built, pending |
 | flow_setup_slack | >= 0 ns | - | - | - | - | not built, pending |
 | flow_hold_slack | >= 0 ns | - | - | - | - | not built, pending |
+| drift_after_restore | <= 200 uV | 12.78 | 6.856 | 21.17 | schematic | met |
+| train_recovery | <= 200 uV | 19.67 | 9.441 | 100.9 | schematic | met |
 <!-- end of generated table -->
 
-The rows marked pending are on the pending list (signoff/pending), which CI prints, with the reason. They need the sequencer, the real-number model or the OpenROAD flow, none of which is built yet. The list also holds the parts not built yet: the drawn and extracted lna core (gain and noise are judged on the schematic until then), the sequencer, the real-number model, the production trim script, the OpenROAD flow, the datasheet, and three planted faults still to come.
+The rows marked pending are on the pending list (signoff/pending), which CI prints, with the reason. They need the sequencer, the real-number model or the OpenROAD flow, none of which is built yet. The list also holds the parts not built yet: the drawn and extracted lna core (gain and noise are judged on the schematic until then), the sequencer, the real-number model, the production trim script, the OpenROAD flow, the datasheet, and three planted faults still to come. Two more items stand there: the trim DAC gives about 10 pA at code 7 where the plan asked for 55 pA, and no bench yet restores an electrode that rests away from ref.
 
-The stretch row lower_corner_70c is missed (7.9 Hz to 9.1 Hz with the 37 C code). Junction leakage at 70 C on inn and into vpr sets a floor on the pseudo-resistor's conductance that the trim code does not reach. A stretch row gates nothing, and the row stays printed as missed. The wake bench at the slow corner reaches its power-down operating point only through ngspice's transient fallback, which signoff notes.
+The stretch row lower_corner_70c is missed (7.9 Hz to 9.1 Hz with the 37 C code). At 70 C the zero-bias conductance of the p+ junctions on inn, which lies in parallel with the pseudo-resistor, is several times the pseudo-resistor's own conductance for 1 Hz, and the trim code cannot lower it. A stretch row gates nothing, and the row stays printed as missed. The wake bench at the slow corner reaches its power-down operating point only through ngspice's transient fallback, which signoff notes.
 
 ## Sign-off
 
