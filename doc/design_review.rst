@@ -33,7 +33,7 @@ Plan review
      - high
      - A multi-finger replica at the pseudo-resistor's L (1940 um in 194 fingers), a current-steering DAC whose unselected legs go to a dump node, and a leakage compensator on vpr.
      - trim bench (f_low at codes 0, 7 and 15 at every corner); lower_corner_70c row; operating review bench (vpr).
-     - Partly open. The plan's 55 pA at code 7 is not met (about 10 pA, see the design notes) and stands on the pending list. Leakage into vpr is 0.16 to 0.18 LSB at 70 C (block run). The 70 C corner misses its stretch row for another cause, the junction conductance on inn.
+     - Partly open. The plan's 55 pA at code 7 is not met (about 10 pA, see the design notes) and stands on the pending list. Leakage into vpr is 0.16 to 0.18 LSB at 70 C (block run). vpr sits at 0.560 V at tt, 0.375 V at slow and 0.795 V at fast in recording (review run). The 70 C corner misses its stretch row for another cause, the junction conductance on inn.
    * - R4
      - A long-channel PMOS input pair needs more V_SG at the slow corner than the 0.81 V under ref, and a PMOS-input hold buffer fails the same way.
      - high
@@ -51,7 +51,7 @@ Plan review
      - medium
      - SW_rec and SW_dis are 100 um and SW_drive 40 um at L = 0.15 um, sized on their NMOS alone at vdd/2 at slow.
      - switches review bench, resistance over node voltage at slow and fast; noise row at slow.
-     - Fixed on the plan's rule: NMOS alone at vdd/2 at slow is 513 ohm (SW_rec, SW_dis) and 1.29 kohm (SW_drive). The gates peak just above ref at slow, 2.54 kohm and 6.33 kohm at 0.907 V (review run).
+     - Fixed on the plan's rule: NMOS alone at vdd/2 at slow is 513 ohm (SW_rec, SW_dis) and 1.29 kohm (SW_drive). The gates peak just above ref at slow, 2.54 kohm and 6.33 kohm at 0.907 V. At fast the same gates stay under 54 ohm and 134 ohm (review run).
    * - R7
      - A sequencer acting on edges without precedence releases rst during wake-up, can set discharge while track is high, never wakes after rst_n with pd_req low, and reconnects during a second close stimulus.
      - medium
