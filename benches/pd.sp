@@ -9,12 +9,18 @@ xibias vdd ibias bias_source
 xelec elec counter electrode
 
 * Power-down state, as the sequencer leaves it
-vpd pd 0 {vdd}
-vrst rst 0 {vdd}
-vtrack track 0 {vdd}
-vrec rec 0 {vdd}
-vdrive drive 0 0
-vdis discharge 0 0
+vpd pd_s 0 {vdd}
+vrst rst_s 0 {vdd}
+vtrack track_s 0 {vdd}
+vrec rec_s 0 {vdd}
+vdrive drive_s 0 0
+vdis dis_s 0 0
+rpd pd_s pd 1k
+rrst rst_s rst 1k
+rtrack track_s track 1k
+rrec rec_s rec 1k
+rdrive drive_s drive 1k
+rdis dis_s discharge 1k
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
 vt2 t2 0 {vdd}

@@ -33,7 +33,7 @@ Plan review
      - high
      - A multi-finger replica at the pseudo-resistor's L (1940 um in 194 fingers), a current-steering DAC whose unselected legs go to a dump node, and a leakage compensator on vpr.
      - trim bench (f_low at codes 0, 7 and 15 at every corner); lower_corner_70c row; operating review bench (vpr).
-     - Partly open. The plan's 55 pA at code 7 is not met (about 10 pA, see the design notes) and stands on the pending list. Leakage into vpr is 0.16 to 0.18 LSB at 70 C (block run). vpr sits at 0.560 V at tt, 0.375 V at slow and 0.795 V at fast in recording (review run). The 70 C corner misses its stretch row for another cause, the junction conductance on inn.
+     - Partly open. The plan's 55 pA at code 7 is not met (12.8 pA at tt, 11.6 pA at slow, 14.2 pA at fast, review run; see the design notes) and stands on the pending list. Leakage into vpr is 0.16 to 0.18 LSB at 70 C (block run). vpr sits at 0.560 V at tt, 0.375 V at slow and 0.795 V at fast in recording (review run). The 70 C corner misses its stretch row for another cause, the junction conductance on inn.
    * - R4
      - A long-channel PMOS input pair needs more V_SG at the slow corner than the 0.81 V under ref, and a PMOS-input hold buffer fails the same way.
      - high

@@ -87,3 +87,17 @@ def test_no_ideal_elements_in_blocks():
             if first == "c":
                 assert re.search(r"wire|load", line.split()[0], flags=re.I), \
                     f"{path.name}: a capacitor that is not the kit's must be a named wire load: {line}"
+
+
+def test_trim_dac_matches_its_generator(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+
+    root = CIRCUITS.parent
+    (tmp_path / "scripts").mkdir()
+    (tmp_path / "circuits").mkdir()
+    shutil.copy(root / "scripts" / "trim_dac_netlist.py", tmp_path / "scripts")
+    subprocess.run([sys.executable, str(tmp_path / "scripts" / "trim_dac_netlist.py"), "194", "26"],
+                   check=True, capture_output=True)
+    assert (tmp_path / "circuits" / "trim_dac.spice").read_text() == (CIRCUITS / "trim_dac.spice").read_text()

@@ -85,9 +85,11 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | train_recovery | <= 200 uV | 19.67 | 9.441 | 100.9 | schematic | met |
 <!-- end of generated table -->
 
-The rows marked pending are on the pending list (signoff/pending), which CI prints, with the reason. They need the sequencer, the real-number model or the OpenROAD flow, none of which is built yet. The list also holds the parts not built yet: the drawn and extracted lna core (gain and noise are judged on the schematic until then), the sequencer, the real-number model, the production trim script, the OpenROAD flow, the datasheet, and three planted faults still to come. Two more items stand there: the trim DAC gives about 10 pA at code 7 where the plan asked for 55 pA, and no bench yet restores an electrode that rests away from ref.
+The rows marked pending are on the pending list (signoff/pending), which CI prints, with the reason. They need the sequencer, the real-number model or the OpenROAD flow, none of which is built yet. The list also holds the parts not built yet: the drawn and extracted lna core (gain and noise are judged on the schematic until then), the sequencer, the real-number model, the production trim script, the OpenROAD flow, the datasheet, and three planted faults still to come. Two more items stand there: the trim DAC gives 11.6 pA to 14.2 pA at code 7 (review run) where the plan asked for 55 pA, and no bench yet restores an electrode that rests away from ref.
 
-The stretch row lower_corner_70c is missed (7.9 Hz to 9.1 Hz with the 37 C code). At 70 C the zero-bias conductance of the p+ junctions on inn, which lies in parallel with the pseudo-resistor, is several times the pseudo-resistor's own conductance for 1 Hz, and the trim code cannot lower it. A stretch row gates nothing, and the row stays printed as missed. The wake bench at the slow corner reaches its power-down operating point only through ngspice's transient fallback, which signoff notes.
+The stretch row lower_corner_70c is missed (7.9 Hz to 9.1 Hz with the 37 C code). At 70 C the zero-bias conductance of the p+ junctions on inn, which lies in parallel with the pseudo-resistor, is several times the pseudo-resistor's own conductance for 1 Hz, and the trim code cannot lower it. A stretch row gates nothing, and the row stays printed as missed. The wake bench at the slow corner reaches its power-down operating point only through ngspice's transient fallback, which signoff notes; the cause is not found yet. In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml is a byte copy of the locked limits, and the lock check passes where the original is present.
+
+No block has yet run at the extra corners the specification asks for before corners count as closed (ss 1.62 V 70 C, ff 1.62 V 0 C, and tt with res and cap high and low), apart from the headroom and follower review runs at ss 1.62 V 70 C. The item stands on the pending list.
 
 ## Sign-off
 
