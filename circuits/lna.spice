@@ -5,110 +5,110 @@
 * amplifier
 xota ref inn lout vbp vbpc vbn vbnc vdd vss ota
 
-* input capacitor, 100 units, bottom plates on ain
-xc1_00 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_01 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_02 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_03 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_04 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_05 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_06 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_07 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_08 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_09 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_10 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_11 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_12 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_13 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_14 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_15 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_16 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_17 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_18 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_19 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_20 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_21 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_22 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_23 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_24 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_25 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_26 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_27 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_28 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_29 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_30 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_31 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_32 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_33 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_34 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_35 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_36 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_37 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_38 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_39 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_40 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_41 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_42 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_43 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_44 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_45 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_46 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_47 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_48 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_49 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_50 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_51 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_52 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_53 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_54 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_55 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_56 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_57 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_58 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_59 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_60 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_61 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_62 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_63 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_64 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_65 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_66 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_67 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_68 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_69 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_70 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_71 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_72 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_73 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_74 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_75 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_76 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_77 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_78 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_79 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_80 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_81 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_82 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_83 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_84 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_85 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_86 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_87 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_88 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_89 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_90 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_91 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_92 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_93 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_94 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_95 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_96 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_97 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_98 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1_99 ain inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* input capacitor, 100 units, top plates on inn, bottom plates on ain
+xc1_00 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_01 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_02 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_03 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_04 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_05 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_06 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_07 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_08 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_09 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_10 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_11 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_12 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_13 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_14 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_15 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_16 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_17 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_18 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_19 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_20 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_21 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_22 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_23 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_24 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_25 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_26 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_27 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_28 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_29 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_30 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_31 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_32 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_33 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_34 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_35 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_36 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_37 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_38 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_39 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_40 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_41 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_42 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_43 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_44 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_45 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_46 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_47 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_48 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_49 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_50 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_51 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_52 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_53 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_54 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_55 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_56 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_57 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_58 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_59 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_60 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_61 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_62 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_63 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_64 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_65 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_66 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_67 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_68 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_69 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_70 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_71 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_72 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_73 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_74 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_75 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_76 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_77 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_78 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_79 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_80 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_81 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_82 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_83 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_84 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_85 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_86 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_87 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_88 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_89 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_90 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_91 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_92 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_93 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_94 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_95 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_96 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_97 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_98 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1_99 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* feedback capacitor, bottom plate on lout
-xc2 lout inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* feedback capacitor, top plate on inn, bottom plate on lout
+xc2 inn lout sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * pseudo-resistor, n-well at lout
 xpr1 inn vpr pr1 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
@@ -135,10 +135,14 @@ xinv_pd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xclamp_n lout pd ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds lout against leakage only
 xclamp_p lout pd_b ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds lout against leakage only
 
-* compensation
+* compensation, top plates on lout, bottom plates on vss
 * Load lout so that the reset loop, in which ain sees only the hold buffer,
-* keeps its phase margin.
-xcomp lout vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ about 3.6 pF
+* keeps its phase margin. Four 21 um units make 3.58 pF, because the kit's
+* generator draws units of at most 30 um a side.
+xcomp_0 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcomp_1 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcomp_2 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcomp_3 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * wire loads
 cwire_ain ain vss 50f

@@ -30,8 +30,12 @@ xinv_pd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xhold_up out pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, holds out against leakage only
 xsink_switch sink pd_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm in series with a 7 nA path
 
-* load capacitor, bottom plate on vss
-xload vss out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* load capacitor, top plates on out, bottom plates on vss
+* four 15.65 um units make 2.0 pF
+xload_0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xload_1 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xload_2 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xload_3 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * wire loads
 cwire_lout lout vss 10f

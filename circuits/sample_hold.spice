@@ -18,7 +18,7 @@ xdischarge_restore discharge_b discharge_t vdd vss sample_hold_inverter
 * S_in and S_fb switch 20 ns to 65 ns after S_zero opens, so the sample is taken on the top plate
 * before the bottom plate moves. The slow edge is the rising one of late_bs, through the PMOS.
 xlate_slow track_t late_bs vdd vss sample_hold_slow_inverter
-xlate_load vss late_bs sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xlate_load late_bs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xlate_restore late_bs late_t vdd vss sample_hold_inverter
 xlate_invert late_t late_b vdd vss sample_hold_inverter
 
@@ -43,10 +43,13 @@ xinput_p bottom late_b elec vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xfeedback_n bottom late_b buf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeedback_p bottom late_t buf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold capacitor
-* 31.5 um square is 2.0 pF at 2 fF/um2. The metal 3 plate is on bottom, which is always
-* driven, so its larger parasitic stays off the sampled node.
-xhold bottom top sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* hold capacitor, top plates on top, bottom plates on bottom
+* Four 15.65 um units make 2.0 pF. The metal 3 bottom plates are on bottom, which is
+* always driven, so their parasitic to the substrate stays off the sampled node.
+xhold_0 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xhold_1 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xhold_2 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xhold_3 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * hold buffer tail, two vbn units
 xtail_a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,7 +73,7 @@ xload_out buf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd
 * resistance adds a zero in the tens of MHz.
 xcompensate_n buf drive_b compensate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcompensate_p buf drive_t compensate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcompensate vss compensate sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcompensate compensate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ bottom plate on vss
 
 * SW_rec, elec to ain
 * NMOS alone is 0.5 kOhm at vdd/2 at ss and 0 C with body effect. Both halves are weak between
