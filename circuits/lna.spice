@@ -110,8 +110,11 @@ xc1_99 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * feedback capacitor, top plate on inn, bottom plate on lout
 xc2 inn lout sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* pseudo-resistor, n-well at lout
-xpr1 inn vpr pr1 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+* pseudo-resistor
+* The device on inn sits in an n-well on ref with the reset switch. ref is at inn's DC level and
+* is an AC ground, so their junction conductance on inn leaves the feedback path and their
+* junction capacitance no longer adds to C2. The other seven share an n-well on lout.
+xpr1 inn vpr pr1 ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
 xpr2 pr1 vpr pr2 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
 xpr3 pr2 vpr pr3 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
 xpr4 pr3 vpr pr4 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
@@ -124,10 +127,10 @@ xpr8 pr7 vpr lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xinv_rst_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C
 xinv_rst_n rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 
-* reset switch, n-well at lout
-* The switch is minimum and has no dummy, because every diffusion on inn adds about 2.6 pS of
-* junction conductance at ff and 70 C, four times the conductance of the pseudo-resistor.
-xrst inn rst_b lout lout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, release charge under 0.4 fC
+* reset switch, n-well on ref with xpr1
+* The switch is minimum and has no dummy, because every diffusion on inn adds junction
+* conductance and capacitance, about 2.6 pS at ff and 70 C.
+xrst inn rst_b lout ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, release charge under 0.4 fC
 
 * power-down clamp of lout to ref
 xinv_pd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C

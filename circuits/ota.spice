@@ -5,8 +5,14 @@
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight vbp units, 8 uA
 
 * input pair, well at the common source
-xinp fold_l inp tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ short L for V_SG <= 0.6 V at slow, 202 um2 for 1/f
-xinn fold_r inn tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ matches xinp
+xinp pair_l inp tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ short L for V_SG <= 0.6 V at slow, 202 um2 for 1/f
+xinn pair_r inn tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ matches xinp
+
+* input cascodes, gates on vss, well at the common source
+* They hold the pair's drains near 0.85 V, so the short pair's output conductance no
+* longer loads the fold nodes and the OTA's gain rises about sevenfold.
+xcasi_l fold_l vss pair_l tail sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ V_SG near 0.9 V leaves the pair 0.45 V of V_SD at slow
+xcasi_r fold_r vss pair_r tail sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ matches xcasi_l
 
 * fold sinks
 xsink_l fold_l vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ five vbn units in width, 400 um2 for 1/f
@@ -24,6 +30,8 @@ xtop_r top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.2
 
 * wire loads
 cwire_tail tail vss 10f
+cwire_pair_l pair_l vss 10f
+cwire_pair_r pair_r vss 10f
 cwire_fold_l fold_l vss 10f
 cwire_fold_r fold_r vss 10f
 cwire_mirror mirror vss 5f

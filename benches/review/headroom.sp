@@ -15,6 +15,10 @@ print ut4_v
 * ngspice folds the device type into a pfet's op values, so its vds, vgs and
 * id read as V_SD, V_SG and a positive source current.
 let ota_tail = @m.xdut.xlna.xota.xtail.msky130_fd_pr__pfet_01v8[vds]
+let ota_pair_l = @m.xdut.xlna.xota.xinp.msky130_fd_pr__pfet_01v8[vds]
+let ota_pair_r = @m.xdut.xlna.xota.xinn.msky130_fd_pr__pfet_01v8[vds]
+let ota_casi_l = @m.xdut.xlna.xota.xcasi_l.msky130_fd_pr__pfet_01v8[vds]
+let ota_casi_r = @m.xdut.xlna.xota.xcasi_r.msky130_fd_pr__pfet_01v8[vds]
 let ota_sink_l = @m.xdut.xlna.xota.xsink_l.msky130_fd_pr__nfet_01v8[vds]
 let ota_sink_r = @m.xdut.xlna.xota.xsink_r.msky130_fd_pr__nfet_01v8[vds]
 let ota_casn_l = @m.xdut.xlna.xota.xcasn_l.msky130_fd_pr__nfet_01v8[vds]
@@ -54,7 +58,7 @@ print output_source8_vsd
 
 * Print each V_DS with its margin over 4 Ut
 let worst_margin_v = 10
-foreach device ota_tail ota_sink_l ota_sink_r ota_casn_l ota_casn_r ota_casp_l ota_casp_r ota_top_l ota_top_r bias_mirror_n bias_source_vbnc bias_sink_vbpc bias_iref_stack buffer_tail_a buffer_tail_b buffer_load_out output_stack
+foreach device ota_tail ota_pair_l ota_pair_r ota_casi_l ota_casi_r ota_sink_l ota_sink_r ota_casn_l ota_casn_r ota_casp_l ota_casp_r ota_top_l ota_top_r bias_mirror_n bias_source_vbnc bias_sink_vbpc bias_iref_stack buffer_tail_a buffer_tail_b buffer_load_out output_stack
   let value = $device
   let margin = value - ut4_v
   echo vds_$device = $&value
