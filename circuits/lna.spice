@@ -147,8 +147,4 @@ xcomp_1 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcomp_2 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcomp_3 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
-* wire loads
-cwire_ain ain vss 50f
-cwire_inn inn vss 20f
-cwire_lout lout vss 30f
 .ends

@@ -28,12 +28,4 @@ xcasp_r out vbpc top_r vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 
 xtop_l top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 192 um2 for 1/f, W/L 3 keeps the mirror node above fold_l at slow
 xtop_r top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches xtop_l
 
-* wire loads
-cwire_tail tail vss 10f
-cwire_pair_l pair_l vss 10f
-cwire_pair_r pair_r vss 10f
-cwire_fold_l fold_l vss 10f
-cwire_fold_r fold_r vss 10f
-cwire_mirror mirror vss 5f
-cwire_out out vss 10f
 .ends
