@@ -5,27 +5,32 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit signoff test pending results review clean
+.PHONY: all channel bench unit layout signoff test pending results review clean
 
 all: channel
 
 # Run the channel bench at one corner
-channel:
+channel: layout
 	signoff sim signoff/fusrec.toml channel --corner $(CORNER) --samples 0
 
 # Run any bench at one corner: make bench BENCH=gain CORNER=slow
-bench:
+bench: layout
 	signoff sim signoff/fusrec.toml $(BENCH) --corner $(CORNER) --samples 0
 
 unit:
 	python3 -m pytest -q tests
+
+# Draw the lna core into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna.tcl < /dev/null
+	@test -s build/layout/lna.gds || { echo "layout: build/layout/lna.gds was not written"; exit 1; }
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # Sign off every configuration; SIGNOFF FAIL or ERROR exits non-zero
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
