@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit layout signoff test pending results review clean
+.PHONY: all channel bench unit layout signoff test pending results review crossings clean
 
 all: channel
 
@@ -43,6 +43,11 @@ test: unit pending signoff
 review:
 	@mkdir -p build
 	signoff run benches/review/review.toml -j 2 2>&1 | tee build/fusrec-review.signoff.log
+
+# Run the short benches at the crossings of the specification's ranges, outside CI
+crossings: layout
+	@mkdir -p build
+	signoff run benches/review/crossings.toml -j 3 2>&1 | tee build/fusrec-crossings.signoff.log
 
 # Print the README's results table from the last sign-off run
 results:

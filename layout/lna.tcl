@@ -172,19 +172,29 @@ proc mos {row name device w l nf x y terminals} {
         }
         lassign [dict get $terminals gate] net direction
         drop $net $joint [expr {$direction eq "up" ? $gate_top : $gate_bot}] $direction $row
-        foreach {bus bus_y sign} [list top $top_y 1 bot $bot_y -1] {
-            lassign [dict get $terminals $bus] net direction
-            set bus_x [free_column $net $direction $row $x $bx [expr {$sign * $offset}]]
-            via v1 $bus_x $bus_y
-            drop $net $bus_x $bus_y $direction $row
-        }
+
+        # body contact on the ring, at the end away from the gate joint
         set body [dict get $terminals body]
         if {[llength $body] == 2} {
             lassign $body net direction
             set ring_y [expr {$direction eq "up" ? $y + $by : $y - $by}]
-            via mcon $x $ring_y
-            via v1 $x $ring_y
-            drop $net $x $ring_y $direction $row
+            set ring_x [expr {$x - $side * ($bx - 0.3)}]
+            via mcon $ring_x $ring_y
+            via v1 $ring_x $ring_y
+            drop $net $ring_x $ring_y $direction $row
+        }
+        foreach {bus bus_y sign} [list top $top_y 1 bot $bot_y -1] {
+            lassign [dict get $terminals $bus] net direction
+            if {$direction eq "bridge"} {
+                set left_x [expr {$x - $bx - 0.6}]
+                rect m1 [expr {$left_x - 0.16}] [expr {$bus_y - 0.175}] $left [expr {$bus_y + 0.175}]
+                via v1 $left_x $bus_y
+                set row_y($name,left) [list $left_x $bus_y]
+                continue
+            }
+            set bus_x [free_column $net $direction $row $x $bx [expr {$sign * $offset}]]
+            via v1 $bus_x $bus_y
+            drop $net $bus_x $bus_y $direction $row
         }
         return
     }
@@ -342,8 +352,9 @@ for {set k 0} {$k < [llength $row_heights]} {incr k} {
 set channel_top($k) $y
 
 # Row 0: reset switch, pseudo-resistor, power-down clamp and their inverters
-# pr1 and the reset switch share inn at the spine under the array. The
-# inverters sit right of the reset switch, so rst_b never crosses inn.
+# pr1, the reset switch's dummy and the reset switch share inn at the spine
+# under the array. The inverters sit right of the reset switch, so rst_b
+# never crosses inn.
 set row0 {}
 for {set k 8} {$k >= 1} {incr k -1} {
     set left [expr {$k == 8 ? {lout down} : {pr bridge}}]
@@ -351,7 +362,8 @@ for {set k 8} {$k >= 1} {incr k -1} {
     set body [expr {$k == 1 ? {ref down} : {lout down}}]
     lappend row0 [list pr$k $pfet 1 1 1 [list gate {vpr up} left $left right $right body $body]]
 }
-lappend row0 [list rst $pfet 0.42 0.15 1 {gate {rst_b up} left {inn bridge} right {lout down} body {ref down}}]
+lappend row0 [list rst_dummy $pfet 2.1 0.15 1 {gate {rst up} left {inn bridge} right {inn bridge} body {ref down}}]
+lappend row0 [list rst $pfet 2.1 0.15 2 {mirrored 1 gate {rst_b up} top {inn bridge} bot {lout down} body {ref down}}]
 lappend row0 [list inv_rst_n $nfet 0.42 0.5 1 {gate {rst up} left {vss down} right {rst_b bridge} body {vss down}}]
 lappend row0 [list inv_rst_p $pfet 0.84 0.5 1 {gate {rst up} left {rst_b bridge} right {vdd down} body {vdd down}}]
 lappend row0 [list clamp_p $pfet 0.42 0.15 1 {gate {pd_b up} left {lout down} right {ref bridge} body {vdd down}}]
@@ -365,7 +377,7 @@ set joint_offset 0.0
 foreach spec $row0 {
     lassign $spec name device w l nf terminals
     lassign [cell_for $device $w $l $nf $terminals] cell bx by
-    if {$name eq "rst"} {set joint_offset [expr {$row0_width - 1.0}]}
+    if {$name eq "rst_dummy"} {set joint_offset [expr {$row0_width - 1.0}]}
     set row0_width [expr {$row0_width + 2 * $bx + 2.0}]
 }
 set row0_center [expr {$inn_x - $joint_offset + ($row0_width - 2.0) / 2.0}]
@@ -373,12 +385,19 @@ device_row 0 $row_center(0) $row0_center $row0
 for {set k 8} {$k >= 2} {incr k -1} {
     bridge pr$k pr[expr {$k - 1}]
 }
-bridge pr1 rst
+bridge pr1 rst_dummy
+bridge rst_dummy rst
 bridge inv_rst_n inv_rst_p
 bridge clamp_p clamp_n
 bridge inv_pd_n inv_pd_p
+# Join the dummy's two ends over it on metal 3
+lassign $row_y(rst_dummy,left) x1 y1
+lassign $row_y(rst_dummy,right) x2 y2
+via v2 $x2 $y2
+rect m3 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}]
+
 # Take each joined net off at the right-hand device's stub via
-foreach {right net} {rst inn inv_rst_p rst_b clamp_n ref inv_pd_p pd_b} {
+foreach {right net} {rst_dummy inn inv_rst_p rst_b clamp_n ref inv_pd_p pd_b} {
     set joint($net) $row_y($right,left)
 }
 foreach net {rst_b pd_b} {
@@ -557,7 +576,7 @@ foreach key [array names track_x] {
         lappend spine_ys($net) $track
     }
     set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$track - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$track + 0.2}]
+    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$track - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$track + 0.25}]
 }
 foreach net [array names spine_ys] {
     set ys [lsort -real $spine_ys($net)]
