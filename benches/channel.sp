@@ -44,7 +44,10 @@ vt3 t3 0 0
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
-cadc out 0 2p
+* Keep the ADC switch open, because the figures read out as a waveform. The adc
+* bench holds every sample within 20 uV of that waveform.
+.include adc.spice
+xadc out 0 adc sampling=0
 
 .control
 save v(out) v(elec) v(xdut.lout) v(xdut.xlna.inn)

@@ -28,7 +28,8 @@ vt3 t3 0 0
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
-cadc out 0 2p
+.include adc.spice
+xadc out 0 adc
 
 * Take the supply current from a transient, because a failed operating point
 * would silently become a transient one anyway.

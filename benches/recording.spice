@@ -32,4 +32,5 @@ vt3 t3 0 {vdd*floor(trim_code/8)}
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
-cadc out 0 2p
+.include adc.spice
+xadc out 0 adc

@@ -14,7 +14,8 @@ xdac counter vpr iref vdd vdd vdd 0 vdd 0 trim_dac
 vrefac refac counter dc 0 ac {1 - probing}
 xlna ain refac lout rst pd vpr vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
-cadc out 0 2p
+.include adc.spice
+xadc out 0 adc
 
 * Input side as in the channel, with a test source on the buffer's reference
 * In hold the auto-zero loop runs from buf through S_fb and C_H to top, the

@@ -12,35 +12,55 @@ xsource4 stack4 vbp stack3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 
 xsource5 stack5 vbp stack4 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource6 stack6 vbp stack5 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource7 stack7 vbp stack6 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource8 out vbp stack7 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource8 mid vbp stack7 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* follower and drain bootstrap
+* corner-setting follower and drain bootstrap
 * The follower's drain goes to vss through a second device whose gate is also on lout, so that the
 * follower's V_SD stays constant. Without it the L=0.2 follower loses 3% of its gain to drain-induced
 * barrier lowering; a longer follower would need too much V_SG for the current source's headroom.
-xfollower drain lout out out sky130_fd_pr__pfet_01v8 w=400 l=0.2 ad=116 as=116 pd=800.6 ps=800.6
+xfollower drain lout mid mid sky130_fd_pr__pfet_01v8 w=400 l=0.2 ad=116 as=116 pd=800.6 ps=800.6
 xbootstrap sink lout drain drain sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
-* power-down hold of out at vdd
-* In power-down out is held at vdd with the follower's path to vss open. At
-* wake the follower pulls out down fast, where the 7 nA source alone would
-* take about 700 us to lift it from vss.
+* corner capacitor, top plates on mid, bottom plates on vss
+* The follower's gm over this load sets the upper corner, because the buffer below isolates the ADC.
+xcorner_0 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+xcorner_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+xcorner_2 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+xcorner_3 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+
+* buffer bias, one pmos unit into an nmos diode
+xbuffer_ref ngate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit of the bias, 1 uA
+xbuffer_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* buffer sink, two diode copies
+xsink_a out ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_b out ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* buffer follower
+* The nmos sits in its own p-well in deep n-well with its body on out, because body effect would
+* take its gain to about 0.8. It shifts mid down by about 0.65 V, which leaves the sink its headroom.
+xbuffer_switch buffer_drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the buffer's path from vdd in power-down
+xbuffer buffer_drain mid out out sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* power-down hold of mid at vdd and of out at vss
+* In power-down mid is held at vdd with the follower's path to vss open. At
+* wake the follower pulls mid down fast, where the 7 nA source alone would
+* take about 1 ms to lift it from vss. out is held at vss with the buffer's
+* drain open, so an ADC that keeps sampling draws no charge from vdd.
 xinv_pd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C
 xinv_pd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
-xhold_up out pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, holds out against leakage only
+xhold_mid mid pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, holds mid against leakage only
+xhold_out out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 xsink_switch sink pd_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm in series with a 7 nA path
-
-* load capacitor, top plates on out, bottom plates on vss
-* four 15.65 um units make 2.0 pF
-xload_0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xload_1 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xload_2 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xload_3 out vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xoff_ngate ngate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 
 * wire loads
 cwire_lout lout vss 10f
+cwire_mid mid vss 20f
 cwire_out out vss 30f
 cwire_drain drain vss 5f
 cwire_sink sink vss 5f
+cwire_ngate ngate vss 5f
+cwire_buffer_drain buffer_drain vss 5f
 
 .ends output_stage

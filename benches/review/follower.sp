@@ -7,7 +7,8 @@ vref ref 0 {vdd/2}
 xibias vdd ibias bias_source
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
 xout lout out vbp pd vdd 0 output_stage
-cadc out 0 2p
+.include ../adc.spice
+xadc out 0 adc
 vpd pd 0 0
 
 * Drive lout around its rest level at ref
