@@ -22,7 +22,8 @@ xfollower drain lout mid mid sky130_fd_pr__pfet_01v8 w=400 l=0.2 ad=116 as=116 p
 xbootstrap sink lout drain drain sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
 * corner capacitor, top plates on mid, bottom plates on vss
-* The follower's gm over this load sets the upper corner, because the buffer below isolates the ADC.
+* Four 21.35 um units make 3.7 pF. With the follower's gm they set the upper corner, 7.5 kHz
+* at tt, because the buffer below keeps the ADC's sampling capacitor off mid.
 xcorner_0 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
 xcorner_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
 xcorner_2 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
@@ -30,17 +31,20 @@ xcorner_3 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
 
 * buffer bias, one pmos unit into an nmos diode
 xbuffer_ref ngate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit of the bias, 1 uA
-xbuffer_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * buffer sink, two diode copies
-xsink_a out ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_b out ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wide for weak inversion, so that the 2 uA holds with out down to 0.15 V at ss 1.62 V 70 C.
+xsink_a out ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink_b out ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * buffer follower
-* The nmos sits in its own p-well in deep n-well with its body on out, because body effect would
-* take its gain to about 0.8. It shifts mid down by about 0.65 V, which leaves the sink its headroom.
+* The nmos sits in its own p-well in deep n-well with its body on out, because with its body on
+* vss its gain would be 0.83. It shifts mid down by about 0.6 V, which leaves the sink its
+* headroom, where a pmos follower would take out above vdd at slow. It recharges the ADC's
+* 2 pF within about 0.6 us of each acquisition's start.
 xbuffer_switch buffer_drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the buffer's path from vdd in power-down
-xbuffer buffer_drain mid out out sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbuffer buffer_drain mid out out sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=4 for a gain of 0.995
 
 * power-down hold of mid at vdd and of out at vss
 * In power-down mid is held at vdd with the follower's path to vss open. At
