@@ -7,7 +7,9 @@ fusrec output under the ADC's sampling kick
 * Acquisitions at 30 kS/s start adc_start into each period and last
 * adc_acquire. Only samples from adc_first on are judged: the run starts from
 * the operating point with the ADC reset, and the kick's build-up on the
-* corner-setting node (time constant 21 us) is over long before.
+* corner-setting node (time constant 21 us) is over long before. Each sample
+* is read as the switch starts to open, before the switch's own charge
+* injection, which is the ADC's error and not the output stage's.
 .param adc_period={1/30k} adc_start=1u adc_acquire=2u adc_first=0.5m
 
 * Supplies and reference
