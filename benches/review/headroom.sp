@@ -52,13 +52,14 @@ print buffer_pair_plus_ua buffer_pair_minus_ua
 
 * Read the output stage source
 * The eight series devices act as one long device, so the whole stack needs the 4 Ut.
-let output_stack = v(vdd) - v(out)
-let output_source8_vsd = v(xdut.xout.stack7) - v(out)
+let output_stack = v(vdd) - v(xdut.xout.mid)
+let output_source8_vsd = v(xdut.xout.stack7) - v(xdut.xout.mid)
+let output_buffer_sink = v(out)
 print output_source8_vsd
 
 * Print each V_DS with its margin over 4 Ut
 let worst_margin_v = 10
-foreach device ota_tail ota_pair_l ota_pair_r ota_casi_l ota_casi_r ota_sink_l ota_sink_r ota_casn_l ota_casn_r ota_casp_l ota_casp_r ota_top_l ota_top_r bias_mirror_n bias_source_vbnc bias_sink_vbpc bias_iref_stack buffer_tail_a buffer_tail_b buffer_load_out output_stack
+foreach device ota_tail ota_pair_l ota_pair_r ota_casi_l ota_casi_r ota_sink_l ota_sink_r ota_casn_l ota_casn_r ota_casp_l ota_casp_r ota_top_l ota_top_r bias_mirror_n bias_source_vbnc bias_sink_vbpc bias_iref_stack buffer_tail_a buffer_tail_b buffer_load_out output_stack output_buffer_sink
   let value = $device
   let margin = value - ut4_v
   echo vds_$device = $&value
