@@ -24,9 +24,13 @@ vdd vdd 0 {vdd}
 vcounter counter 0 {vdd/2}
 xibias vdd ibias bias_source
 
-* Electrode, test spike and stimulus
+* Electrode, half-cell offset, test spike and stimulus
+* elec_offset is the electrode's DC level against ref, in series inside the
+* electrode, so the restore has to return it there.
+.param elec_offset=0
 xelec elec tissue electrode
-vspike tissue counter pwl(0 0 {tspike1} 0 {tspike1+20u} 100u {tspike1+250u} 100u {tspike1+290u} -100u
+vhalfcell tissue halfcell dc {elec_offset}
+vspike halfcell counter pwl(0 0 {tspike1} 0 {tspike1+20u} 100u {tspike1+250u} 100u {tspike1+290u} -100u
 + {tspike1+520u} -100u {tspike1+540u} 0)
 xstim counter elec stimulator tstart={tstim}
 
@@ -55,7 +59,8 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 cadc out 0 2p
 
 .control
-save v(out) v(elec) v(counter) v(xelec.interface) v(xdut.xsh.top) v(xdut.xsh.buf) v(xdut.lout) v(xdut.xlna.inn)
+save v(out) v(elec) v(counter) v(vdd) v(xelec.interface) v(xdut.xsh.top) v(xdut.xsh.buf) v(xdut.lout) v(xdut.xlna.inn)
+save v(xdut.xsh.zero_t) v(xdut.xsh.late_t)
 
 * Print the operating point of inn and lout
 op
@@ -108,6 +113,33 @@ let pedestal_mv = hold_error_mv - top_return_mv
 let elec_error_mv = 1e3*(elec_release - elec_before)
 let interface_error_mv = 1e3*(interface_release - interface_before)
 print buffer_offset_mv top_return_mv pedestal_mv hold_error_mv elec_error_mv interface_error_mv
+
+* Check the order of the S/H switches
+* At the sample S_zero must open before S_in and S_fb switch, and on the way
+* back to track it must close only after they have, or it shorts C_H.
+meas tran supply find v(vdd) at=$&tbefore
+let threshold = supply/2
+meas tran zero_open when v(xdut.xsh.zero_t)=$&threshold fall=1 from=$&tblank
+meas tran input_open when v(xdut.xsh.late_t)=$&threshold fall=1 from=$&tblank
+meas tran input_close when v(xdut.xsh.late_t)=$&threshold rise=1 from=$&trestore
+meas tran zero_close when v(xdut.xsh.zero_t)=$&threshold rise=1 from=$&trestore
+let sample_gap_ns = 1e9*(input_open - zero_open)
+let return_gap_ns = 1e9*(zero_close - input_close)
+print sample_gap_ns return_gap_ns
+
+* Check that no switch on elec conducts during the first phase
+* The interface must keep the whole charge of the first phase, 397.5 pC up to
+* the zero crossing of the current, less a share of 0.05 % that the 200 MOhm
+* leaks. A switch that opens under the electrode's swing shows here as lost
+* charge.
+let tstim = tblank + 50u
+let tcross = tstim + 202.5u
+meas tran interface_stim find v(xelec.interface) at=$&tstim
+meas tran interface_cross find v(xelec.interface) at=$&tcross
+meas tran elec_peak max v(elec) from=$&tstim to=$&tcross
+let elec_peak_mv = 1e3*(elec_peak - ref_before)
+let stimulus_charge_pct = 100*(interface_cross - interface_stim)*1n/397.5p
+print elec_peak_mv stimulus_charge_pct
 
 * Estimate the electrode discharge time constant
 * The interface settles toward the held level on buf, so two points on the way

@@ -3,10 +3,8 @@
 .subckt sample_hold elec ain ref track rec drive discharge vbn vdd vss
 
 * control inverters
-* The track chain has a third stage so that each dummy turns on only after its main device is off.
 xtrack_invert track track_b vdd vss sample_hold_inverter
 xtrack_restore track_b track_t vdd vss sample_hold_inverter
-xtrack_delay track_t track_bd vdd vss sample_hold_inverter
 xrec_invert rec rec_b vdd vss sample_hold_inverter
 xrec_restore rec_b rec_t vdd vss sample_hold_inverter
 xdrive_invert drive drive_b vdd vss sample_hold_inverter
@@ -22,16 +20,27 @@ xlate_load late_bs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xlate_restore late_bs late_t vdd vss sample_hold_inverter
 xlate_invert late_t late_b vdd vss sample_hold_inverter
 
+* S_zero enable
+* S_zero opens with track, but closes only after S_in and S_fb have switched back. Closed
+* together with S_fb it would short C_H, and the electrode would then recharge C_H to its
+* distance from ref, 0.2 mV on the 1 nF interface for a 100 mV offset. The slow edge is the
+* rising one of zero_ds. The third stage turns each dummy on only after its main device is off.
+xzero_slow late_b zero_ds vdd vss sample_hold_slow_inverter
+xzero_load zero_ds vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xzero_gate track_t zero_ds zero_b vdd vss sample_hold_nand
+xzero_restore zero_b zero_t vdd vss sample_hold_inverter
+xzero_delay zero_t zero_bd vdd vss sample_hold_inverter
+
 * S_zero, top to buf
 * Opening it is the sampling instant, so its net injection onto top is the pedestal.
 * W=2 keeps the tracking time constant through S_in, C_H and buf under 1 us at slow, where
 * each of the two gates peaks near 130 kOhm.
-xzero_n top track_t buf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzero_p top track_b buf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzero_n top zero_t buf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzero_p top zero_b buf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half-size dummies on top
-xdummy_n top track_bd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_p top track_t top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy_n top zero_bd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy_p top zero_t top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S_in, elec to bottom, closed in track
 * sized as S_zero, because the two are in series while tracking
@@ -51,26 +60,51 @@ xhold_1 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xhold_2 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xhold_3 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
-* hold buffer tail, two vbn units
+* hold buffer tail, three vbn units
+* One unit's current comes back into tail through the vcn diode, so the pair runs at 1 uA a side.
 xtail_a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail_b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold buffer input pair
 * W/L=20 keeps each side in weak inversion at 1 uA, so 1/gm is about 40 kOhm. The pair's gate
 * capacitance is kept small because it loads top and divides the feedback through C_H.
-xpair_plus mirror ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_minus buf top tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_plus plus_drain ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_minus minus_drain top tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* hold buffer cascodes
+* They raise the gain to about 80 dB, so a restore leaves about 10 uV of the electrode's distance
+* from ref on the electrode. They also take buf off the pair's drain, whose gate-drain capacitance
+* would otherwise add a part of that distance to the sample on top.
+xcascode_n_plus mirror vcn plus_drain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_n_minus buf vcn minus_drain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_p_plus mirror vcp plus_source vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode_p_minus buf vcp minus_source vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold buffer mirror load
-* wide for a low V_SG and long for output resistance, because the two sides differ in V_SD by up to 0.3 V
-xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload_out buf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* short for a low V_SG, which leaves the left NMOS cascode 0.2 V at slow
+xload_diode plus_source mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_out minus_source mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* PMOS cascode bias
+* The triode device over a replica of the cascode holds the load's V_SD near 0.25 V.
+xvcp_triode vcp_mid vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcp_diode vcp vcp vcp_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvcp_sink vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS cascode bias
+* A copy of the vcp leg feeds a long NMOS diode that stands on tail, so vcn follows ref
+* and the pair keeps about 0.18 V of V_DS at every corner.
+xvcn_triode vcn_mid vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcn_source vcn vcp vcn_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvcn_diode vcn vcn tail vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold buffer compensation
 * In the first slot of a blank the auto-zero loop drives only its own parasitics and crosses over
-* near 6 MHz with 57 degrees at slow, so 1.2 pF is switched onto buf while drive is low. It is
-* off while buf drives C1, because there it costs the LNA's reset loop 4 degrees. The switch's
-* resistance adds a zero in the tens of MHz.
+* near 10 MHz with 41 degrees at slow, so 1.2 pF is switched onto buf while drive is low. It is
+* off while buf drives C1, because there it costs the LNA's reset loop 3 degrees at slow. With
+* buf 0.1 V over ref at slow both halves of the switch are weak, and the loop crosses over near
+* 6 MHz, still with 95 degrees.
 xcompensate_n buf drive_b compensate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcompensate_p buf drive_t compensate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcompensate compensate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ bottom plate on vss
@@ -100,6 +134,12 @@ cwire_top top vss 5f
 cwire_bottom bottom vss 20f $ metal 3 plate over the substrate
 cwire_mirror mirror vss 2f
 cwire_tail tail vss 2f
+cwire_plus_drain plus_drain vss 2f
+cwire_minus_drain minus_drain vss 2f
+cwire_plus_source plus_source vss 2f
+cwire_minus_source minus_source vss 2f
+cwire_vcp vcp vss 5f
+cwire_vcn vcn vss 5f
 
 .ends sample_hold
 
@@ -118,3 +158,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sample_hold_slow_inverter
+
+* switch gate
+* long channels for low leakage, as the inverters
+.subckt sample_hold_nand a b y vdd vss
+xn_a y a stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_b stack b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_a y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_b y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sample_hold_nand
