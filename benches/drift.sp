@@ -128,10 +128,10 @@ let return_gap_ns = 1e9*(zero_close - input_close)
 print sample_gap_ns return_gap_ns
 
 * Check that no switch on elec conducts during the first phase
-* The interface must keep the whole charge of the first phase, 397.5 pC up to
-* the zero crossing of the current, less a share of 0.05 % that the 200 MOhm
-* leaks. A switch that opens under the electrode's swing shows here as lost
-* charge.
+* The interface must keep the charge of the first phase, 397.5 pC up to the
+* zero crossing of the current, less about 0.05 % that the 200 MOhm leaks and
+* 0.03 % that the wiring and junctions on elec take. A switch that conducts
+* under the electrode's swing shows here as more lost charge.
 let tstim = tblank + 50u
 let tcross = tstim + 202.5u
 meas tran interface_stim find v(xelec.interface) at=$&tstim
