@@ -130,6 +130,26 @@ def wake_figures(time, out, params, recording_level):
     return {"settle_uv": max(settle) / NOMINAL_GAIN * 1e6}
 
 
+def vpr_figures(time, vpr, params, recording_vpr):
+    """Worst distance of the pseudo-resistor gate from its recording level, 500 us to 1 ms after release."""
+    release = params["twake"]
+    error = [abs(v - recording_vpr) for t, v in zip(time, vpr) if release + 500e-6 <= t <= release + 1e-3]
+    if len(error) < 10:
+        raise FigureError("too few vpr points from 500 us to 1 ms after release")
+    return {"vpr_error_mv": max(error) * 1e3}
+
+
+def startup_figures(time, iref, params, steady_level, band=1e-3, wait=10e-3):
+    """Distance of the dac reference from its steady level after the supply ramp, and its settling time."""
+    ramp_end = params["trise"]
+    error = abs(value_at(time, iref, ramp_end + wait) - steady_level)
+    outside = [t for t, v in zip(time, iref) if t >= ramp_end and abs(v - steady_level) > band]
+    if len([t for t in time if t >= ramp_end]) < 10:
+        raise FigureError("too few points after the supply ramp")
+    settle = (outside[-1] - ramp_end) if outside else 0.0
+    return {"iref_error_mv": error * 1e3, "settle_ms": settle * 1e3}
+
+
 def trim_corners(text):
     """Lower corners by label and code from the lines the trim deck printed."""
     corners = {}
@@ -166,12 +186,15 @@ def recording_level_from_log(path, name):
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read(), flags=re.M)
     if not found:
         raise FigureError(f"{path}: no {name} printed")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise FigureError(f"{path}: unparsed {name}: {found[-1]!r}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "wake", "trim"])
+    parser.add_argument("bench", choices=["channel", "wake", "sleep", "startup", "trim"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -182,12 +205,18 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
             return 0
         params = deck_params(os.path.join(args.dir, "run.sp"))
-        time, (out,) = read_wrdata(os.path.join(args.dir, f"{args.bench}.txt"), 1)
         if args.bench == "channel":
+            time, (out,) = read_wrdata(os.path.join(args.dir, "channel.txt"), 1)
             figures = channel_figures(time, out, params)
+        elif args.bench == "startup":
+            time, (iref,) = read_wrdata(os.path.join(args.dir, "startup.txt"), 1)
+            level = recording_level_from_log(os.path.join(args.dir, "run.log"), "steady_iref")
+            figures = startup_figures(time, iref, params, level)
         else:
-            level = recording_level_from_log(os.path.join(args.dir, "run.log"), "recording_out")
-            figures = wake_figures(time, out, params, level)
+            time, (out, vpr) = read_wrdata(os.path.join(args.dir, f"{args.bench}.txt"), 2)
+            log = os.path.join(args.dir, "run.log")
+            figures = wake_figures(time, out, params, recording_level_from_log(log, "recording_out"))
+            figures |= vpr_figures(time, vpr, params, recording_level_from_log(log, "recording_vpr"))
     except (OSError, FigureError, KeyError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

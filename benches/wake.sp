@@ -38,14 +38,15 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 cadc out 0 2p
 
 .control
-save v(out) v(xdut.lout) v(xdut.xlna.inn)
+save v(out) v(xdut.vpr) v(xdut.lout) v(xdut.xlna.inn)
 op
 let recording_out = v(out)
+let recording_vpr = v(xdut.vpr)
 let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
-print recording_out op_lout_minus_inn_mv
+print recording_out recording_vpr op_lout_minus_inn_mv
 alterparam asleep=1
 reset
 tran 1u 1.2m
-wrdata wake.txt v(out)
+wrdata wake.txt v(out) v(xdut.vpr)
 .endc
 .end

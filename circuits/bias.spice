@@ -23,11 +23,78 @@ xsink_vbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=
 xcasp_rep vbpc vbpc vbpc_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota pmos cascode density at 0.5 uA
 xtopp_rep vbpc_mid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the top mirror near 0.23 V V_SD
 
-* dac reference, a series stack of four at about 1/100 of the pmos unit
-xiref_1 iref_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of four, narrow-width Vt shift included
-xiref_2 iref_2 vbp iref_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of four
-xiref_3 iref_3 vbp iref_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of four
-xiref_4 iref vbp iref_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of four
+* dac reference, not cut by pd
+* The trim dac runs on in power-down, so that vpr and the dac's own gates keep their recording
+* levels and the lower corner is set at wake. The current is a fixed multiple of the specific
+* current of the string below, about 0.57 nA a branch, and follows neither supply nor threshold.
+
+* weak-inversion pair, 4:1, puts U_T ln 4 across the string's resistor part
+xref_diode0 ref_g ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, weak inversion
+xref_diode1 ref_g ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, weak inversion
+xref_diode2 ref_g ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, weak inversion
+xref_pair0 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair1 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair2 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair3 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair4 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair5 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair6 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair7 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair8 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair9 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair10 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_pair11 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+
+* string: eight units from vdd to ref_x beside a sixteen-unit diode, both gated by ref_h
+* Twice the diode's W/L in the resistor part puts both in moderate inversion, where the ratio
+* fixes the inversion level.
+xref_res1 ref_r1 ref_h vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res2 ref_r2 ref_h ref_r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res3 ref_r3 ref_h ref_r2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res4 ref_r4 ref_h ref_r3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res5 ref_r5 ref_h ref_r4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res6 ref_r6 ref_h ref_r5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res7 ref_r7 ref_h ref_r6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_res8 ref_x ref_h ref_r7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set1 ref_s1 ref_h vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set2 ref_s2 ref_h ref_s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set3 ref_s3 ref_h ref_s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set4 ref_s4 ref_h ref_s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set5 ref_s5 ref_h ref_s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set6 ref_s6 ref_h ref_s5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set7 ref_s7 ref_h ref_s6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set8 ref_s8 ref_h ref_s7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set9 ref_s9 ref_h ref_s8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set10 ref_s10 ref_h ref_s9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set11 ref_s11 ref_h ref_s10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set12 ref_s12 ref_h ref_s11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set13 ref_s13 ref_h ref_s12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set14 ref_s14 ref_h ref_s13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set15 ref_s15 ref_h ref_s14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xref_set16 ref_h ref_h ref_s15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+
+* cascoded nmos mirror, one leg a branch
+* The wide cascodes on the same gate hold every sink at about 0.13 V, because a 3% ratio error
+* between the legs moves the current by about 30%.
+xref_sink_a ref_ma ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion
+xref_casc_a ref_n ref_n ref_ma vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 times the sink's W/L
+xref_sink_b ref_mb ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion
+xref_casc_b ref_g ref_n ref_mb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 times the sink's W/L
+xref_sink_c ref_mc ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion
+xref_casc_c ref_h ref_n ref_mc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 times the sink's W/L
+
+* output to the dac, two thirds of a branch
+xref_out0 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xref_out1 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+
+* start-up
+* The capacitor lifts ref_kick with vdd at power-up, and the leakage of the off pmos keeps it
+* high while the reference has no current. Once ref_n rises, the sense device pulls it low.
+xstart_pull ref_kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, leakage only
+xstart_kick ref_kick vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xstart_sense ref_kick ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outweighs the pull leakage at every corner
+xstart_g ref_g ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xstart_h ref_h ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the string's gate is slow alone
 
 * power-down clamps
 xoff_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -41,4 +108,8 @@ cwire_vbp vbp vss 20f
 cwire_vbnc vbnc vss 20f
 cwire_vbpc vbpc vss 20f
 cwire_iref iref vss 20f
+cwire_ref_g ref_g vss 10f
+cwire_ref_h ref_h vss 10f
+cwire_ref_n ref_n vss 10f
+cwire_ref_x ref_x vss 5f
 .ends

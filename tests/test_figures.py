@@ -67,6 +67,109 @@ def test_wake_takes_worst_deviation_in_window():
     assert figures.wake_figures(time, out, PARAMS, level)["settle_uv"] == pytest.approx(100.0, rel=0.01)
 
 
+def vpr_wave(level, offsets):
+    """vpr at its level, 80 mV off until 540 us, plus single-point offsets at given instants."""
+    time = [index * 1e-6 for index in range(1200)]
+    vpr = []
+    for t in time:
+        value = level - (0.08 if t < 540e-6 else 0.0)
+        for instant, offset in offsets:
+            if abs(t - instant) < 1e-9:
+                value += offset
+        vpr.append(value)
+    return time, vpr
+
+
+def test_vpr_error_takes_worst_in_window():
+    time, vpr = vpr_wave(0.56, [(600e-6, 2e-3), (900e-6, -5e-3)])
+    assert figures.vpr_figures(time, vpr, PARAMS, 0.56)["vpr_error_mv"] == pytest.approx(5.0, rel=1e-6)
+    time, vpr = vpr_wave(0.56, [(600e-6, -5e-3), (900e-6, 2e-3)])
+    assert figures.vpr_figures(time, vpr, PARAMS, 0.56)["vpr_error_mv"] == pytest.approx(5.0, rel=1e-6)
+    time, vpr = vpr_wave(0.56, [(600e-6, 5e-3), (900e-6, -2e-3)])
+    assert figures.vpr_figures(time, vpr, PARAMS, 0.56)["vpr_error_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_vpr_error_of_a_steady_offset_in_millivolts():
+    time = [index * 1e-6 for index in range(1200)]
+    for level in (0.554, 0.566):
+        vpr = [level] * len(time)
+        assert figures.vpr_figures(time, vpr, PARAMS, 0.56)["vpr_error_mv"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_vpr_error_needs_the_window():
+    time = [index * 1e-6 for index in range(500)]
+    with pytest.raises(figures.FigureError):
+        figures.vpr_figures(time, [0.56] * len(time), PARAMS, 0.56)
+
+
+def write_wake_run(folder, log, columns=2):
+    (folder / "run.sp").write_text(".param asleep=0 twake=50u tr=5n\n")
+    rows = []
+    for index in range(1200):
+        t = index * 1e-6
+        values = [1.2225, 0.5605][:columns]
+        rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in values))
+    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_wake_main_prints_both_figures(tmp_path, capsys):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n")
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_uv"]) == pytest.approx(0.1e-3 / 89.1 * 1e6, rel=1e-3)
+    assert float(printed["vpr_error_mv"]) == pytest.approx(5.5, rel=1e-3)
+
+
+def test_wake_main_fails_without_recording_vpr(tmp_path):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\n")
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_main_fails_on_garbled_recording_vpr(tmp_path):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = nan?\n")
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_main_fails_without_the_vpr_column(tmp_path):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n", columns=1)
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def startup_wave(steady, start_offset, tau, end=20e-3, step=10e-6):
+    params = {"trise": 100e-6}
+    time = [index * step for index in range(int(end / step) + 1)]
+    iref = []
+    for t in time:
+        if t < params["trise"]:
+            iref.append(steady + start_offset * 2)
+        else:
+            iref.append(steady + start_offset * math.exp(-(t - params["trise"]) / tau))
+    return time, iref, params
+
+
+def test_startup_known_answer():
+    # 50 mV decaying with 1 ms is inside 1 mV after ln(50) ms, and 0.0023 mV off after 10 ms
+    for offset in (0.05, -0.05):
+        time, iref, params = startup_wave(0.35, offset, 1e-3)
+        result = figures.startup_figures(time, iref, params, 0.35)
+        assert result["settle_ms"] == pytest.approx(math.log(50), abs=0.02)
+        assert result["iref_error_mv"] == pytest.approx(50 * math.exp(-10), rel=0.01)
+
+
+def test_startup_that_never_settles_runs_to_the_end():
+    time, iref, params = startup_wave(0.35, 0.036, 1.0)
+    result = figures.startup_figures(time, iref, params, 0.35)
+    assert result["settle_ms"] == pytest.approx(19.9, abs=0.02)
+    assert result["iref_error_mv"] > 30
+
+
+def test_startup_needs_points_after_the_ramp():
+    time, iref, params = startup_wave(0.35, 0.05, 1e-3, end=150e-6)
+    with pytest.raises(figures.FigureError):
+        figures.startup_figures(time, iref, params, 0.35)
+
+
 def test_deck_params_evaluate_in_order(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(".param tblank=2.5m tr=5n\n.param tstim={tblank+50u} tend={tstim+405u}\n")

@@ -1,0 +1,52 @@
+fusrec power-up of the dac reference
+.include electrode.spice
+.include ../circuits/fusrec.spice
+
+* Timeline
+* ramp = 0 gives the operating point on a steady supply, ramp = 1 the run
+* from 0 V with the supply rising in 100 us. pd follows the supply, as the
+* sequencer holds the channel asleep at power-on, so the bias legs give the
+* dac reference no help.
+.param ramp=0 trise=100u
+
+* Supplies and reference
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vcounter counter 0 pwl(0 {vdd*(1-ramp)/2} {trise} {vdd/2})
+xibias vdd ibias bias_source
+xelec elec counter electrode
+
+* Power-down state through 1 kOhm
+vpd pd_s 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vrst rst_s 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vtrack track_s 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vrec rec_s 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vdrive drive_s 0 0
+vdis dis_s 0 0
+rpd pd_s pd 1k
+rrst rst_s rst 1k
+rtrack track_s track 1k
+rrec rec_s rec 1k
+rdrive drive_s drive 1k
+rdis dis_s discharge 1k
+
+* Trim code 7
+vt0 t0 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vt1 t1 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vt2 t2 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vt3 t3 0 0
+
+* Channel and ADC sampling capacitor
+xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
+cadc out 0 2p
+
+.control
+save v(xdut.iref)
+op
+let steady_iref = v(xdut.iref)
+print steady_iref
+alterparam ramp=1
+reset
+tran 10u 20m
+wrdata startup.txt v(xdut.iref)
+.endc
+.end
