@@ -4,9 +4,9 @@ fusrec power-up of the dac reference
 
 * Timeline
 * ramp = 0 gives the operating point on a steady supply, ramp = 1 the run
-* from 0 V with the supply rising in 100 us. pd follows the supply, as the
-* sequencer holds the channel asleep at power-on, so the bias legs give the
-* dac reference no help.
+* from 0 V with the supply rising in 100 us. pd rises with the supply, so the
+* bias legs stay cut and only the reference's own start-up can bring up the
+* trim dac.
 .param ramp=0 trise=100u
 
 * Supplies and reference

@@ -24,11 +24,11 @@ xcasp_rep vbpc vbpc vbpc_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16
 xtopp_rep vbpc_mid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the top mirror near 0.23 V V_SD
 
 * dac reference, not cut by pd
-* The trim dac runs on in power-down, so that vpr and the dac's own gates keep their recording
-* levels and the lower corner is set at wake. The current is a fixed multiple of the specific
-* current of the string below, about 0.57 nA a branch, and follows neither supply nor threshold.
+* The trim dac runs on in power-down from this self-biased reference, so vpr and the dac's own
+* gates keep their recording levels and the lower corner needs no settling at wake. The reference
+* and the dac draw about 2.5 nA.
 
-* weak-inversion pair, 4:1, puts U_T ln 4 across the string's resistor part
+* weak-inversion pair, 4:1
 xref_diode0 ref_g ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, weak inversion
 xref_diode1 ref_g ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, weak inversion
 xref_diode2 ref_g ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, weak inversion
@@ -45,9 +45,10 @@ xref_pair9 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16
 xref_pair10 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xref_pair11 ref_n ref_g ref_x vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 
-* string: eight units from vdd to ref_x beside a sixteen-unit diode, both gated by ref_h
-* Twice the diode's W/L in the resistor part puts both in moderate inversion, where the ratio
-* fixes the inversion level.
+* resistor string and its diode string
+* The pair puts U_T ln 4 across the eight-unit string, whose W/L is twice the diode string's on the
+* same gate. That holds both in moderate inversion at a level the ratios alone set, so the branch
+* current, about 0.57 nA, scales with the units' specific current and not with threshold or supply.
 xref_res1 ref_r1 ref_h vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 xref_res2 ref_r2 ref_h ref_r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 xref_res3 ref_r3 ref_h ref_r2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
@@ -74,8 +75,8 @@ xref_set15 ref_s15 ref_h ref_s14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12
 xref_set16 ref_h ref_h ref_s15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 
 * cascoded nmos mirror, one leg a branch
-* The wide cascodes on the same gate hold every sink at about 0.13 V, because a 3% ratio error
-* between the legs moves the current by about 30%.
+* Wide cascodes on the sinks' gate hold every sink drain near 0.13 V. Without them the legs differ
+* by 3% across the supply range, which moves the current by 30%.
 xref_sink_a ref_ma ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion
 xref_casc_a ref_n ref_n ref_ma vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 times the sink's W/L
 xref_sink_b ref_mb ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion
@@ -88,8 +89,9 @@ xref_out0 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 xref_out1 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 
 * start-up
-* The capacitor lifts ref_kick with vdd at power-up, and the leakage of the off pmos keeps it
-* high while the reference has no current. Once ref_n rises, the sense device pulls it low.
+* The capacitor lifts ref_kick with vdd at power-up and the off pmos's leakage holds it up while
+* the reference carries no current, so both gates of the loop are pulled low. Once ref_n rises the
+* sense device takes ref_kick to vss.
 xstart_pull ref_kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, leakage only
 xstart_kick ref_kick vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xstart_sense ref_kick ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outweighs the pull leakage at every corner
