@@ -3,7 +3,7 @@
 .subckt lna ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss
 
 * amplifier
-xota ref inn lout vbp vbpc vbn vbnc vdd vss ota
+xota ref inn lout vbp vbpc vbn vbnc pd_b vdd vss ota
 
 * input capacitor, 100 units, top plates on inn, bottom plates on ain
 xc1_00 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7

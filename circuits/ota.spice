@@ -1,8 +1,13 @@
 * folded-cascode ota
-.subckt ota inp inn out vbp vbpc vbn vbnc vdd vss
+.subckt ota inp inn out vbp vbpc vbn vbnc pd_b vdd vss
 
 * tail
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight vbp units, 8 uA
+
+* power-down hold of tail at vdd
+* With the bias cut, tail, the pair's drains and the fold nodes would float, and the
+* power-down operating point then converges only through ngspice's transient fallback.
+xtail_off tail pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage, off in recording
 
 * input pair, well at the common source
 xinp pair_l inp tail tail sky130_fd_pr__pfet_01v8 w=1120 l=0.18 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06 $ short L for V_SG <= 0.6 V at slow, 202 um2 for 1/f

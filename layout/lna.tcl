@@ -370,6 +370,7 @@ lappend row0 [list clamp_p $pfet 0.42 0.15 1 {gate {pd_b up} left {lout down} ri
 lappend row0 [list clamp_n $nfet 0.42 0.15 1 {gate {pd up} left {ref bridge} right {lout down} body {vss down}}]
 lappend row0 [list inv_pd_n $nfet 0.42 0.5 1 {gate {pd up} left {vss down} right {pd_b bridge} body {vss down}}]
 lappend row0 [list inv_pd_p $pfet 0.84 0.5 1 {gate {pd up} left {pd_b bridge} right {vdd down} body {vdd down}}]
+lappend row0 [list tail_off $pfet 0.42 0.5 1 {gate {pd_b up} left {vdd down} right {tail down} body {vdd down}}]
 
 # Centre the pr1 to reset-switch joint on the inn spine
 set row0_width 0.0
