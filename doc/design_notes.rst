@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut of the channel was built, with its cause and its fix. Figures are from the schematic netlists. A figure marked "sign-off run" comes from ``signoff run signoff/fusrec.toml``; a figure marked "review run" comes from ``make review`` (the configuration in benches/review); a figure marked "block run" comes from a run of one block made while it was built, which is not kept as a bench.
+These notes keep each design failure met while the channel was built, with its cause and its fix. A figure marked "sign-off run" comes from ``signoff run signoff/fusrec.toml``; a figure marked "review run" comes from ``make review`` (the configuration in benches/review); a figure marked "signoff sim" comes from ``signoff sim signoff/fusrec.toml BENCH --corner C --samples 0``, one bench at one corner without mismatch; a figure marked "crossings run" comes from ``make crossings``; a figure marked "block run" comes from a run of one block made while it was built, which is not kept as a bench. Figures in the sections on the first cut are from its schematic netlists. Later figures are on the drawn and extracted lna core with the other blocks as schematics, unless they say otherwise.
 
 gmin
 ----
@@ -37,7 +37,7 @@ The OTA's input pair first had L = 0.25 um. At ss, 1.62 V, 0 C its V_SG at 4 uA 
 Reset-loop phase margin
 -----------------------
 
-With rst closed during a stimulus, ain is driven by the hold buffer instead of the electrode, and the LNA's feedback factor rises from C2 / (C1 + C2) towards one. The loop then had 48 degrees of phase margin at tt (stability bench on that netlist), below the specification's 60 degrees. A reset switch of half the width barely changed it, because the OTA's own output pole sets the margin. A 3.6 pF MIM capacitor (42 um x 42 um) on lout lowers the loop's crossover, and the worst margin of the loop is now 81.9 degrees at tt, 66.1 degrees at slow and 82.0 degrees at fast (sign-off run, stability bench).
+With rst closed during a stimulus, ain is driven by the hold buffer instead of the electrode, and the LNA's feedback factor rises from C2 / (C1 + C2) towards one. The loop then had 48 degrees of phase margin at tt (stability bench on that netlist), below the specification's 60 degrees. A reset switch of half the width barely changed it, because the OTA's own output pole sets the margin. A 3.6 pF MIM capacitor on lout lowers the loop's crossover, and the worst margin of that loop was 81.9 degrees at tt, 66.1 degrees at slow and 82.0 degrees at fast (sign-off run on the first cut, stability bench). The reset loop with ain on the electrode needed more, described below.
 
 Power-down current
 ------------------
@@ -47,16 +47,14 @@ The first power-down run drew 269 nA at the fast corner against the 100 nA limit
 Wake and the output in power-down
 ---------------------------------
 
-The first wake run settled 4.9 mV away from the recording level (wake bench on that netlist). In power-down the follower's 7 nA source was off while its path to vss was not, so out fell to about 0 V, and at wake the 7 nA source had to slew out and both 2 pF loads back up by more than 1 V. The output stage now has a pd input: in power-down it opens the follower's path to vss and holds out at vdd through a small PMOS, so at wake out only has to fall by about 0.4 V, which the follower does quickly. lout is clamped to ref by a transmission gate in the lna while pd is high, so the follower's gate starts from its recording level. Holding lout at vdd instead was rejected, because C1 then has to slew back through the OTA, which takes about 7 ms; no bench of this option is kept. The wake figure is now 13.9 uV at tt, 10.1 uV at slow and 23.4 uV at fast (sign-off run, wake bench).
+The first wake run settled 4.9 mV away from the recording level (wake bench on that netlist). In power-down the follower's 7 nA source was off while its path to vss was not, so out fell to about 0 V, and at wake the 7 nA source had to slew out and both 2 pF loads back up by more than 1 V. The output stage got a pd input: in power-down it opens the follower's path to vss and holds the follower's output at vdd through a small PMOS, so at wake it only has to fall by about 0.4 V, which the follower does quickly. lout is clamped to ref by a transmission gate in the lna while pd is high, so the follower's gate starts from its recording level. Holding lout at vdd instead was rejected, because C1 then has to slew back through the OTA, which takes about 7 ms; no bench of this option is kept. The wake figure was 13.9 uV at tt, 10.1 uV at slow and 23.4 uV at fast (sign-off run on the first cut, wake bench).
 
-In ngspice the power-down operating point of the whole channel at the slow corner converges only through the transient fallback, which signoff notes for the wake bench. The output stage alone converges once lout is defined. The cause is not found yet, and the note stays open until it is.
-
-The kit's pfet_01v8 model has no n-well-to-substrate diode, so the wells on lout and out leak nothing to the substrate in simulation. Both nodes are driven in power-down (lout by the clamp to ref, out by the PMOS to vdd), so a well leakage of the size the kit's parasitic diodes suggest only loads those switches.
+The kit's pfet_01v8 model has no n-well-to-substrate diode, so the wells on lout and the follower's output leak nothing to the substrate in simulation. Both nodes are driven in power-down (lout by the clamp to ref, the follower's output by the PMOS to vdd), so a well leakage of the size the kit's parasitic diodes suggest only loads those switches.
 
 Trim DAC current and the replica
 --------------------------------
 
-The plan asked for at least 55 pA from the DAC at code 7, with a replica K = 400 times the pseudo-resistor device. In the kit's models the pseudo-resistor's W = 1 um devices have about 70 mV lower threshold magnitude than 10 um fingers, so they conduct about 13.5 times more per um of width at the same V_SG (block run), and the saturated replica gains again through DIBL over devices at V_DS = 0. With a 1940 um replica at L = 1 um, 1 Hz sits at code 3 to 7 at 37 C (sign-off run, trim bench) and I_DAC at code 7 is 12.8 pA at tt, 11.6 pA at slow and 14.2 pA at fast (review run, operating bench), not 55 pA. Reaching 55 pA would need a replica about five times wider, whose drain leakage grows in proportion. The aim behind the 55 pA, that leakage into vpr stays under 1 LSB at 70 C, is met in another way: a p+ junction in its own n-well on vpr leaks out of vpr as the replica's drain leaks in, and the net leakage is 0.16 to 0.18 LSB at 70 C at code 7 (block run). The 55 pA figure of the plan stays on the pending list.
+The plan asked for at least 55 pA from the DAC at code 7, with a replica K = 400 times the pseudo-resistor device. In the kit's models the pseudo-resistor's W = 1 um devices have about 70 mV lower threshold magnitude than 10 um fingers, so they conduct about 13.5 times more per um of width at the same V_SG (block run), and the saturated replica gains again through DIBL over devices at V_DS = 0. With a 1940 um replica at L = 1 um, 1 Hz sits at code 3 to 7 at 37 C (sign-off run, trim bench) and I_DAC at code 7 is 14.8 pA at tt, 13.7 pA at slow and 17.3 pA at fast (review run, operating bench, with the always-on reference described below), not 55 pA. Reaching 55 pA would need a replica about five times wider, whose drain leakage grows in proportion. The aim behind the 55 pA, that leakage into vpr stays under 1 LSB at 70 C, is met in another way: a p+ junction in its own n-well on vpr leaks out of vpr as the replica's drain leaks in, and the net leakage was 0.16 to 0.18 LSB at 70 C at code 7 on the first cut (block run) and is 0.39 LSB at fast with the always-on reference (block run: the replica's current less the selected units' current). The 55 pA figure of the plan stays on the pending list.
 
 An R-2R ladder for the DAC was tried first and dropped, because its junctions leaked more than an LSB at 70 C. The DAC's output diodes were first W = 0.42 um at L = 20 um, with which the operating point at the slow corner did not converge; at W = 0.6 um it does.
 
@@ -69,12 +67,190 @@ The buffer is now auto-zeroed by flipping C_H around it. While tracking, the buf
 
 In the first slot of a blank the flipped buffer drives only its own parasitics. The stability bench first gave 56.7 degrees at slow for that state, but that bench had no DC path on the sampled node, whose operating point then came from ngspice's transient fallback and was not the hold state's. A fixed capacitor on the buffer's output cost the LNA's reset loop 4 degrees (stability bench on that netlist), because that loop sees the buffer through C1, so a 1.2 pF MIM capacitor is switched onto the output only while drive is low. With the switched capacitor the worst margin of the buffer is 71.1 degrees at tt, 80.9 degrees at slow and 70.4 degrees at fast (sign-off run). The bench now ties the sampled node to the buffer's output through 1 TOhm, which sets its operating point as at the sampling instant and is invisible against C_H above a few hertz.
 
-The buffer's gain is about 41 dB at slow (block run), so the restore keeps an error of the electrode's distance from ref divided by that gain. The electrode model rests at ref and no bench shows the term yet. A 100 mV electrode offset would leave about 1 mV per restore by estimate, and the case stands on the pending list.
+The first cut's buffer had about 41 dB of gain at slow (block run), so the restore kept an error of the electrode's distance from ref divided by that gain. The next section covers it.
 
 Lower corner at 70 C
 --------------------
 
-With the 37 C code the lower corner at 70 C is 7.9 Hz to 9.1 Hz, outside the 0.3 Hz to 3 Hz of the stretch row (sign-off run). The p+ diffusions on inn sit in the n-well on lout at zero bias, and each one's junction conductance is about 2.6 pS at ff and 70 C (block run), while the pseudo-resistor for 1 Hz is 0.64 pS. The junction conductance in parallel with the pseudo-resistor sets a floor on the lower corner near 7 Hz at 70 C that the trim code cannot reach. Smaller diffusions on inn are the next step. The stretch row gates nothing and stays printed as missed.
+With the 37 C code the first cut's lower corner at 70 C was 7.9 Hz to 9.1 Hz, outside the 0.3 Hz to 3 Hz of the stretch row (sign-off run on the first cut). The p+ diffusions on inn sat in the n-well on lout at zero bias, and each one's junction conductance, about 2.6 pS at ff and 70 C (block run), lay in parallel with the pseudo-resistor's 0.64 pS. The pseudo-resistor's device on inn and the reset switch now sit in an n-well on ref. ref is at inn's DC level and an AC ground, so that conductance leaves the feedback path and only shifts lout by its ratio to the pseudo-resistor's conductance times the OTA's offset. The lower corner at 70 C is now 2.14 Hz at tt, 2.33 Hz at slow and 1.94 Hz at fast, and 1.06 Hz to 1.17 Hz at 0 C (signoff sim, trim bench). The same move takes the junctions' capacitance out of C2, which raised the gain by about 0.1 dB.
+
+Electrode away from ref
+-----------------------
+
+A metal electrode rests some 100 mV from the bath. In hold the auto-zeroed buffer's output moves from ref to the electrode's level, so the restore leaves that distance divided by the buffer's gain on the electrode. With the five-transistor buffer and the electrode 100 mV above ref, the sampled node returned 0.70 mV off its tracked level at slow and the drift peaked at 439 uV. With the electrode 100 mV below ref it peaked at 372 uV at tt (signoff sim of the drift bench at slow and tt with the electrode offset, on that netlist). Two more terms grew with the offset. The pair's gate-drain capacitance coupled the sampled node to buf and added 0.23 mV to 0.30 mV to the sample. On the way back to track, S_zero closed before S_fb opened and shorted C_H through buf, so the electrode had to charge C_H back to its distance from ref, about 0.2 mV on the 1 nF interface (drift bench at tt with the electrode 100 mV below ref, on that netlist).
+
+The buffer is now a telescopic cascode. Its loop gain is 78 dB to 80 dB with buf at ref and 100 mV either side at every corner, and its margin is 84 degrees or more in every state (signoff sim, stability bench on the hold-buffer change alone). The cascode also takes buf off the pair's drain. S_zero now closes 22 ns to 70 ns after S_in and S_fb have switched back. The restore leaves 9 uV to 88 uV on the electrode, most of it the pedestal (signoff sim, drift bench on the hold-buffer change alone). The buffer draws 4 uA instead of 2 uA. Without the switched 1.2 pF the unloaded state would have 41 degrees at slow, and with the capacitor always on the LNA's blank state loses 3 degrees at slow (stability bench on those netlists).
+
+Output stage and the ADC
+------------------------
+
+The ADC samples out through a transmission gate onto 2 pF for 2 us of every 33.3 us, and the conversion returns the capacitor at vdd/2. The first cut's output stage, a PMOS follower at 7.3 nA with its own 2 pF, pulled out down fast but lifted it only with its 7.3 nA source, so every sample was low: 2346 uV input-referred at tt, 3852 uV at slow and 829 uV at fast (adc bench on the first cut's output stage).
+
+The 7.3 nA follower now drives mid, loaded by 3.7 pF of MIM units, and a 2 uA NMOS follower from mid drives out. A second PMOS follower would have put out above vdd at slow, while the NMOS shifts back down by about 0.6 V and leaves its sink room. The NMOS sits in its own p-well in deep n-well with its body on out, because with its body on vss its gain is 0.83 (block run at tt). With a W = 4 um sink the buffer's gain fell to 0.93 with lout 0.3 V down at ss 1.62 V 70 C, where out rests at 0.45 V; the W = 16 um sink holds 0.977 there (block runs). The samples are now within 1.07 uV at tt, 0.53 uV at slow and 2.42 uV at fast of a copy whose ADC never samples (signoff sim, adc bench). The two followers take 0.15 dB from the gain (signoff sim, gain bench), and the buffer raises the active power by about 4 uW.
+
+In power-down the buffer's drain opens, its bias gate is clamped to vss and out is held at vss, so an ADC that keeps sampling takes its charge from its own reference and not from vdd. The pd bench keeps the ADC sampling. The channel, wake, drift and train benches keep the ADC switch open, because each acquisition puts a 0.3 V step on out for about 0.6 us that their figures would read as signal, and the adc bench holds every sample to that waveform. In .ac and .noise the switch is open, as at the operating point.
+
+The upper corner was 7.06 kHz at tt, 7.06 kHz at slow and 6.76 kHz at fast (gain bench on the first cut). With the follower's own 3.7 pF it is 7.48 kHz, 7.13 kHz and 7.60 kHz (signoff sim, gain bench).
+
+Lower-corner bias after wake
+----------------------------
+
+The trim DAC took its 10 nA reference from the vbp leg, which power-down cuts with ibias. In power-down the replica carried no current and vpr rose towards ref. At wake the DAC's last mirror (about 3 pF) and the replica's gate (about 16 pF) recharged from pA currents, and vpr was still 158.6 mV off at tt, 430.3 mV at slow and 67.6 mV at fast from 500 us to 1 ms after release (wake bench on that netlist). A pre-charge cannot help, because near its level the replica settles with C/g_m of about 50 ms. The DAC now runs through power-down from a self-biased reference: a 4:1 weak-inversion PMOS pair puts U_T ln 4 across a string of 0.42/20 PMOS units, set in moderate inversion by a diode string of twice its length, with a cascoded NMOS mirror, about 0.4 nA into the DAC. vpr is now within 0.026 mV at tt, 0.021 mV at slow and 0.031 mV at fast (signoff sim, wake bench). Power-down current is 3.1 nA at fast (signoff sim, pd bench), against 0.18 nA before.
+
+A start-up that relied on an off PMOS's leakage found the right operating point but stayed at a few pA after a 10 us supply ramp (block run). A MIM kick capacitor that pulled only one of the reference's two gate nodes also failed, because the other followed vdd. Pull-downs on both fixed it, and the reference settles in 4.1 ms to 4.5 ms after a 100 us ramp (signoff sim, startup bench). Without cascodes its current rose 30 % from 1.62 V to 1.98 V, because the mirror legs differed by 3 %; with them the change is 1.8 % (block runs).
+
+Power-down operating point
+--------------------------
+
+In power-down vpr floated with the DAC unbiased, and the operating point of the wake bench at slow converged only through ngspice's transient fallback, which then left the reference unsettled. With the always-on DAC that cause is gone. On the extracted core the fallback came back at slow, where the OTA's tail, the pair's drains and the fold nodes floated with the bias cut, and vpr read 183 mV off. A 1 TOhm resistor from those nodes to vss in a copy of the bench let the operating point converge. A minimum PMOS now holds the tail at vdd while pd is high, and no wake, pd or startup run at tt, slow or fast starts the fallback (run logs, signoff sim). The hold buffer's sampled node and output still have no DC path in power-down, which ngspice reaches by gmin stepping.
+
+Gain margin and the input cascodes
+----------------------------------
+
+The first cut's gain bench divided out by the source behind the electrode. Measured as out over elec, the amplifier alone gave 39.73 dB at tt (signoff sim, gain bench on that netlist), 0.27 dB under C1/C2 = 100. The OTA's DC gain was 5000 at tt, 6200 at slow and 3560 at fast (block run), and with a feedback factor near 1/118 that alone costs about 0.2 dB. The fold nodes were loaded by the input pair's output conductance, about 3.3 uS against 0.5 uS for the fold sinks, because the pair's L of 0.18 um is set by its headroom. Wider or longer NMOS cascodes raised the gain by only 0.02 dB to 0.03 dB (block runs with W/L of 32/8, 32/16 and 16/16). PMOS cascodes of W = 80 um, L = 0.35 um with their gates on vss now hold the pair's drains near 0.85 V, and the OTA's gain rose to 27500 to 33100 (block run). The pair keeps at least 0.26 V of V_SD over 4 U_T and the cascodes 0.40 V at every corner and at ss 1.62 V 70 C (review run, headroom bench). With them the pair's V_SG at slow rose from 0.591 V to 0.618 V, over the plan's 0.6 V, while the tail keeps 0.098 V over 4 U_T there (review run, headroom bench).
+
+Moving the pseudo-resistor's device on inn and the reset switch onto a well on ref took their junction capacitance from inn to lout out of C2, and the amplifier then gave 39.97 dB (signoff sim, gain bench, schematic core).
+
+Reset loop with ain on the electrode
+------------------------------------
+
+In the wake, in the 20 us before each release and during the discharge, the LNA is in reset while ain sees the electrode's 10 kOhm instead of the buffer. C1 and the reset switch then form a pole in the feedback path, and the electrode's resistance a zero near 1.3 MHz. At ss and 0 C the switch's gate has only ref of drive, and the minimum switch is 92 kOhm (review run, switches bench), so the pole lay below the crossover. The margin was 37.7 degrees with ain on the electrode at slow (block run of the reset loop on the schematic core). Doubling the compensation capacitor made it worse (43.2 degrees with a W = 0.84 um switch), because the crossover moved towards the pole. A wider switch helped, 48.0 degrees at W = 0.84 um and 65.4 degrees at W = 4.2 um (block runs), but at W = 4.2 um the channel's residual rose to 196 uV at fast from the release charge (signoff sim of the channel bench on the schematic core), and the junction on inn grew with it.
+
+The switch is now W = 4.2 um in two fingers with inn on the shared middle diffusion, and a half-size dummy whose gate is rst absorbs the charge that inn gets at release. The worst state of the reset loop gives 79.1 degrees at tt, 66.3 degrees at slow and 76.7 degrees at fast (signoff sim, stability bench), and the channel's residual is 11.5 uV, 11.1 uV and 14.8 uV (signoff sim, channel bench). The added junction on inn spreads lout - inn over mismatch from -5.1 mV to 2.7 mV to -12.7 mV to 6.4 mV over 8 samples at fast (gain bench with 8 samples, schematic core). After each reset lout returns to that offset with the pseudo-resistor's time constant of about 160 ms, which is about 130 uV input-referred at the worst of those samples, well after the recovery instant.
+
+The drawn core
+--------------
+
+layout/lna.tcl places the kit's generated devices and draws the wiring on fixed tracks. The capacitor array is 12 x 12 units of 7 um: C1 is the inner 10 x 10 block in common centroid, and a ring of dummies sits 2 um outside it. C2 takes the ring position under column 6, on the side that faces the OTA, so lout reaches its bottom plate from outside the array without crossing it, and inn leaves the array on metal 5 down column 5, over the dummy ring. The C1 and C2 top plates join on metal 4 down each column and on metal 5 across the first row, and the bottom plates join on metal 3. The column pitch is 10.1 um, because C2's plates must keep 1.34 um from its neighbours' metal 3, which a pitch of 9.4 um did not (capm.11 in Magic's deck). A via2 under a MIM plate broke capm.8, so the array's connections to ain, lout and vss step off the plates on metal 3 first.
+
+The input pair is four 28-finger instances a side, ABBA over BAAB, with dummies at both row ends. The input cascodes, the fold sinks, both sets of cascodes and the mirror are each split into four instances in ABBA. The pseudo-resistor's eight devices and the reset switch with its dummy sit in one row with the power-down clamp and the inverters, and the reset switch's driver lies on the side away from inn. Each net leaves its device on metal 2 into the channel above or below its row, runs on one metal-3 track there, and meets the other channels on one metal-4 spine.
+
+Magic's DRC and the kit's KLayout deck find nothing, and LVS matches (sign-off run of signoff/lna.toml). The core is 125.0 um x 257.3 um, 32152 um2. The extracted core puts 0.21 fF between rst_b and inn and 0.17 fF between the dummy's gate rst and inn (signoff extract of the lna). Magic also extracts about 5.9 fF from each unit's metal-4 top contact to its metal-3 bottom plate, through the capm plate that lies between them at the top plate's own potential, which adds about 5.8 % to C1 and to C2 alike. The ratio and the gain are unchanged by it, and the lower corner reads about 6 % low on the extracted core.
+
+Two faults were met while drawing. Stub vias of neighbouring devices, drawn 0.26 um apart at a shared net, merged into one cut area with no room for contacts, and a net was open in the GDS while the Magic view looked whole; each shared net is now taken off at one of the two existing vias. Two drops of one net onto a track a fraction of a micron apart left a 0.15 um notch between their via pads (m3.2), so the tracks are now as tall as the pads.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings`` runs the short benches of every block (gain, noise, trim, channel, wake, pd, stability, adc and startup) once at each crossing of the specification's ranges, from benches/review/crossings.toml, on the drawn core with the other blocks as schematics and without mismatch. The table gives what each crossing gave (crossings run). The lower corner is taken at 37 C at each crossing's process and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss 1.62 V 70 C
+     - ss 1.98 V 0 C
+     - ff 1.62 V 0 C
+     - ff 1.62 V 70 C
+     - ff 1.98 V 70 C, res and cap high
+     - ss 1.62 V 0 C, res and cap low
+   * - gain
+     - 39 to 41 dB
+     - 39.76
+     - 39.78
+     - 39.75
+     - 39.74
+     - 39.71
+     - 39.78
+   * - noise
+     - <= 8 uVrms
+     - 5.604
+     - 5.695
+     - 6.275
+     - 6.237
+     - 6.037
+     - 5.952
+   * - lower_corner
+     - 0.5 to 2 Hz
+     - 1.013
+     - 1.017
+     - 1.04
+     - 1.04
+     - 1.011
+     - 1.024
+   * - spike_after_stimulus
+     - -1 to 1 dB
+     - 0.0005055
+     - 0.0003087
+     - 0.0001951
+     - 0.0008385
+     - 0.0008385
+     - 0.0003604
+   * - channel_residual
+     - <= 200 uV
+     - 6.353
+     - 13.25
+     - 10.92
+     - 10.43
+     - 12.72
+     - 11.45
+   * - wake
+     - <= 200 uV
+     - 7.29
+     - 14.54
+     - 11.97
+     - 11.62
+     - 12.08
+     - 12.55
+   * - pd_current
+     - <= 100 nA
+     - 2.503
+     - 2.721
+     - 4.06
+     - 2.969
+     - 3.101
+     - 2.615
+   * - lna_phase_margin
+     - >= 60 deg
+     - 74.19
+     - 80.99
+     - 76.52
+     - 76.33
+     - 79.54
+     - 62.45
+   * - buffer_phase_margin
+     - >= 60 deg
+     - 86.94
+     - 84.54
+     - 82.8
+     - 84.32
+     - 85.01
+     - 82.72
+   * - wake_vpr
+     - <= 6 mV
+     - 0.0156
+     - 0.02855
+     - 0.02434
+     - 0.02013
+     - 0.02925
+     - 0.02208
+   * - adc_sampling
+     - <= 20 uV
+     - 1.304
+     - 0.4217
+     - 0.885
+     - 1.874
+     - 2.265
+     - 0.6178
+   * - upper_corner
+     - 6400 to 8600 Hz
+     - 6233
+     - 7221
+     - 8527
+     - 7526
+     - 6102
+     - 8915
+   * - reference_startup
+     - <= 10 ms
+     - 4.455
+     - 3.964
+     - 2.853
+     - 4.34
+     - 4.285
+     - 4.06
+
+Every row holds at every crossing but the project's own upper_corner row, which is missed at three: 6.23 kHz at ss 1.62 V 70 C, 6.10 kHz at ff 1.98 V 70 C with res and cap high, and 8.92 kHz at ss 1.62 V 0 C with res and cap low. The corner is the follower's gm over its MIM load. At a fixed bias current the gm follows kT/q, 25 % from 0 C to 70 C, and the MIM capacitance follows its own corner, so the crossings that put a hot die with high capacitance, or a cold one with low capacitance, together leave the 6.4 kHz to 8.6 kHz band. The case stands on the pending list. The LNA's reset loop is tightest at ss with res and cap low, 62.4 degrees.
 
 Bench faults
 ------------

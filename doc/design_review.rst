@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any device was drawn, and each fault found is kept below with the failing case, its severity, the fix and the run that covers it. Status says what the first cut shows. Figures marked "sign-off run" come from ``signoff run signoff/fusrec.toml``, and figures marked "review run" from ``make review`` (the configuration in benches/review, outside CI). All figures are from the schematic netlists.
+The plan of the channel was reviewed before any device was drawn, and each fault found is kept below with the failing case, its severity, the fix and the run that covers it. Status says what the first cut shows. Figures marked "sign-off run" come from ``signoff run signoff/fusrec.toml``, figures marked "review run" from ``make review`` (the configuration in benches/review, outside CI), and figures marked "signoff sim" from ``signoff sim signoff/fusrec.toml BENCH --corner C --samples 0``, one bench at one corner without mismatch. The plan review's figures are from the schematic netlists of the first cut. In the review of the first cut, figures after the fix are on the drawn and extracted lna core with the other blocks as schematics, unless they say otherwise.
 
 Plan review
 -----------
@@ -100,3 +100,73 @@ A second reading of the plan found three more cases. Each was run on the first c
      - medium
      - lout is clamped to ref by a transmission gate in the lna while pd is high, and the output stage holds out at vdd with its path to vss open, so at wake the follower only has to pull out down by about 0.4 V. The kit's pfet_01v8 model has no n-well-to-substrate diode, so the wake bench cannot include it. Both wells (lout and out) sit on driven nodes in power-down, so a well leakage only loads the clamp and the hold-up device.
      - Fixed. Wake error 13.9 uV at tt, 10.1 uV at slow and 23.4 uV at fast (sign-off run, wake bench), against 200 uV.
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists and waveforms were read at the three corners, and each fault below was shown by a run on a copy of its benches before it was entered here. Status gives the figure after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R10
+     - A sampling ADC connects its 2 pF only while it acquires and gets it back at vdd/2 from each conversion. The 7 nA follower lifts out only with its source, so every sample was low: 2346 uV input-referred at tt, 3852 uV at slow and 829 uV at fast (adc bench on the first cut's output stage).
+     - high
+     - The benches load out with an ADC model: a kit transmission gate driven through 1 kOhm with 5 ns edges, 2 pF of MIM units and a kit reset gate to vdd/2, at 30 kS/s with 2 us acquisitions. A 2 uA NMOS follower in its own p-well buffers the corner-setting follower and is cut in power-down. The project's own row adc_sampling holds every sample within 20 uV of a copy whose ADC never samples.
+     - Fixed. 1.07 uV at tt, 0.53 uV at slow, 2.42 uV at fast (signoff sim, adc bench).
+   * - R11
+     - cap_mim_m3_1 takes its top plate (capm) first. C1, C2 and C_H had their metal-3 plates on inn and on the sampled node, against their comments, so the plates' capacitance to the substrate loaded the two nodes that must carry none.
+     - medium
+     - Every MIM instance now has its metal-3 bottom plate on the driven node (ain for C1, lout for C2, the driven plate for C_H, vss for the compensation and load capacitors), and each comment says so.
+     - Fixed. The extracted core puts 119 fF from ain to vss and 26 fF from inn to vss (signoff extract of the lna).
+   * - R12
+     - ngspice bins a multi-finger device on its total W unless wnflag=1, while Magic extracts each finger as its own device, so the schematic and the extracted core could disagree.
+     - high
+     - wnflag=1 beside gmin=1e-15 in the [spice] options of every configuration (fusrec, lna, review, crossings).
+     - Fixed. Every row of the sign-off run gave the same figure to the printed digit with and without wnflag=1 on the first cut. The kit's combined model library that signoff loads is continuous in W, so the flag moves only the per-finger geometry terms: an nfet_01v8 w=8 l=8 nf=2 carried 2.17 times the current of w=4 l=8 without it and 2.00 times with it (one run of ngspice on the combined library at tt).
+   * - R13
+     - After power-down release vpr stayed at its power-down level, because the trim DAC's reference was cut with ibias: from 500 us to 1 ms after release it was 158.6 mV from its recording level at tt, 430.3 mV at slow and 67.6 mV at fast (wake bench on that netlist), so the lower corner stayed far below 1 Hz for about 0.1 s.
+     - high
+     - The DAC runs through power-down from a self-biased reference of about 0.4 nA in the bias block that pd does not cut. The wake bench prints vpr, and the project's own rows wake_vpr, wake_after_sleep, wake_vpr_after_sleep and reference_startup hold vpr after wake, after 1 s of sleep, and the reference's start-up.
+     - Fixed. vpr is 0.026 mV off at tt, 0.021 mV at slow and 0.031 mV at fast (signoff sim, wake bench). The reference settles in 4.1 ms to 4.5 ms after a 100 us supply ramp (signoff sim, startup bench). Power-down current rises from 0.18 nA to 3.1 nA at fast (signoff sim, pd bench).
+   * - R14
+     - With the electrode resting 100 mV from ref, the five-transistor hold buffer (42 dB to 43 dB) left about 1 mV on the electrode, and the drift after one stimulus reached 439 uV at slow (+100 mV) and 372 uV at tt (-100 mV) (drift bench on that netlist).
+     - high
+     - Telescopic-cascode hold buffer with its own cascode bias, 78 dB to 80 dB of loop gain with buf at ref and 100 mV either side. S_zero closes only after S_in and S_fb have switched back, so C_H is no longer shorted on the return to track. The project's own rows drift_offset_plus and drift_offset_minus run the drift bench with the electrode 100 mV above and below ref.
+     - Fixed. The sign-off run gives the figures, listed in the README's results table.
+   * - R15
+     - The stability bench closed rst only with ain on the buffer. With ain on the electrode (the wake, the 20 us before each release) and during the discharge, C1 loads inn through about 10 kOhm, and with the minimum reset switch (92 kOhm at slow, review run) that put a pole in the reset loop below its crossover: 37.2 degrees and 35.7 degrees at slow.
+     - medium
+     - The stability bench runs the reset loop in all three states at three electrode offsets, and the row takes the minimum. The reset switch is now W = 4.2 um in two fingers with inn on the shared middle diffusion, and a half-size dummy on rst takes back the charge that inn gets at release.
+     - Fixed. The worst state gives 79.1 degrees at tt, 66.3 degrees at slow and 76.7 degrees at fast (signoff sim, stability bench). The dummy also lowered the channel's residual to 11.1 uV to 14.8 uV (signoff sim, channel bench).
+   * - R16
+     - The gain bench divided out by the source behind the electrode, so the interface's divider took about 0.1 dB from a row defined as out over elec. The worst sample was 0.44 dB above the limit, and the OTA's DC gain of 3560 to 6220 (block run of the first cut) cost 0.27 dB (block run of the first cut).
+     - medium
+     - The gain bench measures out over elec and prints each stage's share. PMOS cascodes with their gates on vss hold the input pair's drains, so the pair's output conductance no longer loads the fold nodes and the OTA's gain rises to 27500 to 33100. C1 and C2 keep 100 units, and C2 sits in the array's ring on the side that faces the output, where lout reaches it from outside.
+     - Fixed. The core gives 39.93 dB at tt, 39.92 dB at slow and 39.91 dB at fast, lout over ain (signoff sim, core bench on the extracted lna). The channel gives 39.77 dB, 39.77 dB and 39.73 dB out over elec, of which the two followers take 0.15 dB (signoff sim, gain bench).
+   * - R17
+     - After release inn floats, and each fF between rst_b and inn puts about 194 uV input-referred into the recovery at 1.98 V.
+     - medium
+     - rst_b runs only to the right of the reset switch, on the side away from the inn spine, and no control track crosses inn. The reset switch's dummy cancels the release charge, including the gate overlap.
+     - Fixed. The extracted core has 0.21 fF from rst_b to inn and 0.17 fF from rst (the dummy's gate) to inn (signoff extract of the lna).
+   * - R18
+     - The upper corner was 7.06 kHz at tt, 7.06 kHz at slow and 6.76 kHz at fast (gain bench on the first cut), not the 7.5 kHz that the output stage is to set.
+     - low
+     - The corner-setting follower drives its own 3.7 pF alone, because the buffer keeps the ADC off it. The project's own row upper_corner holds gain.f_high_hz to 6.4 kHz to 8.6 kHz at every corner.
+     - Fixed. 7.48 kHz at tt, 7.13 kHz at slow, 7.60 kHz at fast (signoff sim, gain bench).
+   * - R19
+     - With the 37 C code the lower corner at 70 C was 7.9 Hz to 9.1 Hz (stretch row missed), because the p+ diffusions on inn sat in the n-well on lout and their junction conductance was in parallel with the pseudo-resistor.
+     - low (stretch)
+     - The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, which is at inn's DC level and an AC ground. Their junction conductance leaves the feedback path, and their junction capacitance no longer adds to C2.
+     - Fixed. 2.14 Hz at tt, 2.33 Hz at slow, 1.94 Hz at fast at 70 C, and 1.06 Hz to 1.17 Hz at 0 C (signoff sim, trim bench on the merged design). With mismatch lout - inn spreads to -12.7 mV to 6.4 mV over 8 samples at fast (gain bench with 8 samples, schematic core), because the wider reset switch and its dummy add junction on inn.
+   * - 9
+     - At the slow corner the power-down operating point of the wake bench converged only through ngspice's transient fallback, and it still did so at slow once the repairs of this review were merged: vpr floated in power-down with the DAC unbiased, and the OTA's tail, the pair's drains and the fold nodes floated with the bias cut. The fallback then left the DAC reference unsettled, and vpr read 183 mV off at slow.
+     - medium
+     - The DAC runs through power-down (R13), and a small PMOS holds the OTA's tail at vdd while pd is high.
+     - Fixed. No wake, pd or startup run at tt, slow or fast starts the transient fallback (their run logs, signoff sim).
