@@ -2,7 +2,7 @@
 
 fusrec is one recording channel for a multielectrode-array chip that stimulates and records cultured neurons and brain slices. It is a hard macro in SKY130, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, and it is meant to be placed 16 times in an array. The channel amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner, and it records spikes again 1.0 ms after a stimulus on the same electrode ends.
 
-Recovery comes from fast stimulation reset. Before the stimulus the sample-and-hold stores the electrode's resting level on C_H. During the stimulus the amplifier input is taken off the electrode and driven by the hold buffer, with the amplifier held in reset. After the stimulus the same buffer drives the electrode back to the held level through a low-impedance switch, and the input switch reconnects with both of its sides at that level, so no step reaches C1. The reset is released last. The hold buffer is auto-zeroed: C_H is flipped around it for the hold, so its offset is not left on the electrode, and the electrode's slow relaxation after the restore stays inside the recovery limit long after the 1.0 ms instant.
+Recovery comes from fast stimulation reset. Before the stimulus the sample-and-hold stores the electrode's resting level on C_H. During the stimulus the amplifier input is taken off the electrode and driven by the hold buffer, with the amplifier held in reset. After the stimulus the same buffer drives the electrode back to the held level through a low-impedance switch, and the input switch reconnects with both of its sides at that level, so no step reaches C1. The reset is released last. The hold buffer is auto-zeroed: C_H is flipped around it for the hold, so its offset is not left on the electrode, and the electrode's slow relaxation after the restore stays inside the recovery limit long after the 1.0 ms instant. Its telescopic cascode has about 80 dB of loop gain, so an electrode that rests 100 mV from the bath is restored to within a few tens of microvolts.
 
 ## Block diagram
 
@@ -11,8 +11,8 @@ Recovery comes from fast stimulation reset. Before the stimulus the sample-and-h
  elec --+-------[SW_rec]-------+-- ain --|C1|--+-- inn --[OTA -]
         |                      |               |         [OTA +]-- ref
         |                 [SW_drive]           +--C2--+
-        |                      |               +--PR--+-- lout --+-- output_stage -- out (2 pF ADC)
-        +-------[SW_dis]-------+-- buf         +-rst--+          |   (PMOS follower)
+        |                      |               +--PR--+-- lout --+-- output_stage -- out (ADC: switch and 2 pF)
+        +-------[SW_dis]-------+-- buf         +-rst--+          |   (PMOS follower, NMOS buffer)
         |                           |                          C_comp
         +-----> sample_hold --------+          PR gates <-- vpr <-- trim_dac <-- trim[3:0]
                                                bias: ibias (1 uA) --> vbp vbpc vbn vbnc iref, cut by pd
@@ -29,11 +29,11 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 
 | Block | File | Contents |
 |---|---|---|
-| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS and a PMOS reset switch in one n-well tied to lout, a 3.6 pF MIM compensation capacitor on lout, and a power-down clamp of lout to ref |
-| trim_dac | circuits/trim_dac.spice | 4-bit current-steering DAC into a diode-connected multi-finger PMOS replica whose gate is vpr, with a leakage compensator |
-| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, NMOS-input hold buffer referred to ref, sampling switch S_zero with half-size dummies, S_in and S_fb behind a 20 ns to 65 ns non-overlap delay, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
-| output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA with a 2 pF MIM load; in power-down its path to vss opens and out is held at vdd |
-| bias | circuits/bias.spice | cascode bias legs from ibias and a 10 nA DAC reference, all cut by pd |
+| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS, a two-finger PMOS reset switch with a half-size dummy, a 3.6 pF MIM compensation capacitor on lout, and a power-down clamp of lout to ref. The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, the other seven devices in one on lout. Drawn: layout/lna.tcl |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into a diode-connected multi-finger PMOS replica whose gate is vpr, with a leakage compensator; it runs through power-down, so vpr is at its recording level at wake |
+| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
+| output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA whose gm and a 3.7 pF MIM load set the 7.5 kHz upper corner, buffered by a 2 uA NMOS follower in its own p-well that drives the ADC; in power-down the follower's output is held at vdd and out at vss, with both stages' paths open |
+| bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
 | fusrec | circuits/fusrec.spice | top level, connections only |
 
 ## Ports
