@@ -30,8 +30,13 @@ def limit_text(row):
 
 
 def main(values_path):
+    config = tomllib.loads((ROOT / "signoff/fusrec.toml").read_text())
     rows = tomllib.loads((ROOT / "signoff/fusrec.limits.toml").read_text())["spec"]
-    rows += tomllib.loads((ROOT / "signoff/fusrec.toml").read_text()).get("spec", [])
+    rows += config.get("spec", [])
+
+    # signoff calls a bench's netlist schematic unless every block in it is drawn
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    label = {"schematic": f"{', '.join(drawn)} extracted, rest schematic"} if drawn else {}
     pending = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.strip():
@@ -59,7 +64,7 @@ def main(values_path):
                 cells.append("")
                 continue
             value, netlist = min(found[corner], key=lambda item: margin(item[0], row))
-            netlists.add(netlist)
+            netlists.add(label.get(netlist, netlist))
             cells.append(f"{value:.4g}")
             worst = value if worst is None or margin(value, row) < margin(worst, row) else worst
         key = f"fusrec:spec:{name}"
