@@ -125,7 +125,7 @@ layout/lna.tcl places the kit's generated devices and draws the wiring on fixed 
 
 The input pair is four 28-finger instances a side, ABBA over BAAB, with dummies at both row ends. The input cascodes, the fold sinks, both sets of cascodes and the mirror are each split into four instances in ABBA. The pseudo-resistor's eight devices and the reset switch with its dummy sit in one row with the power-down clamp and the inverters, and the reset switch's driver lies on the side away from inn. Each net leaves its device on metal 2 into the channel above or below its row, runs on one metal-3 track there, and meets the other channels on one metal-4 spine.
 
-Magic's DRC and the kit's KLayout deck find nothing, and LVS matches (sign-off run of signoff/lna.toml). The core is 125.0 um x 257.3 um, 32152 um2. The extracted core puts 0.21 fF between rst_b and inn and 0.17 fF between the dummy's gate rst and inn (signoff extract of the lna). Magic also extracts about 5.9 fF from each unit's metal-4 top contact to its metal-3 bottom plate, through the capm plate that lies between them at the top plate's own potential, which adds about 5.8 % to C1 and to C2 alike. The ratio and the gain are unchanged by it, and the lower corner reads about 6 % low on the extracted core.
+Magic's DRC and the kit's KLayout deck find nothing, and LVS matches (sign-off run of signoff/lna.toml). The core is 125.0 um x 257.3 um, 32152 um2. The extracted core puts 0.21 fF between rst_b and inn and 0.17 fF between the dummy's gate rst and inn (signoff extract of the lna). Magic also extracts about 5.9 fF from each unit's metal-4 top contact to its metal-3 bottom plate, through the capm plate that lies between them at the top plate's own potential, which adds about 5.8 % to C1 and to C2 alike. The ratio and the gain are unchanged by it, and the lower corner reads about 6 % low on the extracted core. Of the 6.5 fF that the extraction gives between inn and lout, 5.9 fF is this term on C2, which leaves about 0.6 fF of wiring, about 0.05 dB of gain.
 
 Two faults were met while drawing. Stub vias of neighbouring devices, drawn 0.26 um apart at a shared net, merged into one cut area with no room for contacts, and a net was open in the GDS while the Magic view looked whole; each shared net is now taken off at one of the two existing vias. Two drops of one net onto a track a fraction of a micron apart left a 0.15 um notch between their via pads (m3.2), so the tracks are now as tall as the pads.
 

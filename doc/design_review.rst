@@ -154,7 +154,7 @@ The first cut's netlists and waveforms were read at the three corners, and each 
      - After release inn floats, and each fF between rst_b and inn puts about 194 uV input-referred into the recovery at 1.98 V.
      - medium
      - rst_b runs only to the right of the reset switch, on the side away from the inn spine, and no control track crosses inn. The reset switch's dummy cancels the release charge, including the gate overlap.
-     - Fixed. The extracted core has 0.21 fF from rst_b to inn and 0.17 fF from rst (the dummy's gate) to inn (signoff extract of the lna).
+     - Fixed. The extracted core has 0.21 fF from rst_b to inn, about 41 uV by the estimate above, 0.17 fF from rst (the dummy's gate, which moves the other way) to inn, and nothing from pd or pd_b (signoff extract of the lna).
    * - R18
      - The upper corner was 7.06 kHz at tt, 7.06 kHz at slow and 6.76 kHz at fast (gain bench on the first cut), not the 7.5 kHz that the output stage is to set.
      - low
