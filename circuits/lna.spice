@@ -3,6 +3,8 @@
 .subckt lna ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss
 
 * amplifier
+* lout carries no compensation capacitor. With ain on the electrode in reset, C1 and the
+* reset switch put a pole in the loop, and a slower OTA brings the crossover down onto it.
 xota ref inn lout vbp vbpc vbn vbnc pd_b vdd vss ota
 
 * input capacitor, 100 units, top plates on inn, bottom plates on ain
@@ -127,28 +129,16 @@ xpr8 pr7 vpr lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xinv_rst_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C
 xinv_rst_n rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 
-* reset switch and its dummy, n-well on ref with xpr1
-* While rst is high with ain on the electrode, C1 loads inn through the electrode's 10 kOhm,
-* and the switch's resistance with C1 puts a pole in the reset loop below its crossover. At
-* ss and 0 C the gate has only ref of drive, so a minimum switch (92 kOhm) left 38 degrees of
-* margin. Two fingers with inn on the shared middle diffusion keep the junction on inn small,
-* and the half-size dummy on rst takes back the charge that inn gets at release.
-xrst inn rst_b lout ref sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36 $ inn on the middle diffusion
-xrst_dummy inn rst inn ref sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ half the switch, both ends on inn
+* reset switch, n-well on ref with xpr1
+* The switch is minimum and has no dummy, because every diffusion on inn adds junction
+* conductance to ref, and with the OTA's offset that current sets lout off inn by tens of
+* millivolts at ff and 70 C, which each reset clears and the pseudo-resistor restores slowly.
+xrst inn rst_b lout ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, release charge under 0.4 fC
 
 * power-down clamp of lout to ref
 xinv_pd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C
 xinv_pd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 xclamp_n lout pd ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds lout against leakage only
 xclamp_p lout pd_b ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds lout against leakage only
-
-* compensation, top plates on lout, bottom plates on vss
-* Load lout so that the reset loop, in which ain sees only the hold buffer,
-* keeps its phase margin. Four 21 um units make 3.58 pF, because the kit's
-* generator draws units of at most 30 um a side.
-xcomp_0 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcomp_1 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcomp_2 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcomp_3 lout vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 .ends

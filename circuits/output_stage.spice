@@ -22,12 +22,12 @@ xfollower drain lout mid mid sky130_fd_pr__pfet_01v8 w=400 l=0.2 ad=116 as=116 p
 xbootstrap sink lout drain drain sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
 * corner capacitor, top plates on mid, bottom plates on vss
-* Four 21.35 um units make 3.7 pF. With the follower's gm they set the upper corner, 7.5 kHz
+* Four 22.5 um units make 4.1 pF. With the follower's gm they set the upper corner, 7.5 kHz
 * at tt, because the buffer below keeps the ADC's sampling capacitor off mid.
-xcorner_0 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
-xcorner_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
-xcorner_2 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
-xcorner_3 mid vss sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+xcorner_0 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcorner_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcorner_2 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcorner_3 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * buffer bias, one pmos unit into an nmos diode
 xbuffer_ref ngate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit of the bias, 1 uA

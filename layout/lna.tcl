@@ -352,8 +352,7 @@ for {set k 0} {$k < [llength $row_heights]} {incr k} {
 set channel_top($k) $y
 
 # Row 0: reset switch, pseudo-resistor, power-down clamp and their inverters
-# pr1, the reset switch's dummy and the reset switch share inn at the spine
-# under the array. The inverters sit right of the reset switch, so rst_b
+# pr1 and the reset switch share inn at the spine under the array. The inverters sit right of the reset switch, so rst_b
 # never crosses inn.
 set row0 {}
 for {set k 8} {$k >= 1} {incr k -1} {
@@ -362,8 +361,7 @@ for {set k 8} {$k >= 1} {incr k -1} {
     set body [expr {$k == 1 ? {ref down} : {lout down}}]
     lappend row0 [list pr$k $pfet 1 1 1 [list gate {vpr up} left $left right $right body $body]]
 }
-lappend row0 [list rst_dummy $pfet 2.1 0.15 1 {gate {rst up} left {inn bridge} right {inn bridge} body {ref down}}]
-lappend row0 [list rst $pfet 2.1 0.15 2 {mirrored 1 gate {rst_b up} top {inn bridge} bot {lout down} body {ref down}}]
+lappend row0 [list rst $pfet 0.42 0.15 1 {gate {rst_b up} left {inn bridge} right {lout down} body {ref down}}]
 lappend row0 [list inv_rst_n $nfet 0.42 0.5 1 {gate {rst up} left {vss down} right {rst_b bridge} body {vss down}}]
 lappend row0 [list inv_rst_p $pfet 0.84 0.5 1 {gate {rst up} left {rst_b bridge} right {vdd down} body {vdd down}}]
 lappend row0 [list clamp_p $pfet 0.42 0.15 1 {gate {pd_b up} left {lout down} right {ref bridge} body {vdd down}}]
@@ -378,7 +376,7 @@ set joint_offset 0.0
 foreach spec $row0 {
     lassign $spec name device w l nf terminals
     lassign [cell_for $device $w $l $nf $terminals] cell bx by
-    if {$name eq "rst_dummy"} {set joint_offset [expr {$row0_width - 1.0}]}
+    if {$name eq "rst"} {set joint_offset [expr {$row0_width - 1.0}]}
     set row0_width [expr {$row0_width + 2 * $bx + 2.0}]
 }
 set row0_center [expr {$inn_x - $joint_offset + ($row0_width - 2.0) / 2.0}]
@@ -386,19 +384,12 @@ device_row 0 $row_center(0) $row0_center $row0
 for {set k 8} {$k >= 2} {incr k -1} {
     bridge pr$k pr[expr {$k - 1}]
 }
-bridge pr1 rst_dummy
-bridge rst_dummy rst
+bridge pr1 rst
 bridge inv_rst_n inv_rst_p
 bridge clamp_p clamp_n
 bridge inv_pd_n inv_pd_p
-# Join the dummy's two ends over it on metal 3
-lassign $row_y(rst_dummy,left) x1 y1
-lassign $row_y(rst_dummy,right) x2 y2
-via v2 $x2 $y2
-rect m3 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}]
-
 # Take each joined net off at the right-hand device's stub via
-foreach {right net} {rst_dummy inn inv_rst_p rst_b clamp_n ref inv_pd_p pd_b} {
+foreach {right net} {rst inn inv_rst_p rst_b clamp_n ref inv_pd_p pd_b} {
     set joint($net) $row_y($right,left)
 }
 foreach net {rst_b pd_b} {
@@ -456,33 +447,6 @@ set top_r {gate {mirror up} top {vdd up} bot {top_r up} body top}
 device_row 6 $row_center(6) $center [list \
     [list top_l1 $pfet 6 8 2 $top_l] [list top_r1 $pfet 6 8 2 $top_r] \
     [list top_r2 $pfet 6 8 2 $top_r] [list top_l2 $pfet 6 8 2 $top_l]]
-
-# Compensation capacitor: four 21 um units below the last channel
-# Top plates join on metal 4 down each column and on metal 5 across;
-# bottom plates join on metal 3 and go to vss.
-set comp [lindex [device_cell $mim w 21 l 21] 0]
-set comp_pitch_x 25.0
-set comp_pitch_y 23.0
-set lout_spine $lout_x
-set comp_x0 [expr {$lout_spine + 4.0}]
-set comp_y0 [expr {$channel_top(7) - [lindex $channel_tracks 7] - 1.5 - 11.0}]
-for {set i 0} {$i < 2} {incr i} {
-    set x [expr {$comp_x0 + $i * $comp_pitch_x}]
-    for {set j 0} {$j < 2} {incr j} {
-        set y [expr {$comp_y0 - $j * $comp_pitch_y}]
-        place $comp $x $y
-    }
-    rect m4 [expr {$x - 11.035}] [expr {$comp_y0 - $comp_pitch_y - 10.3}] [expr {$x + 9.575}] [expr {$comp_y0 + 10.3}]
-    rect m3 [expr {$x - 11.43}] [expr {$comp_y0 - 10.65}] [expr {$x + 11.43}] [expr {$comp_y0 - $comp_pitch_y + 10.65}]
-    via v4 [expr {$x - 0.73}] [expr {$comp_y0 - $comp_pitch_y / 2.0}]
-}
-rect m3 [expr {$comp_x0 + 11.4}] [expr {$comp_y0 - 10.7}] [expr {$comp_x0 + $comp_pitch_x - 11.4}] [expr {$comp_y0 + 10.7}]
-rect m5 [expr {$comp_x0 - 1.73}] [expr {$comp_y0 - $comp_pitch_y / 2.0 - 1.0}] \
-    [expr {$comp_x0 + $comp_pitch_x + 0.27}] [expr {$comp_y0 - $comp_pitch_y / 2.0 + 1.0}]
-set comp_vss_x [expr {$comp_x0 + 5.0}]
-rect m3 [expr {$comp_vss_x - 0.3}] [expr {$comp_y0 + 10.5}] [expr {$comp_vss_x + 0.3}] [expr {$comp_y0 + 11.6}]
-via v2 $comp_vss_x [expr {$comp_y0 + 11.3}]
-drop vss $comp_vss_x [expr {$comp_y0 + 11.3}] up 7
 
 # Tracks: one metal-3 track for each net in each channel
 foreach item $drops {
@@ -557,7 +521,6 @@ lassign $joint(inn) x y
 via v2 $x $y
 via v3 $x $y
 set spine_bottom(inn) $y
-set spine_bottom(lout) [expr {$comp_y0 + 9.0}]
 
 # Draw drops, tracks and spines
 foreach item $drops {
