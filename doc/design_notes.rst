@@ -37,7 +37,7 @@ The OTA's input pair first had L = 0.25 um. At ss, 1.62 V, 0 C its V_SG at 4 uA 
 Reset-loop phase margin
 -----------------------
 
-With rst closed during a stimulus, ain is driven by the hold buffer instead of the electrode, and the LNA's feedback factor rises from C2 / (C1 + C2) towards one. The loop then had 48 degrees of phase margin at tt (stability bench on that netlist), below the specification's 60 degrees. A reset switch of half the width barely changed it, because the OTA's own output pole sets the margin. A 3.6 pF MIM capacitor on lout lowers the loop's crossover, and the worst margin of that loop was 81.9 degrees at tt, 66.1 degrees at slow and 82.0 degrees at fast (sign-off run on the first cut, stability bench). The reset loop with ain on the electrode needed more, described below.
+With rst closed during a stimulus, ain is driven by the hold buffer instead of the electrode, and the LNA's feedback factor rises from C2 / (C1 + C2) towards one. The loop then had 48 degrees of phase margin at tt (stability bench on that netlist), below the specification's 60 degrees. A reset switch of half the width barely changed it, because the OTA's own output pole sets the margin. A 3.6 pF MIM capacitor on lout lowers the loop's crossover, and the worst margin of that loop was 81.9 degrees at tt, 66.1 degrees at slow and 82.0 degrees at fast (sign-off run on the first cut, stability bench). The capacitor has since been removed, described below.
 
 Power-down current
 ------------------
@@ -116,16 +116,18 @@ Reset loop with ain on the electrode
 
 In the wake, in the 20 us before each release and during the discharge, the LNA is in reset while ain sees the electrode's 10 kOhm instead of the buffer. C1 and the reset switch then form a pole in the feedback path, and the electrode's resistance a zero near 1.3 MHz. At ss and 0 C the switch's gate has only ref of drive, and the minimum switch is 92 kOhm (review run, switches bench), so the pole lay below the crossover. The margin was 37.7 degrees with ain on the electrode at slow (block run of the reset loop on the schematic core). Doubling the compensation capacitor made it worse (43.2 degrees with a W = 0.84 um switch), because the crossover moved towards the pole. A wider switch helped, 48.0 degrees at W = 0.84 um and 65.4 degrees at W = 4.2 um (block runs), but at W = 4.2 um the channel's residual rose to 196 uV at fast from the release charge (signoff sim of the channel bench on the schematic core), and the junction on inn grew with it.
 
-The switch is now W = 4.2 um in two fingers with inn on the shared middle diffusion, and a half-size dummy whose gate is rst absorbs the charge that inn gets at release. The worst state of the reset loop gives 79.1 degrees at tt, 66.3 degrees at slow and 76.7 degrees at fast (signoff sim, stability bench), and the channel's residual is 11.5 uV, 11.1 uV and 14.8 uV (signoff sim, channel bench). The added junction on inn spreads lout - inn over mismatch from -5.1 mV to 2.7 mV to -12.7 mV to 6.4 mV over 8 samples at fast (gain bench with 8 samples, schematic core). After each reset lout returns to that offset with the pseudo-resistor's time constant of about 160 ms, which is about 130 uV input-referred at the worst of those samples, well after the recovery instant.
+The first fix kept the wider switch: W = 4.2 um in two fingers with inn on the shared middle diffusion, and a half-size dummy on rst to take back the release charge. Its worst state gave 66.3 degrees at slow, and the channel's residual without mismatch was 11.1 uV to 14.8 uV (signoff sim, stability and channel benches). With mismatch, though, the residual reached 353 uV at fast (sign-off run, channel_residual, sample 3 of 8). The junctions on inn lead to ref, and with the OTA's offset they carry a current that the pseudo-resistor turns into an offset of lout from inn: 33.6 mV in that sample. Each reset clears it, and the pseudo-resistor restores it only with its time constant of about 100 ms, so the whole offset appears in the residual. The wider switch and its dummy had five times the minimum switch's junction on inn.
+
+The second fix went back to the minimum switch and removed the 3.6 pF compensation capacitor from lout. The first cut needed it for the reset loop with ain on the five-transistor hold buffer. The cascoded buffer of the electrode-offset repair leaves that state 79.7 degrees at fast without the capacitor, and the faster OTA puts the reset loop's crossover with ain on the electrode above the electrode's zero, so every state keeps its margin: 71.3 degrees at tt, 70.8 degrees at slow and 74.0 degrees at fast (signoff sim, stability bench). Intermediate values of the capacitor gave 44.6 degrees (1.8 pF) and 52.7 degrees (0.9 pF) at slow with ain on the electrode (signoff sim of the stability bench on the schematic core). The channel's residual is now at most 75.5 uV at fast over 8 mismatch samples (signoff sim, channel bench with 8 samples). Without the capacitor the LNA's own bandwidth no longer trims the upper corner, which rose to 8.3 kHz to 8.4 kHz, so the output stage's corner capacitor grew from 3.7 pF to 4.1 pF, which brings it back to 7.24 kHz to 7.61 kHz (signoff sim, gain bench).
 
 The drawn core
 --------------
 
 layout/lna.tcl places the kit's generated devices and draws the wiring on fixed tracks. The capacitor array is 12 x 12 units of 7 um: C1 is the inner 10 x 10 block in common centroid, and a ring of dummies sits 2 um outside it. C2 takes the ring position under column 6, on the side that faces the OTA, so lout reaches its bottom plate from outside the array without crossing it, and inn leaves the array on metal 5 down column 5, over the dummy ring. The C1 and C2 top plates join on metal 4 down each column and on metal 5 across the first row, and the bottom plates join on metal 3. The column pitch is 10.1 um, because C2's plates must keep 1.34 um from its neighbours' metal 3, which a pitch of 9.4 um did not (capm.11 in Magic's deck). A via2 under a MIM plate broke capm.8, so the array's connections to ain, lout and vss step off the plates on metal 3 first.
 
-The input pair is four 28-finger instances a side, ABBA over BAAB, with dummies at both row ends. The input cascodes, the fold sinks, both sets of cascodes and the mirror are each split into four instances in ABBA. The pseudo-resistor's eight devices and the reset switch with its dummy sit in one row with the power-down clamp and the inverters, and the reset switch's driver lies on the side away from inn. Each net leaves its device on metal 2 into the channel above or below its row, runs on one metal-3 track there, and meets the other channels on one metal-4 spine.
+The input pair is four 28-finger instances a side, ABBA over BAAB, with dummies at both row ends. The input cascodes, the fold sinks, both sets of cascodes and the mirror are each split into four instances in ABBA. The pseudo-resistor's eight devices and the reset switch sit in one row with the power-down clamp and the inverters, and the reset switch's driver lies on the side away from inn. Each net leaves its device on metal 2 into the channel above or below its row, runs on one metal-3 track there, and meets the other channels on one metal-4 spine.
 
-Magic's DRC and the kit's KLayout deck find nothing, and LVS matches (sign-off run of signoff/lna.toml). The core is 125.0 um x 257.3 um, 32152 um2. The extracted core puts 0.21 fF between rst_b and inn and 0.17 fF between the dummy's gate rst and inn (signoff extract of the lna). Magic also extracts about 5.9 fF from each unit's metal-4 top contact to its metal-3 bottom plate, through the capm plate that lies between them at the top plate's own potential, which adds about 5.8 % to C1 and to C2 alike. The ratio and the gain are unchanged by it, and the lower corner reads about 6 % low on the extracted core. Of the 6.5 fF that the extraction gives between inn and lout, 5.9 fF is this term on C2, which leaves about 0.6 fF of wiring, about 0.05 dB of gain.
+Magic's DRC and the kit's KLayout deck find nothing, and LVS matches (sign-off run of signoff/lna.toml). The core is 125.0 um x 210.6 um, 26317 um2. The extracted core puts 0.093 fF between rst_b and inn, 0.012 fF between rst and inn and none between pd or pd_b and inn (signoff extract of the lna). Magic also extracts about 5.9 fF from each unit's metal-4 top contact to its metal-3 bottom plate, through the capm plate that lies between them at the top plate's own potential, which adds about 5.8 % to C1 and to C2 alike. The ratio and the gain are unchanged by it, and the lower corner reads about 6 % low on the extracted core. The extraction gives 5.88 fF between inn and lout, which is this term on C2 alone, so the wiring adds nothing measurable.
 
 Two faults were met while drawing. Stub vias of neighbouring devices, drawn 0.26 um apart at a shared net, merged into one cut area with no room for contacts, and a net was open in the GDS while the Magic view looked whole; each shared net is now taken off at one of the two existing vias. Two drops of one net onto a track a fraction of a micron apart left a 0.15 um notch between their via pads (m3.2), so the tracks are now as tall as the pads.
 

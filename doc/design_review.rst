@@ -143,8 +143,8 @@ The first cut's netlists and waveforms were read at the three corners, and each 
    * - R15
      - The stability bench closed rst only with ain on the buffer. With ain on the electrode (the wake, the 20 us before each release) and during the discharge, C1 loads inn through about 10 kOhm, and with the minimum reset switch (92 kOhm at slow, review run) that put a pole in the reset loop below its crossover: 37.2 degrees and 35.7 degrees at slow.
      - medium
-     - The stability bench runs the reset loop in all three states at three electrode offsets, and the row takes the minimum. The reset switch is now W = 4.2 um in two fingers with inn on the shared middle diffusion, and a half-size dummy on rst takes back the charge that inn gets at release.
-     - Fixed. The worst state gives 79.1 degrees at tt, 66.3 degrees at slow and 76.7 degrees at fast (signoff sim, stability bench). The dummy also lowered the channel's residual to 11.1 uV to 14.8 uV (signoff sim, channel bench).
+     - The stability bench runs the reset loop in all three states at three electrode offsets, and the row takes the minimum. A first fix widened the reset switch with a half-size dummy, and met the margin (66.3 degrees at slow), but the larger junction on inn took the channel's residual to 353 uV at fast with mismatch (sign-off run). The switch is minimum again, and the 3.6 pF compensation capacitor on lout is removed, which the cascoded hold buffer no longer needs.
+     - Fixed. The worst state gives 71.3 degrees at tt, 70.8 degrees at slow and 74.0 degrees at fast (signoff sim, stability bench), and the channel's residual is at most 75.5 uV at fast over 8 mismatch samples (signoff sim, channel bench).
    * - R16
      - The gain bench divided out by the source behind the electrode, so the interface's divider took about 0.1 dB from a row defined as out over elec. The worst sample was 0.44 dB above the limit, and the OTA's DC gain of 3560 to 6220 (block run of the first cut) cost 0.27 dB (block run of the first cut).
      - medium
@@ -153,8 +153,8 @@ The first cut's netlists and waveforms were read at the three corners, and each 
    * - R17
      - After release inn floats, and each fF between rst_b and inn puts about 194 uV input-referred into the recovery at 1.98 V.
      - medium
-     - rst_b runs only to the right of the reset switch, on the side away from the inn spine, and no control track crosses inn. The reset switch's dummy cancels the release charge, including the gate overlap.
-     - Fixed. The extracted core has 0.21 fF from rst_b to inn, about 41 uV by the estimate above, 0.17 fF from rst (the dummy's gate, which moves the other way) to inn, and nothing from pd or pd_b (signoff extract of the lna).
+     - rst_b runs only to the right of the reset switch, on the side away from the inn spine, and no control track crosses inn.
+     - Fixed. The extracted core has 0.093 fF from rst_b to inn, about 18 uV by the estimate above, 0.012 fF from rst and nothing from pd or pd_b (signoff extract of the lna).
    * - R18
      - The upper corner was 7.06 kHz at tt, 7.06 kHz at slow and 6.76 kHz at fast (gain bench on the first cut), not the 7.5 kHz that the output stage is to set.
      - low
@@ -164,7 +164,7 @@ The first cut's netlists and waveforms were read at the three corners, and each 
      - With the 37 C code the lower corner at 70 C was 7.9 Hz to 9.1 Hz (stretch row missed), because the p+ diffusions on inn sat in the n-well on lout and their junction conductance was in parallel with the pseudo-resistor.
      - low (stretch)
      - The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, which is at inn's DC level and an AC ground. Their junction conductance leaves the feedback path, and their junction capacitance no longer adds to C2.
-     - Fixed. 2.14 Hz at tt, 2.33 Hz at slow, 1.94 Hz at fast at 70 C, and 1.06 Hz to 1.17 Hz at 0 C (signoff sim, trim bench on the merged design). With mismatch lout - inn spreads to -12.7 mV to 6.4 mV over 8 samples at fast (gain bench with 8 samples, schematic core), because the wider reset switch and its dummy add junction on inn.
+     - Fixed. 2.14 Hz at tt, 2.33 Hz at slow, 1.94 Hz at fast at 70 C, and 1.06 Hz to 1.17 Hz at 0 C (signoff sim, trim bench on the merged design).
    * - 9
      - At the slow corner the power-down operating point of the wake bench converged only through ngspice's transient fallback, and it still did so at slow once the repairs of this review were merged: vpr floated in power-down with the DAC unbiased, and the OTA's tail, the pair's drains and the fold nodes floated with the bias cut. The fallback then left the DAC reference unsettled, and vpr read 183 mV off at slow.
      - medium

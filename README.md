@@ -12,10 +12,10 @@ Recovery comes from fast stimulation reset. Before the stimulus the sample-and-h
         |                      |               |         [OTA +]-- ref
         |                 [SW_drive]           +--C2--+
         |                      |               +--PR--+-- lout --+-- output_stage -- out (ADC: switch and 2 pF)
-        +-------[SW_dis]-------+-- buf         +-rst--+          |   (PMOS follower, NMOS buffer)
-        |                           |                          C_comp
-        +-----> sample_hold --------+          PR gates <-- vpr <-- trim_dac <-- trim[3:0]
-                                               bias: ibias (1 uA) --> vbp vbpc vbn vbnc iref, cut by pd
+        +-------[SW_dis]-------+-- buf         +-rst--+              (PMOS follower, NMOS buffer)
+        |                           |
+        +-----> sample_hold --------+          PR gates <-- vpr <-- trim_dac <-- trim[3:0] (on in power-down)
+                                               bias: ibias (1 uA) --> vbp vbpc vbn vbnc, cut by pd; iref always on
 ```
 
 The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; in hold, S_fb is closed.
@@ -29,7 +29,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 
 | Block | File | Contents |
 |---|---|---|
-| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS, a two-finger PMOS reset switch with a half-size dummy, a 3.6 pF MIM compensation capacitor on lout, and a power-down clamp of lout to ref. The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, the other seven devices in one on lout. Drawn: layout/lna.tcl |
+| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, the other seven devices in one on lout. Drawn: layout/lna.tcl |
 | trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into a diode-connected multi-finger PMOS replica whose gate is vpr, with a leakage compensator; it runs through power-down, so vpr is at its recording level at wake |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA whose gm and a 3.7 pF MIM load set the 7.5 kHz upper corner, buffered by a 2 uA NMOS follower in its own p-well that drives the ADC; in power-down the follower's output is held at vdd and out at vss, with both stages' paths open |
