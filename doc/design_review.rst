@@ -119,7 +119,7 @@ The first cut's netlists and waveforms were read at the three corners, and each 
      - A sampling ADC connects its 2 pF only while it acquires and gets it back at vdd/2 from each conversion. The 7 nA follower lifts out only with its source, so every sample was low: 2346 uV input-referred at tt, 3852 uV at slow and 829 uV at fast (adc bench on the first cut's output stage).
      - high
      - The benches load out with an ADC model: a kit transmission gate driven through 1 kOhm with 5 ns edges, 2 pF of MIM units and a kit reset gate to vdd/2, at 30 kS/s with 2 us acquisitions. A 2 uA NMOS follower in its own p-well buffers the corner-setting follower and is cut in power-down. The project's own row adc_sampling holds every sample within 20 uV of a copy whose ADC never samples.
-     - Fixed. 1.08 uV at tt, 0.57 uV at slow, 2.50 uV at fast (sign-off run, adc bench).
+     - Fixed. 0.93 uV at tt, 0.48 uV at slow, 2.31 uV at fast (sign-off run, adc bench).
    * - R11
      - cap_mim_m3_1 takes its top plate (capm) first. C1, C2 and C_H had their metal-3 plates on inn and on the sampled node, against their comments, so the plates' capacitance to the substrate loaded the two nodes that must carry none.
      - medium
@@ -139,7 +139,7 @@ The first cut's netlists and waveforms were read at the three corners, and each 
      - With the electrode resting 100 mV from ref, the five-transistor hold buffer (42 dB to 43 dB) left about 1 mV on the electrode, and the drift after one stimulus reached 439 uV at slow (+100 mV) and 372 uV at tt (-100 mV) (drift bench on that netlist).
      - high
      - Telescopic-cascode hold buffer with its own cascode bias, 78 dB to 80 dB of loop gain with buf at ref and 100 mV either side. S_zero closes only after S_in and S_fb have switched back, so C_H is no longer shorted on the return to track. The project's own rows drift_offset_plus and drift_offset_minus run the drift bench with the electrode 100 mV above and below ref.
-     - Fixed. drift_offset_plus gives 11.4 uV at tt, 9.9 uV at slow and 15.5 uV at fast, drift_offset_minus 11.0 uV, 9.3 uV and 15.3 uV (sign-off run).
+     - Fixed. drift_offset_plus gives 25.3 uV at tt, 16.9 uV at slow and 33.8 uV at fast, drift_offset_minus 25.2 uV, 16.9 uV and 33.7 uV (sign-off run).
    * - R15
      - The stability bench closed rst only with ain on the buffer. With ain on the electrode (the wake, the 20 us before each release) and during the discharge, C1 loads inn through about 10 kOhm, and with the minimum reset switch (92 kOhm at slow, review run) that put a pole in the reset loop below its crossover: 37.2 degrees and 35.7 degrees at slow.
      - medium
@@ -149,7 +149,7 @@ The first cut's netlists and waveforms were read at the three corners, and each 
      - The gain bench divided out by the source behind the electrode, so the interface's divider took about 0.1 dB from a row defined as out over elec. The worst sample was 0.44 dB above the limit, and the OTA's DC gain of 3560 to 6220 (block run of the first cut) cost 0.27 dB (block run of the first cut).
      - medium
      - The gain bench measures out over elec and prints each stage's share. PMOS cascodes with their gates on vss hold the input pair's drains, so the pair's output conductance no longer loads the fold nodes and the OTA's gain rises to 27500 to 33100. C1 and C2 keep 100 units, and C2 sits in the array's ring on the side that faces the output, where lout reaches it from outside.
-     - Fixed. The core alone gives 39.90 dB to 39.93 dB, lout over ain, over 16 mismatch samples at each corner on the extracted layout (sign-off run of signoff/lna.toml, core bench). The channel's worst of 16 samples is 39.74 dB at tt, 39.74 dB at slow and 39.71 dB at fast, out over elec, of which the two followers take 0.15 dB (sign-off run, gain bench).
+     - Fixed. The core alone gives 39.96 dB to 40.00 dB, lout over ain, over 16 mismatch samples at each corner on the extracted layout (sign-off run of signoff/lna.toml, core bench). The channel's worst of 16 samples is 39.79 dB at tt, 39.78 dB at slow and 39.77 dB at fast, out over elec, of which the two followers take about 0.15 dB (sign-off run, gain bench).
    * - R17
      - After release inn floats, and each fF between rst_b and inn puts about 194 uV input-referred into the recovery at 1.98 V.
      - medium
@@ -158,8 +158,8 @@ The first cut's netlists and waveforms were read at the three corners, and each 
    * - R18
      - The upper corner was 7.06 kHz at tt, 7.06 kHz at slow and 6.76 kHz at fast (gain bench on the first cut), not the 7.5 kHz that the output stage is to set.
      - low
-     - The corner-setting follower drives its own 3.7 pF alone, because the buffer keeps the ADC off it. The project's own row upper_corner holds gain.f_high_hz to 6.4 kHz to 8.6 kHz at every corner.
-     - Fixed. 7.48 kHz at tt, 7.13 kHz at slow, 7.60 kHz at fast (signoff sim, gain bench).
+     - The corner-setting follower drives its own 4.1 pF alone, because the buffer keeps the ADC off it. The project's own row upper_corner holds gain.f_high_hz to 6.4 kHz to 8.6 kHz at every corner.
+     - Fixed. 7.57 kHz at tt, 7.24 kHz at slow, 7.61 kHz at fast (sign-off run, gain bench).
    * - R19
      - With the 37 C code the lower corner at 70 C was 7.9 Hz to 9.1 Hz (stretch row missed), because the p+ diffusions on inn sat in the n-well on lout and their junction conductance was in parallel with the pseudo-resistor.
      - low (stretch)
