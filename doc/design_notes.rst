@@ -149,68 +149,68 @@ Crossings of the specification's ranges
      - ss 1.62 V 0 C, res and cap low
    * - gain
      - 39 to 41 dB
-     - 39.76
-     - 39.78
-     - 39.75
+     - 39.77
+     - 39.82
+     - 39.8
+     - 39.77
      - 39.74
-     - 39.71
-     - 39.78
+     - 39.84
    * - noise
      - <= 8 uVrms
-     - 5.604
-     - 5.695
-     - 6.275
-     - 6.237
-     - 6.037
-     - 5.952
+     - 5.598
+     - 5.689
+     - 6.268
+     - 6.23
+     - 6.03
+     - 5.945
    * - lower_corner
      - 0.5 to 2 Hz
-     - 1.013
-     - 1.017
-     - 1.04
-     - 1.04
-     - 1.011
-     - 1.024
+     - 1.015
+     - 1.023
+     - 1.047
+     - 1.047
+     - 1.015
+     - 1.031
    * - spike_after_stimulus
      - -1 to 1 dB
-     - 0.0005055
-     - 0.0003087
-     - 0.0001951
-     - 0.0008385
-     - 0.0008385
-     - 0.0003604
+     - 0.001078
+     - 0.0009691
+     - 0.0009973
+     - 0.00199
+     - 0.0015
+     - 0.0009329
    * - channel_residual
      - <= 200 uV
-     - 6.353
-     - 13.25
-     - 10.92
-     - 10.43
-     - 12.72
-     - 11.45
+     - 18.87
+     - 24.89
+     - 24.11
+     - 27.68
+     - 26.49
+     - 21.81
    * - wake
      - <= 200 uV
-     - 7.29
-     - 14.54
-     - 11.97
-     - 11.62
-     - 12.08
-     - 12.55
+     - 21.18
+     - 27.26
+     - 26.7
+     - 30.46
+     - 34.54
+     - 25.76
    * - pd_current
      - <= 100 nA
      - 2.503
      - 2.721
-     - 4.06
+     - 4.059
      - 2.969
      - 3.101
      - 2.615
    * - lna_phase_margin
      - >= 60 deg
-     - 74.19
-     - 80.99
-     - 76.52
-     - 76.33
-     - 79.54
-     - 62.45
+     - 61.18
+     - 71.58
+     - 74.36
+     - 70.66
+     - 75.85
+     - 62.56
    * - buffer_phase_margin
      - >= 60 deg
      - 86.94
@@ -218,41 +218,41 @@ Crossings of the specification's ranges
      - 82.8
      - 84.32
      - 85.01
-     - 82.72
+     - 82.47
    * - wake_vpr
      - <= 6 mV
-     - 0.0156
-     - 0.02855
-     - 0.02434
-     - 0.02013
-     - 0.02925
-     - 0.02208
+     - 0.007198
+     - 0.01837
+     - 0.01365
+     - 0.01023
+     - 0.01371
+     - 0.01323
    * - adc_sampling
      - <= 20 uV
-     - 1.304
-     - 0.4217
-     - 0.885
-     - 1.874
-     - 2.265
-     - 0.6178
+     - 1.176
+     - 0.4456
+     - 0.7734
+     - 1.683
+     - 2.083
+     - 0.5264
    * - upper_corner
      - 6400 to 8600 Hz
-     - 6233
-     - 7221
-     - 8527
-     - 7526
-     - 6102
-     - 8915
+     - 6137
+     - 7305
+     - 8784
+     - 7560
+     - 6095
+     - 9093
    * - reference_startup
      - <= 10 ms
-     - 4.455
-     - 3.964
-     - 2.853
-     - 4.34
-     - 4.285
-     - 4.06
+     - 4.467
+     - 3.963
+     - 2.85
+     - 4.369
+     - 4.283
+     - 4.063
 
-Every row holds at every crossing but the project's own upper_corner row, which is missed at three: 6.23 kHz at ss 1.62 V 70 C, 6.10 kHz at ff 1.98 V 70 C with res and cap high, and 8.92 kHz at ss 1.62 V 0 C with res and cap low. The corner is the follower's gm over its MIM load. At a fixed bias current the gm follows kT/q, 25 % from 0 C to 70 C, and the MIM capacitance follows its own corner, so the crossings that put a hot die with high capacitance, or a cold one with low capacitance, together leave the 6.4 kHz to 8.6 kHz band. The case stands on the pending list. The LNA's reset loop is tightest at ss with res and cap low, 62.4 degrees.
+Every row holds at every crossing but the project's own upper_corner row, which is missed at four: 6.14 kHz at ss 1.62 V 70 C, 6.09 kHz at ff 1.98 V 70 C with res and cap high, 8.78 kHz at ff 1.62 V 0 C, and 9.09 kHz at ss 1.62 V 0 C with res and cap low. The corner is the follower's gm over its MIM load. At a fixed bias current the gm follows kT/q, 25 % from 0 C to 70 C, and the MIM capacitance follows its own corner, so the crossings that put a hot die with high capacitance, or a cold one with low capacitance, together leave the 6.4 kHz to 8.6 kHz band. The case stands on the pending list. The LNA's reset loop is tightest at ss 1.62 V 70 C, 61.2 degrees. An earlier run of the same configuration, on the netlist with the wider reset switch and the LNA's compensation capacitor, gave the same picture, with upper_corner missed at three crossings.
 
 Bench faults
 ------------

@@ -96,7 +96,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | wake_vpr_after_sleep | <= 6 mV | 0.03298 | 0.02627 | 0.008223 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The rows marked pending are on the pending list (signoff/pending), which CI prints, with the reason. They need the sequencer, the real-number model or the OpenROAD flow, none of which is built yet. The list also holds the parts not built yet (the sequencer, the real-number model, the production trim script, the OpenROAD flow, the datasheet and two planted faults), the plan's DAC current of 55 pA at code 7 (13.7 pA to 17.3 pA, review run), and the upper corner at three crossings of the specification's ranges outside CI (6.10 kHz to 8.92 kHz against 6.4 kHz to 8.6 kHz, crossings run; see the design notes).
+The rows marked pending are on the pending list (signoff/pending), which CI prints, with the reason. They need the sequencer, the real-number model or the OpenROAD flow, none of which is built yet. The list also holds the parts not built yet (the sequencer, the real-number model, the production trim script, the OpenROAD flow, the datasheet and two planted faults), the plan's DAC current of 55 pA at code 7 (13.7 pA to 17.3 pA, review run), and the upper corner at four crossings of the specification's ranges outside CI (6.09 kHz to 9.09 kHz against 6.4 kHz to 8.6 kHz, crossings run; see the design notes).
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 
