@@ -86,7 +86,7 @@ Output stage and the ADC
 
 The ADC samples out through a transmission gate onto 2 pF for 2 us of every 33.3 us, and the conversion returns the capacitor at vdd/2. The first cut's output stage, a PMOS follower at 7.3 nA with its own 2 pF, pulled out down fast but lifted it only with its 7.3 nA source, so every sample was low: 2346 uV input-referred at tt, 3852 uV at slow and 829 uV at fast (adc bench on the first cut's output stage).
 
-The 7.3 nA follower now drives mid, loaded by MIM units (3.7 pF, later 4.1 pF, see below), and a 2 uA NMOS follower from mid drives out. A second PMOS follower would have put out above vdd at slow, while the NMOS shifts back down by about 0.6 V and leaves its sink room. The NMOS sits in its own p-well in deep n-well with its body on out, because with its body on vss its gain is 0.83 (block run at tt). With a W = 4 um sink the buffer's gain fell to 0.93 with lout 0.3 V down at ss 1.62 V 70 C, where out rests at 0.45 V; the W = 16 um sink holds 0.977 there (block runs). The samples are now within 1.07 uV at tt, 0.53 uV at slow and 2.42 uV at fast of a copy whose ADC never samples (signoff sim, adc bench). The two followers take 0.15 dB from the gain (signoff sim, gain bench), and the buffer raises the active power by about 4 uW.
+The 7.3 nA follower now drives mid, loaded by MIM units (3.7 pF, later 4.1 pF, see below), and a 2 uA NMOS follower from mid drives out. A second PMOS follower would have put out above vdd at slow, while the NMOS shifts back down by about 0.6 V and leaves its sink room. The NMOS sits in its own p-well in deep n-well with its body on out, because with its body on vss its gain is 0.83 (block run at tt). With a W = 4 um sink the buffer's gain fell to 0.93 with lout 0.3 V down at ss 1.62 V 70 C, where out rests at 0.45 V; the W = 16 um sink holds 0.977 there (block runs). The samples are now within 1.07 uV at tt, 0.53 uV at slow and 2.42 uV at fast of a copy whose ADC never samples (signoff sim, adc bench). The two followers take 0.15 dB from the gain (signoff sim, gain bench). With the buffer's 2 uA, the cascoded hold buffer's extra 2 uA and the DAC reference, the active power is 37.1 uW at tt against 28.1 uW on the first cut (sign-off runs, power bench).
 
 In power-down the buffer's drain opens, its bias gate is clamped to vss and out is held at vss, so an ADC that keeps sampling takes its charge from its own reference and not from vdd. The pd bench keeps the ADC sampling. The channel, wake, drift and train benches keep the ADC switch open, because each acquisition puts a 0.3 V step on out for about 0.6 us that their figures would read as signal, and the adc bench holds every sample to that waveform. In .ac and .noise the switch is open, as at the operating point.
 

@@ -102,7 +102,7 @@ In CI's clone signoff's lock check has no locked original beside the project to 
 
 ## Drawn core
 
-The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, and `make layout` writes it to build/layout/lna.gds. The capacitor array is a common-centroid 10 x 10 block of C1 units inside a ring of dummy units, with C2 in the ring on the side facing the OTA. The input pair is four 28-finger instances a side in ABBA over BAAB with dummies, and every other matched pair of devices is split ABBA. signoff/lna.toml signs it off on its own: DRC in the kit's KLayout deck and in Magic, LVS, extraction and the row core_gain (lout over ain at 1 kHz with 16 mismatch samples on the extracted netlist), which gives 39.96 dB to 40.00 dB over the 48 runs. Its area (lna.area_um2) is 26317 um2 (125.0 um x 210.6 um). The picture below is doc/lna_layout.png, written from the GDS by scripts/layout_png.py.
+The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, and `make layout` writes it to build/layout/lna.gds. The capacitor array is a common-centroid 10 x 10 block of C1 units inside a ring of dummy units, with C2 in the ring on the side facing the OTA. The input pair is four 28-finger instances a side in ABBA over BAAB with dummies, and every other matched pair of devices is split ABBA. signoff/lna.toml signs it off on its own: DRC in the kit's KLayout deck and in Magic, LVS, extraction and the row core_gain (lout over ain at 1 kHz with 16 mismatch samples on the extracted netlist), which gives 39.96 dB to 40.00 dB over its 48 runs (sign-off run of signoff/lna.toml in CI). Its area (lna.area_um2) is 26317 um2 (125.0 um x 210.6 um). The picture below is doc/lna_layout.png, written from the GDS by scripts/layout_png.py.
 
 ![lna core](doc/lna_layout.png)
 
