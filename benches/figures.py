@@ -12,6 +12,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 SPIKE_PP_V = 200e-6
 SPIKE_WINDOW_S = 0.6e-3
 NOMINAL_GAIN = 89.1
+RECOVERY_COLUMNS = 9
 
 
 class FigureError(Exception):
@@ -122,6 +123,13 @@ def channel_figures(time, out, params):
     }
 
 
+def quiet_copy_figures(time, out, quiet, params):
+    """Distance of the stimulated channel from its unstimulated copy 1.0 ms after the stimulus."""
+    instant = params["tend"] + 1e-3
+    difference = value_at(time, out, instant) - value_at(time, quiet, instant)
+    return {"residual_uv": abs(difference) / NOMINAL_GAIN * 1e6}
+
+
 def wake_figures(time, out, params, recording_level):
     release = params["twake"]
     settle = [abs(v - recording_level) for t, v in zip(time, out) if release + 500e-6 <= t <= release + 1e-3]
@@ -194,7 +202,7 @@ def recording_level_from_log(path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "wake", "sleep", "startup", "trim"])
+    parser.add_argument("bench", choices=["channel", "recovery", "recovery_wake", "wake", "sleep", "startup", "trim"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -208,6 +216,12 @@ def main(argv=None):
         if args.bench == "channel":
             time, (out,) = read_wrdata(os.path.join(args.dir, "channel.txt"), 1)
             figures = channel_figures(time, out, params)
+        elif args.bench == "recovery":
+            time, (out, *_controls) = read_wrdata(os.path.join(args.dir, "recovery.txt"), RECOVERY_COLUMNS)
+            figures = channel_figures(time, out, params)
+        elif args.bench == "recovery_wake":
+            time, (out, quiet) = read_wrdata(os.path.join(args.dir, "recovery_wake.txt"), 2)
+            figures = quiet_copy_figures(time, out, quiet, params)
         elif args.bench == "startup":
             time, (iref,) = read_wrdata(os.path.join(args.dir, "startup.txt"), 1)
             level = recording_level_from_log(os.path.join(args.dir, "run.log"), "steady_iref")

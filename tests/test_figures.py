@@ -236,3 +236,42 @@ def test_trim_garbled_value_fails():
     text = trim_log([1.0] * 16).replace("f_low_0c_code0 = 1", "f_low_0c_code0 = nan?")
     with pytest.raises(figures.FigureError):
         figures.trim_figures(figures.trim_corners(text))
+
+
+def test_quiet_copy_known_answer_in_both_orders():
+    time = [index * 1e-6 for index in range(4000)]
+    out = [0.6 + (1e-3 if t >= PARAMS["tend"] else 0.0) for t in time]
+    quiet = [0.6] * len(time)
+    above = figures.quiet_copy_figures(time, out, quiet, PARAMS)["residual_uv"]
+    below = figures.quiet_copy_figures(time, quiet, out, PARAMS)["residual_uv"]
+    assert above == pytest.approx(1e-3 / 89.1 * 1e6, rel=1e-3)
+    assert below == pytest.approx(above)
+
+
+def test_quiet_copy_reads_one_millisecond_after_the_stimulus():
+    time = [index * 1e-6 for index in range(4500)]
+    late = PARAMS["tend"] + 1.2e-3
+    out = [0.6 + (1e-3 if t >= late else 0.0) for t in time]
+    assert figures.quiet_copy_figures(time, out, [0.6] * len(time), PARAMS)["residual_uv"] == 0
+
+
+def write_recovery_run(folder, columns):
+    (folder / "run.sp").write_text(".param tspike1=0.5m tblank=2.5m tend=2.955m tspike2=3.955m\n")
+    time, out = channel_wave(90.0, 90.0, 9e-3)
+    rows = []
+    for t, value in zip(time, out):
+        values = [value] + [0.9] * (columns - 1)
+        rows.append(" ".join(f"{t:.6e} {v:.9e}" for v in values))
+    (folder / "recovery.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_recovery_main_reads_out_from_the_first_column(tmp_path, capsys):
+    write_recovery_run(tmp_path, figures.RECOVERY_COLUMNS)
+    assert figures.main(["recovery", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_uv"]) == pytest.approx(100.0, rel=0.01)
+
+
+def test_recovery_main_fails_on_missing_control_columns(tmp_path):
+    write_recovery_run(tmp_path, 1)
+    assert figures.main(["recovery", "--dir", str(tmp_path)]) == 1

@@ -1,0 +1,75 @@
+fusrec channel recovery with the sequencer
+.include electrode.spice
+.include ../circuits/fusrec.spice
+
+* Timeline
+* The sequencer leaves reset at treset with pd_req low and wakes the channel.
+* The stimulator raises blank at tblank, starts its pulse 50 us later and
+* drops blank 5 us after the pulse ends. The sequencer takes it from there.
+.param treset=20u tspike1=1.5m tblank=2.5m
+.param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u} tspike2={tend+1m}
+.param tr=5n
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vcounter counter 0 {vdd/2}
+xibias vdd ibias bias_source
+
+* Electrode, test spikes and stimulus
+xelec elec tissue electrode
+vspike tissue counter pwl(0 0 {tspike1} 0 {tspike1+20u} 100u {tspike1+250u} 100u {tspike1+290u} -100u
++ {tspike1+520u} -100u {tspike1+540u} 0 {tspike2} 0 {tspike2+20u} 100u {tspike2+250u} 100u
++ {tspike2+290u} -100u {tspike2+520u} -100u {tspike2+540u} 0)
+xstim counter elec stimulator tstart={tstim}
+
+* Clock, reset, power-down request and blank through 1 kOhm
+vclk clk_s 0 pulse(0 {vdd} 5u {tr} {tr} {5u-tr} 10u)
+vreset reset_s 0 pwl(0 0 {treset} 0 {treset+tr} {vdd})
+vpd_req pd_req_s 0 0
+vblank blank_s 0 pwl(0 0 {tblank} 0 {tblank+tr} {vdd} {tfall} {vdd} {tfall+tr} 0)
+rclk clk_s clk_a 1k
+rreset reset_s reset_a 1k
+rpd_req pd_req_s pd_req_a 1k
+rblank blank_s blank_a 1k
+cclk clk_a 0 5f
+creset reset_a 0 5f
+cpd_req pd_req_a 0 5f
+cblank blank_a 0 5f
+
+* Sequencer in Icarus
+* The deck compiles the RTL into its own run folder before the transient.
+asample [clk_a reset_a pd_req_a blank_a] [clk rst_n pd_req blank] logic_in
+.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+asequencer [clk rst_n pd_req blank] [pd_d track_d rec_d drive_d discharge_d rst_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
+adrive [pd_d track_d rec_d drive_d discharge_d rst_d] [pd_s track_s rec_s drive_s dis_s rst_s] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+
+* Controls through 1 kOhm
+rpd pd_s pd 1k
+rtrack track_s track 1k
+rrec rec_s rec 1k
+rdrive drive_s drive 1k
+rdis dis_s discharge 1k
+rrst rst_s rst 1k
+
+* Trim code 7
+vt0 t0 0 {vdd}
+vt1 t1 0 {vdd}
+vt2 t2 0 {vdd}
+vt3 t3 0 0
+
+* Channel and ADC sampling capacitor
+xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
+* Keep the ADC switch open, because the figures read out as a waveform. The adc
+* bench holds every sample within 20 uV of that waveform.
+.include adc.spice
+xadc out 0 adc sampling=0
+
+.control
+shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
+save v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst)
+tran 0.5u 4.6m
+wrdata recovery.txt v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst)
+.endc
+.end

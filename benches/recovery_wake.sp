@@ -1,0 +1,82 @@
+fusrec recovery from a stimulus during wake-up, with the sequencer
+.include electrode.spice
+.include ../circuits/fusrec.spice
+
+* Timeline
+* The sequencer leaves reset at treset with pd_req low, and the stimulator
+* raises blank at tblank, before the wake's 30 slots have run out. A second
+* channel on the same controls gets no stimulus, so the difference of the two
+* outputs is what the stimulus leaves.
+.param treset=20u tblank=100u
+.param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u}
+.param tr=5n
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vcounter counter 0 {vdd/2}
+xibias vdd ibias bias_source
+xibias_quiet vdd ibias_quiet bias_source
+
+* Electrodes, one with the stimulus
+xelec elec counter electrode
+xelec_quiet elec_quiet counter electrode
+xstim counter elec stimulator tstart={tstim}
+
+* Clock, reset, power-down request and blank through 1 kOhm
+vclk clk_s 0 pulse(0 {vdd} 5u {tr} {tr} {5u-tr} 10u)
+vreset reset_s 0 pwl(0 0 {treset} 0 {treset+tr} {vdd})
+vpd_req pd_req_s 0 0
+vblank blank_s 0 pwl(0 0 {tblank} 0 {tblank+tr} {vdd} {tfall} {vdd} {tfall+tr} 0)
+rclk clk_s clk_a 1k
+rreset reset_s reset_a 1k
+rpd_req pd_req_s pd_req_a 1k
+rblank blank_s blank_a 1k
+cclk clk_a 0 5f
+creset reset_a 0 5f
+cpd_req pd_req_a 0 5f
+cblank blank_a 0 5f
+
+* Sequencer in Icarus
+* The deck compiles the RTL into its own run folder before the transient.
+asample [clk_a reset_a pd_req_a blank_a] [clk rst_n pd_req blank] logic_in
+.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+asequencer [clk rst_n pd_req blank] [pd_d track_d rec_d drive_d discharge_d rst_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
+adrive [pd_d track_d rec_d drive_d discharge_d rst_d] [pd_s track_s rec_s drive_s dis_s rst_s] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+
+* Controls through 1 kOhm to each channel
+rpd pd_s pd 1k
+rtrack track_s track 1k
+rrec rec_s rec 1k
+rdrive drive_s drive 1k
+rdis dis_s discharge 1k
+rrst rst_s rst 1k
+rpd_quiet pd_s pd_quiet 1k
+rtrack_quiet track_s track_quiet 1k
+rrec_quiet rec_s rec_quiet 1k
+rdrive_quiet drive_s drive_quiet 1k
+rdis_quiet dis_s discharge_quiet 1k
+rrst_quiet rst_s rst_quiet 1k
+
+* Trim code 7
+vt0 t0 0 {vdd}
+vt1 t1 0 {vdd}
+vt2 t2 0 {vdd}
+vt3 t3 0 0
+
+* Channels and ADC sampling capacitors
+xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
+xquiet elec_quiet counter out_quiet ibias_quiet t0 t1 t2 t3 pd_quiet track_quiet rec_quiet drive_quiet
++ discharge_quiet rst_quiet vdd 0 fusrec
+.include adc.spice
+xadc out 0 adc sampling=0
+xadc_quiet out_quiet 0 adc sampling=0
+
+.control
+shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
+save v(out) v(out_quiet) v(elec) v(rst) v(rec)
+tran 0.5u 1.65m
+wrdata recovery_wake.txt v(out) v(out_quiet)
+.endc
+.end
