@@ -38,8 +38,10 @@ cblank blank_a 0 5f
 
 * Sequencer in Icarus
 * The deck compiles the RTL into its own run folder before the transient.
+* The bridge has one threshold, because a band between two would pass each
+* rising clock edge as 0-X-1, which Verilog counts as two posedges.
 asample [clk_a reset_a pd_req_a blank_a] [clk rst_n pd_req blank] logic_in
-.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 asequencer [clk rst_n pd_req blank] [pd_d track_d rec_d drive_d discharge_d rst_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 adrive [pd_d track_d rec_d drive_d discharge_d rst_d] [pd_s track_s rec_s drive_s dis_s rst_s] logic_out
