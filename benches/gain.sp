@@ -20,6 +20,10 @@ let corner_db = gain_db - 3
 meas ac f_low_hz when gain=$&corner_db rise=1
 meas ac f_high_hz when gain=$&corner_db fall=1
 
+* Keep the response for the datasheet's plot
+let phase_deg = 180/pi*cph(v(out)/v(elec))
+wrdata gain.txt gain phase_deg
+
 * Split the gain at 1 kHz by stage
 let input_switch = vdb(xdut.ain) - vdb(elec)
 let amplifier = vdb(xdut.lout) - vdb(xdut.ain)

@@ -11,5 +11,9 @@ setplot noise2
 let noise_uvrms = 1e6*inoise_total
 print noise_uvrms
 print all > noise_devices.txt
+
+* Keep the input-referred density for the datasheet's plot
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
