@@ -1,4 +1,5 @@
 // Blanking and wake sequencer
+`timescale 1ns/1ps
 
 module sequencer (
   input  logic clk,
