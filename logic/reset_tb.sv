@@ -31,7 +31,7 @@ module reset_tb;
     for (int bit_index = 0; bit_index < 6; bit_index++)
       if ($isunknown(outputs[bit_index]) && !unknown_seen[bit_index]) begin
         unknown_seen[bit_index] = 1'b1;
-        $display("unknown output %s = %b at %0t ns", name(bit_index), outputs[bit_index], $time);
+        $display("unknown output %s = %b at %0t", name(bit_index), outputs[bit_index], $realtime);
       end
   endtask
 
@@ -47,6 +47,8 @@ module reset_tb;
   endfunction
 
   initial begin
+    $timeformat(-6, 2, " us", 0);
+
     // Assert reset with unknown inputs and a running clock
     #500ns rst_n = 1'b0;
     $display("reset asserted with pd_req and blank unknown");
