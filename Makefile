@@ -55,3 +55,12 @@ results:
 
 clean:
 	rm -rf build
+
+# Run the sequencer's reset test and its bench on the channel model in Icarus
+.PHONY: logic flow
+logic:
+	logic/run_tests.sh
+
+# Run the sequencer through the stock OpenROAD flow into build/flow
+flow:
+	flow/run.sh
