@@ -27,7 +27,7 @@ echo "running the reset test"
 vvp -n "$work/reset_tb.vvp" | tee "$work/reset_tb.log"
 count_line unknown_outputs "$work/reset_tb.log"
 
-# Run the sequencer bench with the model's typical parameters
+# Run the sequencer bench with the model's typical parameters and a fixed noise seed
 echo "running the sequencer bench"
-vvp -n "$work/sequencer_tb.vvp" "+params=$root/model/params_tt.txt" | tee "$work/sequencer_tb.log"
+vvp -n "$work/sequencer_tb.vvp" "+params=$root/model/params_tt.txt" +seed=1 | tee "$work/sequencer_tb.log"
 count_line failures "$work/sequencer_tb.log"

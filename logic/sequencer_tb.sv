@@ -207,25 +207,35 @@ module sequencer_tb;
     stimulus_end = $realtime;
   endtask
 
+  // Gain from the tone's in-phase and quadrature sums over whole periods
   task automatic measure_gain();
-    real highest = -1e9;
-    real lowest = 1e9;
+    real phase, amplitude;
+    real out_sine = 0.0, out_cosine = 0.0, out_sum = 0.0, sine_sum = 0.0, cosine_sum = 0.0;
+    int samples = 0;
     realtime start = $realtime;
-    while ($realtime - start < 4ms) begin
-      #500ns tissue = ToneVolts * $sin(2.0 * 3.14159265358979 * ToneHertz * ($realtime - start) * 1e-9);
+    while ($realtime - start < 6ms) begin
+      #500ns phase = 2.0 * 3.14159265358979 * ToneHertz * ($realtime - start) * 1e-9;
+      tissue = ToneVolts * $sin(phase);
       if ($realtime - start > 2ms) begin
-        if (out > highest) highest = out;
-        if (out < lowest) lowest = out;
+        out_sine += out * $sin(phase);
+        out_cosine += out * $cos(phase);
+        out_sum += out;
+        sine_sum += $sin(phase);
+        cosine_sum += $cos(phase);
+        samples++;
       end
     end
     tissue = 0.0;
+    out_sine -= out_sum / samples * sine_sum;
+    out_cosine -= out_sum / samples * cosine_sum;
+    amplitude = 2.0 * $sqrt(out_sine ** 2 + out_cosine ** 2) / samples;
     checks++;
-    if ((highest - lowest) / (2.0 * ToneVolts) >= GainMin && (highest - lowest) / (2.0 * ToneVolts) <= GainMax) begin
-      gain = (highest - lowest) / (2.0 * ToneVolts);
+    if (amplitude / ToneVolts >= GainMin && amplitude / ToneVolts <= GainMax) begin
+      gain = amplitude / ToneVolts;
       $display("channel gain at 1 kHz %0.2f", gain);
     end else
       fail($sformatf("channel gain at 1 kHz is %0.2f, outside %0.1f to %0.1f, so residuals use %0.1f",
-                     (highest - lowest) / (2.0 * ToneVolts), GainMin, GainMax, gain));
+                     amplitude / ToneVolts, GainMin, GainMax, gain));
   endtask
 
   function automatic void check_residual(string label, real baseline);
