@@ -12,8 +12,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Time both ends of 0 C to 70 C at 1.62 V to 1.98 V
-# The kit's nearest libraries are 1.60 V and 1.95 V at -40 C, which are slower
-# and faster than the same supplies at 100 C.
+# The kit has no library at these supplies. Its 1.60 V library at -40 C is
+# slower than at 100 C, and its 1.95 V library at -40 C has the fastest
+# flip-flops, which is what hold depends on.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -29,7 +29,7 @@ module sequencer (
   logic       pd_req_sync, blank_sync;
   logic       pd_next, track_next, rec_next, drive_next, discharge_next, rst_next;
 
-  // First synchroniser stage
+  // Synchronise blank and pd_req
   // The state and output flops below are the second stage, so slot 0 of a change is the edge that
   // first sees it and the outputs move 1 to 2 clock periods after the pin. The first stage has a
   // whole 10 us period to settle before it is used.
@@ -43,7 +43,7 @@ module sequencer (
     end
   end
 
-  // Next state, in order of precedence
+  // Choose the next state in order of precedence
   always_comb begin
     state_next        = state;
     slot_next         = (slot == SlotLimit) ? slot : slot + 5'd1;
@@ -99,7 +99,7 @@ module sequencer (
     end
   end
 
-  // Outputs of the next state
+  // Decode the next state's outputs
   always_comb begin
     pd_next        = 1'b0;
     track_next     = 1'b1;
@@ -141,7 +141,7 @@ module sequencer (
     endcase
   end
 
-  // State and output registers
+  // Register the state and outputs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= Off;

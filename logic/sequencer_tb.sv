@@ -94,7 +94,7 @@ module sequencer_tb;
     endcase
   endfunction
 
-  // Failure count and edge queries
+  // Count failures and find edges
   function automatic void fail(string message);
     failures++;
     $display("FAIL at %0t: %s", $realtime, message);
@@ -190,7 +190,7 @@ module sequencer_tb;
     end
   end
 
-  // Stimulus and test tone
+  // Drive the stimulus
   task automatic ramp_stimulus(real from, real to);
     for (int step = 1; step <= 20; step++) begin
       #250ns stimulus = from + (to - from) * step / 20.0;
@@ -207,7 +207,7 @@ module sequencer_tb;
     stimulus_end = $realtime;
   endtask
 
-  // Gain from the tone's in-phase and quadrature sums over whole periods
+  // Measure the gain from the tone's in-phase and quadrature sums over whole periods
   task automatic measure_gain();
     real phase, amplitude;
     real out_sine = 0.0, out_cosine = 0.0, out_sum = 0.0, sine_sum = 0.0, cosine_sum = 0.0;
@@ -247,7 +247,7 @@ module sequencer_tb;
       fail($sformatf("%s: residual %0.1f uV beyond %0.0f uV", label, residual * 1e6, RecoveryLimitVolts * 1e6));
   endfunction
 
-  // Checks of one blank with a stimulus in recording
+  // Check one blank and its restore
   function automatic void check_blank_rise(string label, realtime blank_rise, logic rst_was_high);
     check_slot({label, ", track falls"}, Track, 1'b0, blank_rise, 0);
     check_slot({label, ", rec falls"}, Rec, 1'b0, blank_rise, 1);
@@ -264,7 +264,7 @@ module sequencer_tb;
     check_slot({label, ", rst falls"}, Rst, 1'b0, blank_fall, 22);
   endfunction
 
-  // Scenarios
+  // Run every case
   realtime pin_time, blank_rise, blank_fall, stimulus_end, wake_time;
   realtime first_fall, second_rise;
   real baseline;
@@ -281,7 +281,7 @@ module sequencer_tb;
     repeat (5) @(posedge clk);
     #3us check_outputs("off after reset", OffOutputs);
 
-    // Wake
+    // Wake from power-down
     $display("wake");
     wake_time = $realtime;
     pd_req = 1'b0;
@@ -292,11 +292,11 @@ module sequencer_tb;
       check_no_edge("wake", index, ~level_of(index), wake_time, $realtime);
     check_outputs("recording after wake", RecordOutputs);
 
-    // Gain from a test tone, after the channel has settled
+    // Measure the gain once the channel has settled
     #2.6ms measure_gain();
     #1ms;
 
-    // One stimulus in recording
+    // Blank one stimulus in recording
     $display("one stimulus");
     baseline = out;
     blank_rise = $realtime;
@@ -309,7 +309,7 @@ module sequencer_tb;
     check_restore("one stimulus", blank_fall);
     #2ms;
 
-    // Two stimuli 150 us apart
+    // Blank two stimuli 150 us apart
     $display("two stimuli 150 us apart");
     baseline = out;
     blank_rise = $realtime;
@@ -333,7 +333,7 @@ module sequencer_tb;
     check_restore("second of two stimuli", blank_fall);
     #2ms;
 
-    // Power-down from recording
+    // Power down from recording
     $display("power-down");
     baseline = out;
     pin_time = $realtime;
@@ -343,7 +343,7 @@ module sequencer_tb;
     check_slot("power-down, rst rises", Rst, 1'b1, pin_time, 0);
     check_outputs("in power-down", OffOutputs);
 
-    // Stimulus during wake-up, whose restore ends after the wake count
+    // Stimulate during wake-up, with the restore ending after the wake count
     $display("stimulus during wake-up");
     wake_time = $realtime;
     pd_req = 1'b0;
@@ -359,7 +359,7 @@ module sequencer_tb;
     check_restore("stimulus during wake-up", blank_fall);
     #2ms;
 
-    // Short blank during wake-up, whose restore ends before the wake count
+    // Blank briefly during wake-up, with the restore ending before the wake count
     $display("short blank during wake-up");
     pd_req = 1'b1;
     #200us wake_time = $realtime;
@@ -387,7 +387,7 @@ module sequencer_tb;
     check_outputs("recording after reset with pd_req low", RecordOutputs);
     #1ms;
 
-    // Blank high when power-down ends
+    // End power-down with blank high
     $display("blank high when power-down ends");
     pd_req = 1'b1;
     #200us blank = 1'b1;
@@ -407,7 +407,7 @@ module sequencer_tb;
     check_outputs("recording after blank high at wake", RecordOutputs);
     #1ms;
 
-    // Orphan blank falls in power-down and in reset
+    // Drop blank in power-down and in reset
     $display("orphan blank falls");
     pd_req = 1'b1;
     #100us blank = 1'b1;
@@ -429,7 +429,7 @@ module sequencer_tb;
     check_outputs("recording after blank fall in reset", RecordOutputs);
     #1ms;
 
-    // Power-down request during a blank
+    // Request power-down during a blank
     $display("power-down during a blank");
     blank = 1'b1;
     #100us pd_req = 1'b1;
