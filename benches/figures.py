@@ -150,37 +150,6 @@ def startup_figures(time, iref, params, steady_level, band=1e-3, wait=10e-3):
     return {"iref_error_mv": error * 1e3, "settle_ms": settle * 1e3}
 
 
-def trim_corners(text):
-    """Lower corners by label and code from the lines the trim deck printed."""
-    corners = {}
-    for label, code, value in re.findall(r"^f_low_(run|0c|70c)_code(\d+) = (\S+)\s*$", text, flags=re.M):
-        try:
-            corners[(label, int(code))] = float(value)
-        except ValueError:
-            raise FigureError(f"unparsed corner for {label} code {code}: {value!r}") from None
-    return corners
-
-
-def trim_figures(corners, target_hz=1.0, codes=16):
-    """Pick the code whose lower corner is closest to the target in log distance."""
-    found = {}
-    for code in range(codes):
-        value = corners.get(("run", code))
-        if value is None or not value > 0:
-            raise FigureError(f"no lower corner for code {code} at the run temperature")
-        found[code] = value
-    code = min(found, key=lambda c: (abs(math.log(found[c] / target_hz)), c))
-    figures = {"trim_code": code, "f_low_hz": found[code]}
-    for label in ("0c", "70c"):
-        value = corners.get((label, code))
-        if value is None or not value > 0:
-            raise FigureError(f"no lower corner for code {code} at {label}")
-        figures[f"f_low_{label}_hz"] = value
-    for shown in (0, 7, 15):
-        figures[f"f_low_code{shown}_hz"] = found[shown]
-    return figures
-
-
 def recording_level_from_log(path, name):
     with open(path) as log:
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read(), flags=re.M)
@@ -194,16 +163,10 @@ def recording_level_from_log(path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "wake", "sleep", "startup", "trim"])
+    parser.add_argument("bench", choices=["channel", "wake", "sleep", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        if args.bench == "trim":
-            with open(os.path.join(args.dir, "run.log")) as log:
-                figures = trim_figures(trim_corners(log.read()))
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
         params = deck_params(os.path.join(args.dir, "run.sp"))
         if args.bench == "channel":
             time, (out,) = read_wrdata(os.path.join(args.dir, "channel.txt"), 1)
