@@ -55,3 +55,8 @@ results:
 
 clean:
 	rm -rf build
+
+# Run the trim search at one corner: make trim CORNER=slow
+.PHONY: trim
+trim: layout
+	signoff sim signoff/fusrec.toml trim --corner $(CORNER) --samples 0

@@ -239,27 +239,30 @@ def search(measure, target=TARGET_HZ, report=print):
     return closest_code(corners, target), corners
 
 
+def choose(samples, target=TARGET_HZ, report=print):
+    """The corner of every code in a record, and the code closest to the target."""
+    corners = {}
+    for code in sorted(samples):
+        corners[code], rising, falling = lower_corner(samples[code])
+        report(f"code {code}: {corners[code]:.4g} Hz (after the rising edge {rising:.4g} Hz, "
+               f"after the falling edge {falling:.4g} Hz)")
+
+    # Check the order that a search relies on
+    if broken := non_monotonic(corners):
+        pairs = ", ".join(f"{low} and {high}" for low, high in broken)
+        if len(corners) < len(CODES):
+            raise TrimError(f"corner does not rise with the code at {pairs}; measure every code")
+        report(f"corner does not rise with the code at {pairs}; the closest of all 16 codes is taken")
+    return check_bracket(corners, target), corners
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pick the trim code from a tester record of out.")
     parser.add_argument("samples", help=f"CSV with the columns {', '.join(COLUMNS)}")
     parser.add_argument("--target", type=float, default=TARGET_HZ, help="lower corner to aim at, in Hz")
     args = parser.parse_args(argv)
     try:
-        samples = read_samples(args.samples)
-        corners = {}
-        for code in sorted(samples):
-            corners[code], rising, falling = lower_corner(samples[code])
-            print(f"code {code}: {corners[code]:.4g} Hz (after the rising edge {rising:.4g} Hz, "
-                  f"after the falling edge {falling:.4g} Hz)")
-
-        # Check the order that the search relies on
-        if broken := non_monotonic(corners):
-            if len(corners) < len(CODES):
-                raise TrimError("corner does not rise with the code at "
-                                + ", ".join(f"{low} and {high}" for low, high in broken)
-                                + "; measure every code")
-            print("corner does not rise with the code; the closest of all 16 codes is taken")
-        code = check_bracket(corners, args.target)
+        code, corners = choose(read_samples(args.samples), args.target)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -93,21 +93,22 @@ class Bench:
               f"after the falling edge {falling:.4g} Hz)", flush=True)
         return corner
 
-    def ac_corner(self, code):
+    def ac_corner(self, code, temperature):
         """The -3 dB corner from .ac at one code, against the gain at 1 kHz, and lout - inn at the operating point."""
         parameters = {"trim_code": code, "previous_code": code}
         control = ["save v(out) v(xdut.lout) v(xdut.xlna.inn)", "op",
                    "let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))", "print op_lout_minus_inn_mv",
                    f"ac dec {AC_POINTS_PER_DECADE} 10m 2k", "meas ac mid_db find vdb(out) at=1e3",
                    "let corner_db = mid_db - 3", "meas ac f_corner when vdb(out)=$&corner_db rise=1"]
-        text = self.simulate(f"ac_code{code}", parameters, control, self.temperature)
+        name = f"ac_code{code}_{temperature:g}c"
+        text = self.simulate(name, parameters, control, temperature)
         values = {}
-        for name in ("op_lout_minus_inn_mv", "f_corner"):
-            found = re.findall(rf"^{name}\s*=\s*(\S+)", text, flags=re.M)
+        for key in ("op_lout_minus_inn_mv", "f_corner"):
+            found = re.findall(rf"^{key}\s*=\s*(\S+)", text, flags=re.M)
             try:
-                values[name] = float(found[-1])
+                values[key] = float(found[-1])
             except (IndexError, ValueError):
-                raise trim.TrimError(f"the .ac deck gave no {name}; see {self.folder}/ac_code{code}.log") from None
+                raise trim.TrimError(f"the .ac deck gave no {key}; see {self.folder}/{name}.log") from None
         return values["f_corner"], values["op_lout_minus_inn_mv"]
 
 
@@ -154,9 +155,9 @@ def main():
         # Search at the run's temperature
         print("search: bisection, which relies on a lower corner that rises with the code (a monotonic DAC)", flush=True)
         code, corners = trim.search(lambda chosen: bench.corner(chosen, temperature, "trim_samples"))
-        chosen = trim.check_bracket(corners)
+        chosen, _ = trim.choose(trim.read_samples(bench.folder / "trim_samples.csv"), report=lambda line: None)
         if chosen != code:
-            raise trim.TrimError(f"the search chose code {code}, the recorded file code {chosen}")
+            raise trim.TrimError(f"the search chose code {code}, and its record gives code {chosen}")
         measured = len(corners)
         print(f"test time: {measured} codes x ({trim.SETTLE_S:g} s settling + 2 x {trim.WINDOW_S:g} s "
               f"pulse and sampling) = {trim.test_time_s(measured):g} s", flush=True)
@@ -173,10 +174,14 @@ def main():
                 bench.previous = extra
                 corners[extra] = bench.corner(extra, temperature, "trim_range")
 
-        # Compare with the .ac corner
-        ac_corner, offset_mv = bench.ac_corner(code)
-        difference = (corners[code] / ac_corner - 1) * 100
-        print(f".ac at code {code}: {ac_corner:.4g} Hz, the pulse gives {difference:+.2f} %", flush=True)
+        # Compare with the .ac corner at each temperature
+        pulses = {temperature: corners[code]} | others
+        checks = {}
+        for each, pulse in pulses.items():
+            ac_corner, offset_mv = bench.ac_corner(code, each)
+            checks[each] = (ac_corner, (pulse / ac_corner - 1) * 100, offset_mv)
+            print(f".ac at code {code} at {each:g} C: {ac_corner:.4g} Hz, the pulse gives {checks[each][1]:+.2f} %",
+                  flush=True)
     except trim.TrimError as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -188,9 +193,11 @@ def main():
         print(f"f_low_{other:g}c_hz = {corner:.6g}")
     for extra in RANGE_CODES:
         print(f"f_low_code{extra}_hz = {corners[extra]:.6g}")
-    print(f"f_low_ac_hz = {ac_corner:.6g}")
-    print(f"ac_difference_pct = {difference:.4g}")
-    print(f"op_lout_minus_inn_mv = {offset_mv:.4g}")
+    for each, (ac_corner, difference, offset_mv) in checks.items():
+        label = "" if each == temperature else f"_{each:g}c"
+        print(f"f_low_ac{label}_hz = {ac_corner:.6g}")
+        print(f"ac_difference{label}_pct = {difference:.4g}")
+        print(f"op_lout_minus_inn{label}_mv = {offset_mv:.4g}")
     print(f"codes_measured = {measured}")
     print(f"test_time_s = {trim.test_time_s(measured):.6g}")
     return 0

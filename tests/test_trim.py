@@ -159,6 +159,22 @@ def test_bracket_must_be_measured():
     assert trim.check_bracket({15: 0.9}) == 15
 
 
+def test_choose_takes_every_code_when_order_breaks():
+    corners = [0.52 + code / 20 for code in range(16)]
+    corners[11], corners[13] = 0.7, 1.005
+    lines = []
+    code, found = trim.choose({code: pulse_record(corner) for code, corner in enumerate(corners)}, report=lines.append)
+    assert code == 13
+    assert found[11] == pytest.approx(0.7, rel=2e-3)
+    assert any("does not rise" in line for line in lines)
+
+
+def test_choose_fails_on_broken_order_in_part():
+    samples = {7: pulse_record(0.94), 8: pulse_record(0.9), 9: pulse_record(1.1)}
+    with pytest.raises(trim.TrimError, match="measure every code"):
+        trim.choose(samples, report=lambda line: None)
+
+
 def test_samples_round_trip(tmp_path):
     path = tmp_path / "samples.csv"
     records = {7: pulse_record(0.94), 8: pulse_record(1.02)}
@@ -196,6 +212,7 @@ def test_cli_picks_code(capsys):
     ("trim_time_backwards.csv", "time does not increase"),
     ("trim_code_range.csv", "outside 0 to 15"),
     ("trim_one_code.csv", "code 8 was not measured"),
+    ("trim_broken_order.csv", "does not rise"),
 ])
 def test_cli_bad_input_fails(case, message, capsys):
     assert trim.main([str(CASES / case)]) == 1
