@@ -11,13 +11,12 @@ CODES = range(16)
 COLUMNS = ("code", "time_s", "elec_v", "out_v")
 
 # Tester stimulus
-# After each code change the tester waits SETTLE_S for vpr, then pulses elec
-# by STEP_V for WINDOW_S and samples out every SAMPLE_STEP_S from
-# FIRST_SAMPLE_S after each edge. The pseudo-resistor's conductance follows
-# lout, so the decay after a rising edge is slower than after a falling one.
-# The geometric mean of the two cancels that to first order, and the step
-# stays small enough (about 5 mV at out) that the rest is a fraction of a
-# percent.
+# After each code change the tester waits SETTLE_S for vpr to settle, pulses
+# elec by STEP_V for WINDOW_S, and samples out every SAMPLE_STEP_S from
+# FIRST_SAMPLE_S after each edge. The pseudo-resistor conducts more as lout
+# rises, so the decay after a rising edge of elec is slower than after a
+# falling one. Their geometric mean cancels that to first order, and a 50 uV
+# step (about 5 mV at out) leaves the rest under 1 % at 37 C.
 STEP_V = 50e-6
 SETTLE_S = 0.2
 WINDOW_S = 0.3
@@ -49,7 +48,7 @@ def stimulus():
     return instants, rising, falling
 
 
-def test_time_s(codes):
+def tester_time_s(codes):
     """Tester time for a number of codes: settling, then a pulse of two windows, each."""
     return codes * (SETTLE_S + 2 * WINDOW_S)
 
@@ -118,7 +117,11 @@ def _residual(times, values, rate):
 
 
 def fit_decay(times, values):
-    """Fit c + A exp(-k (t - t0)) with the asymptote free; returns (k, c, A, rms residual)."""
+    """Fit c + A exp(-k (t - t0)) and return (k, c, A, rms residual).
+
+    The asymptote is free, so what is left of the previous code's response, which
+    decays with the same time constant once vpr has settled, does not move k.
+    """
     if len(times) < 5:
         raise TrimError(f"a decay needs at least 5 samples, found {len(times)}")
     if max(values) == min(values):
@@ -248,6 +251,9 @@ def choose(samples, target=TARGET_HZ, report=print):
                f"after the falling edge {falling:.4g} Hz)")
 
     # Check the order that a search relies on
+    if len(corners) < len(CODES):
+        report(f"{len(corners)} of {len(CODES)} codes measured, which relies on a lower corner that rises "
+               "with the code (a monotonic DAC)")
     if broken := non_monotonic(corners):
         pairs = ", ".join(f"{low} and {high}" for low, high in broken)
         if len(corners) < len(CODES):
@@ -266,11 +272,12 @@ def main(argv=None):
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(f"test time: {len(corners)} codes x ({SETTLE_S:g} s settling + 2 x {WINDOW_S:g} s pulse and sampling)")
+    print(f"test time: {len(corners)} codes x ({SETTLE_S:g} s settling + 2 x {WINDOW_S:g} s pulse and sampling) "
+          f"= {tester_time_s(len(corners)):g} s")
     print(f"code = {code}")
     print(f"f_low_hz = {corners[code]:.6g}")
     print(f"codes_measured = {len(corners)}")
-    print(f"test_time_s = {test_time_s(len(corners)):.6g}")
+    print(f"test_time_s = {tester_time_s(len(corners)):.6g}")
     return 0
 
 

@@ -160,7 +160,7 @@ def main():
             raise trim.TrimError(f"the search chose code {code}, and its record gives code {chosen}")
         measured = len(corners)
         print(f"test time: {measured} codes x ({trim.SETTLE_S:g} s settling + 2 x {trim.WINDOW_S:g} s "
-              f"pulse and sampling) = {trim.test_time_s(measured):g} s", flush=True)
+              f"pulse and sampling) = {trim.tester_time_s(measured):g} s", flush=True)
 
         # Chosen code at the other temperatures
         others = {}
@@ -199,7 +199,7 @@ def main():
         print(f"ac_difference{label}_pct = {difference:.4g}")
         print(f"op_lout_minus_inn{label}_mv = {offset_mv:.4g}")
     print(f"codes_measured = {measured}")
-    print(f"test_time_s = {trim.test_time_s(measured):.6g}")
+    print(f"test_time_s = {trim.tester_time_s(measured):.6g}")
     return 0
 
 

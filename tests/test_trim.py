@@ -191,7 +191,7 @@ def test_stimulus_and_test_time():
     assert falling - rising == pytest.approx(trim.WINDOW_S)
     assert [elec for time, elec in instants if time < rising] == [0.0] * trim.REST_SAMPLES
     assert all(elec == trim.STEP_V for time, elec in instants if rising < time < falling)
-    assert trim.test_time_s(4) == pytest.approx(3.2)
+    assert trim.tester_time_s(4) == pytest.approx(3.2)
 
 
 def test_cli_picks_code(capsys):
