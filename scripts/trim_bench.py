@@ -78,6 +78,7 @@ class Bench:
         parameters = {"trim_code": code, "previous_code": previous, "tcode": CODE_CHANGE_S,
                       "tup": CODE_CHANGE_S + rising, "tdown": CODE_CHANGE_S + falling, "step": trim.STEP_V}
         control = ["save v(out)", f"tran {MAX_STEP_S:g} {stop:.6g}", f"wrdata {name}.txt v(out)"]
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
         self.simulate(name, parameters, control, temperature)
         times, outs = read_waveform(self.folder / f"{name}.txt")
         return [(instant, elec, interpolate(times, outs, CODE_CHANGE_S + instant)) for instant, elec in instants]
@@ -162,13 +163,13 @@ def main():
         print(f"test time: {measured} codes x ({trim.SETTLE_S:g} s settling + 2 x {trim.WINDOW_S:g} s "
               f"pulse and sampling) = {trim.tester_time_s(measured):g} s", flush=True)
 
-        # Chosen code at the other temperatures
+        # Measure the chosen code at 0 C and 70 C
         others = {}
         for other in OTHER_TEMPERATURES:
             bench.previous = code
             others[other] = bench.corner(code, other, f"trim_{other:g}c")
 
-        # Range of the DAC, outside the tester's time
+        # Measure the ends of the DAC's range, outside the tester's time
         for extra in RANGE_CODES:
             if extra not in corners:
                 bench.previous = extra
