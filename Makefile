@@ -64,3 +64,8 @@ logic:
 # Run the sequencer through the stock OpenROAD flow into build/flow
 flow:
 	flow/run.sh
+
+# Run the trim search at one corner: make trim CORNER=slow
+.PHONY: trim
+trim: layout
+	signoff sim signoff/fusrec.toml trim --corner $(CORNER) --samples 0

@@ -29,7 +29,7 @@ def limit_text(row):
     return f"<= {row['max']:g} {unit}".strip()
 
 
-def main(values_path):
+def main(values_path, pending_path=ROOT / "signoff/pending"):
     config = tomllib.loads((ROOT / "signoff/fusrec.toml").read_text())
     rows = tomllib.loads((ROOT / "signoff/fusrec.limits.toml").read_text())["spec"]
     rows += config.get("spec", [])
@@ -38,7 +38,7 @@ def main(values_path):
     drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
     label = {"schematic": f"{', '.join(drawn)} extracted, rest schematic"} if drawn else {}
     pending = {}
-    for line in (ROOT / "signoff/pending").read_text().splitlines():
+    for line in pathlib.Path(pending_path).read_text().splitlines():
         if line.strip():
             key = line.split()[0]
             pending[key] = line[len(key):].strip()
@@ -81,4 +81,5 @@ def main(values_path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/fusrec/spec/values.csv")
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/fusrec/spec/values.csv",
+         *sys.argv[2:3])

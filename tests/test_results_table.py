@@ -10,10 +10,12 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "results_table
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def table(tmp_path, body):
+def table(tmp_path, body, pending="fusrec:spec:recovery  the recovery bench is not built\n"):
     values = tmp_path / "values.csv"
     values.write_text(HEADER + body)
-    return subprocess.run([sys.executable, SCRIPT, str(values)], capture_output=True, text=True)
+    pending_path = tmp_path / "pending"
+    pending_path.write_text(pending)
+    return subprocess.run([sys.executable, SCRIPT, str(values), str(pending_path)], capture_output=True, text=True)
 
 
 def row_cells(output, name):
@@ -47,6 +49,11 @@ def test_upper_bound_miss_is_reported(tmp_path, order):
 def test_pending_row_without_values(tmp_path):
     result = table(tmp_path, "gain,tt,39.5,dB,schematic\n")
     assert row_cells(result.stdout, "recovery")[6] == "not built, pending"
+
+
+def test_row_without_values_off_the_pending_list_is_not_measured(tmp_path):
+    result = table(tmp_path, "gain,tt,39.5,dB,schematic\n", pending="")
+    assert row_cells(result.stdout, "recovery")[6] == "not measured"
 
 
 def test_garbled_value_fails(tmp_path):
