@@ -55,3 +55,36 @@ results:
 
 clean:
 	rm -rf build
+
+# Real-number model, outside CI
+# The recording needs the sequencer: make model-recording SEQUENCER=FILE if it is elsewhere,
+# and MODEL_ARGS=+noise=0 runs it without the noise source.
+MODEL_BUILD := build/model
+MODEL_RUNS := build/signoff/fusrec.sim.model/spec/model
+MODEL_PARAMS ?= model/params_tt.txt
+SEQUENCER ?= logic/sequencer.sv
+
+.PHONY: model-params model-recording model-trim
+
+# Regenerate the committed parameter file at tt and 37 C
+model-params: layout
+	signoff sim signoff/fusrec.toml model --corner tt --samples 0
+	cp $(MODEL_RUNS)/tt_temp_37/params.txt model/params_tt.txt
+
+# Record 10 s with a 100 Hz train, blanking from the sequencer
+model-recording:
+	@test -f $(SEQUENCER) || { echo "model-recording: no sequencer at $(SEQUENCER)"; exit 1; }
+	@mkdir -p $(MODEL_BUILD)/recording
+	python3 model/trim.py --params 37=$(MODEL_PARAMS) --dir $(MODEL_BUILD)/recording --code-file $(MODEL_BUILD)/recording/code.txt
+	iverilog -g2012 -o $(MODEL_BUILD)/recording/recording.vvp $(SEQUENCER) model/fusrec.sv model/recording_tb.sv
+	vvp -n $(MODEL_BUILD)/recording/recording.vvp +params=$(MODEL_PARAMS) +trim=$$(cat $(MODEL_BUILD)/recording/code.txt) +out=$(MODEL_BUILD)/recording/log.txt $(MODEL_ARGS)
+	python3 model/recording.py $(MODEL_BUILD)/recording/log.txt --csv $(MODEL_BUILD)/recording/stimuli.csv | tee $(MODEL_BUILD)/recording/summary.txt
+
+# Model corners at every code at 0, 37 and 70 C, from parameters extracted at tt
+model-trim: layout
+	@mkdir -p $(MODEL_BUILD)/trim
+	signoff sim signoff/fusrec.toml model --corner tt --samples 0 --at temp=0,37,70 2>&1 | tee $(MODEL_BUILD)/trim/signoff.log
+	python3 model/trim.py --dir $(MODEL_BUILD)/trim \
+	  --params 0=$$(ls -d $(MODEL_RUNS)/tt_temp_0*)/params.txt \
+	  --params 37=$$(ls -d $(MODEL_RUNS)/tt_temp_37*)/params.txt \
+	  --params 70=$$(ls -d $(MODEL_RUNS)/tt_temp_70*)/params.txt | tee $(MODEL_BUILD)/trim/summary.txt

@@ -44,7 +44,7 @@ module fusrec_model #(
 
   // Derived figures
   real lna_gain, corner_factor, feedback_siemens, lna_tau, lna_decay, lna_ramp;
-  real out_decay, out_ramp, noise_step_v;
+  real out_decay, out_ramp, noise_decay, noise_step_v;
   int  noise_seed = 1;
   bit  ready = 1'b0;
 
@@ -209,8 +209,12 @@ module fusrec_model #(
     out_decay = $exp(-2.0 * Pi * out_corner_hz * Step);
     out_ramp = (1.0 - out_decay) / (2.0 * Pi * out_corner_hz * Step);
 
-    // noise per step, white with the .noise band's rms
-    noise_step_v = noise_vrms / $sqrt(2.0 * (noise_high_hz - noise_low_hz) * Step);
+    // Noise through one pole at the band's top, sized to the band's rms
+    // White noise at the step's full bandwidth would move lout by millivolts each step, which
+    // the output stage's slew limit then rectifies into a wandering level.
+    noise_decay = $exp(-2.0 * Pi * noise_high_hz * Step);
+    noise_step_v = noise_vrms * $sqrt((1.0 - noise_decay ** 2) * (Pi / 2.0)
+                   / ($atan(1.0) - $atan(noise_low_hz / noise_high_hz)));
     if ($value$plusargs("noise=%s", seed_text) && seed_text == "0") noise_step_v = 0.0;
     void'($value$plusargs("seed=%d", noise_seed));
 
@@ -227,7 +231,8 @@ module fusrec_model #(
   // Each section uses the inputs at the start of the step. Nodes whose time constants are far
   // below a microsecond (ain, buf, the reset loop) are taken as settled.
   real load_f, total_f, drive_v, series_total, current_a, settle_v, tau;
-  real elec_v, input_next, stage_next, noise_v;
+  real elec_v, input_next, stage_next;
+  real noise_v = 0.0;
 
   // Reduce with xor to spot an unknown bit, because $isunknown of a concatenation
   // reads 1 in Icarus once an input has changed.
@@ -281,7 +286,8 @@ module fusrec_model #(
     else if (drive) ain_v = buffer_v;
 
     // Amplifier: high-pass through C1 into C2 and the pseudo-resistor, exact for a ramp input
-    noise_v = noise_step_v == 0.0 ? 0.0 : noise_step_v * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
+    if (noise_step_v != 0.0)
+      noise_v = noise_v * noise_decay + noise_step_v * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
     input_next = ain_v + noise_v;
     if (pd) begin
       lout_v = 0.0;
