@@ -83,7 +83,7 @@ model-recording:
 # Model corners at every code at 0, 37 and 70 C, from parameters extracted at tt
 model-trim: layout
 	@mkdir -p $(MODEL_BUILD)/trim
-	signoff sim signoff/fusrec.toml model --corner tt --samples 0 --at temp=0,37,70 2>&1 | tee $(MODEL_BUILD)/trim/signoff.log
+	signoff sim signoff/fusrec.toml model -j 1 --corner tt --samples 0 --at temp=0,37,70 2>&1 | tee $(MODEL_BUILD)/trim/signoff.log
 	python3 model/trim.py --dir $(MODEL_BUILD)/trim \
 	  --params 0=$$(ls -d $(MODEL_RUNS)/tt_temp_0*)/params.txt \
 	  --params 37=$$(ls -d $(MODEL_RUNS)/tt_temp_37*)/params.txt \

@@ -1,7 +1,7 @@
 """Block benches of the model's parameter extraction."""
 
-# Every deck is filled in by fill(): @HEADER@, @NETLIST@ and @ROOT@ are paths, and
-# other @NAME@ fields are numbers or lines that the extraction writes.
+# fill() puts the run's header, netlist and project paths into @HEADER@, @NETLIST@ and
+# @ROOT@, and each run's numbers or control lines into the other @NAME@ fields.
 
 SUPPLY = """\
 vdd vdd 0 {vdd}
@@ -217,7 +217,7 @@ save v(elec) v(counter) v(xelec.interface) v(xdut.xsh.buf)
 .end
 """)
 
-# Wake from power-down, as the sequencer does it: pd falls at twake, rst 300 us later
+# Wake from power-down as the sequencer does it, with pd falling at twake and rst 300 us later
 WAKE = ("model extraction: wake\n" + INCLUDES + """\
 .include @ROOT@/circuits/fusrec.spice
 .param asleep=0 twake=50u trelease={twake+300u} tr=5n
@@ -253,7 +253,8 @@ wrdata @DIR@/wake.txt v(out)
 .end
 """)
 
-# Input-referred noise from 100 Hz to 10 kHz, as the noise bench. KLU breaks .noise.
+# Input-referred noise from 100 Hz to 10 kHz, as in the noise bench, on the default solver
+# because KLU breaks .noise
 NOISE = ("model extraction: input-referred noise\n" + RECORDING + """\
 .control
 op
@@ -265,7 +266,7 @@ print noise_vrms
 .end
 """)
 
-# Lower corner of the transistors at one code, as the trim bench measures it
+# Lower corner of the transistors at one code, measured as in the trim bench
 CHANNEL = ("model extraction: channel lower corner on transistors\n" + RECORDING + """\
 .control
 save v(out)

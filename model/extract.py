@@ -510,7 +510,7 @@ def extract_hold(runner, vdd, series_ohm, interface_f, discharge_ohm):
         droops.append((late - early) / (TLIFT - 1e-6 - THOLD - 30e-6))
     gain, offset = line_fit(samples, levels)
 
-    # Restore of the lifted electrode, after C1's charge has shared with it
+    # Take the buffer's limit and output resistance from the restore, once C1's charge has shared
     inside = [index for index, t in enumerate(time) if TDISCHARGE + 5e-6 <= t <= TEND]
     limit = max(abs(elec[index] - interface[index]) / series_ohm for index in inside)
     tail_time = [time[index] for index in inside]

@@ -199,7 +199,7 @@ module fusrec_model #(
     read_file();
     load_parameters();
 
-    // mid-band gain C1/C2 T/(1 + T) with the loop gain at 1 kHz
+    // Take the mid-band gain C1/C2 |T / (1 + T)| with the loop gain T at 1 kHz
     magnitude = $pow(10.0, loop_gain_1khz_db / 20.0);
     loop_re = magnitude * $cos(loop_phase_1khz_deg * Pi / 180.0);
     loop_im = magnitude * $sin(loop_phase_1khz_deg * Pi / 180.0);
@@ -227,15 +227,16 @@ module fusrec_model #(
 
   always @(trim) if (ready && (^trim) !== 1'bx) set_corner();
 
-  // Integrate one step
-  // Each section uses the inputs at the start of the step. Nodes whose time constants are far
-  // below a microsecond (ain, buf, the reset loop) are taken as settled.
+  // Step variables
   real load_f, total_f, drive_v, series_total, current_a, settle_v, tau;
-  real elec_v, input_next, stage_next;
+  real elec_v, input_next, stage_next, next_v;
   real noise_v = 0.0;
 
-  // Reduce with xor to spot an unknown bit, because $isunknown of a concatenation
-  // reads 1 in Icarus once an input has changed.
+  // Integrate one step
+  // Each section uses the inputs at the start of the step. Nodes whose time constants are far
+  // below a microsecond (ain, buf, the reset loop) are taken as settled. An unknown bit is
+  // found by xor, because $isunknown of a concatenation reads 1 in Icarus once an input has
+  // changed.
   always #(StepNs) if (ready && (^{pd, track, rec, drive, discharge, rst, trim}) !== 1'bx) begin
 
     // Start settled in the state that the controls give at the first step
@@ -246,7 +247,7 @@ module fusrec_model #(
       started = 1'b1;
     end
 
-    // Sample-and-hold: the sample is the electrode at the falling edge of track
+    // Take the sample at the falling edge of track
     if (tracking && !track) begin
       sample_v = elec;
       hold_time = 0.0;
@@ -255,7 +256,9 @@ module fusrec_model #(
     if (!track) hold_time += Step;
     drive_v = track ? 0.0 : hold_offset_v + hold_gain * sample_v + hold_droop_v_per_s * hold_time;
 
-    // Electrode: C1 loads it through SW_rec, the buffer drives it through SW_dis
+    // Integrate the electrode
+    // C1 loads it through SW_rec and the buffer drives it through SW_dis. Beyond its current
+    // limit the buffer drives it as a current source.
     load_f = (rec && !pd) ? c1_f : 0.0;
     total_f = interface_f + load_f;
     current_a = 0.0;
@@ -280,19 +283,18 @@ module fusrec_model #(
     elec_v = tissue + interface_v + series_ohm * (stimulus + current_a);
     buffer_v = drive_v - buffer_ohm * current_a;
 
-    // Amplifier input: SW_rec and SW_drive divide, and with both open ain keeps its charge
+    // Set ain from SW_rec and SW_drive, which keep its level when both are open
     if (rec && drive) ain_v = (elec_v * drive_ohm + buffer_v * rec_ohm) / (rec_ohm + drive_ohm);
     else if (rec) ain_v = elec_v;
     else if (drive) ain_v = buffer_v;
 
-    // Amplifier: high-pass through C1 into C2 and the pseudo-resistor, exact for a ramp input
+    // Pass ain and the noise through the amplifier's high-pass
+    // The update is exact for an input that ramps over the step. Reset holds lout at ref, and
+    // its release leaves the charge-injection step that the wake bench measures.
     if (noise_step_v != 0.0)
       noise_v = noise_v * noise_decay + noise_step_v * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
     input_next = ain_v + noise_v;
-    if (pd) begin
-      lout_v = 0.0;
-      in_reset = 1'b1;
-    end else if (rst) begin
+    if (pd || rst) begin
       lout_v = 0.0;
       in_reset = 1'b1;
     end else begin
@@ -302,7 +304,9 @@ module fusrec_model #(
     end
     input_v = input_next;
 
-    // Output stage: one pole, and the follower's current source limits the rise
+    // Pass lout through the output stage
+    // The follower's current source limits the rise of out. After power-down out starts from
+    // the dip that the wake bench shows once the bias is back.
     if (pd) begin
       mid_v = wake_dip_v;
       stage_input_v = 0.0;
@@ -312,10 +316,9 @@ module fusrec_model #(
       stage_next = out_gain * lout_v;
       if (asleep) stage_input_v = stage_next;
       asleep = 1'b0;
-      settle_v = stage_next + (mid_v - stage_input_v) * out_decay
-                 - (stage_next - stage_input_v) * out_ramp;
-      if (settle_v - mid_v > out_slew_v_per_s * Step) settle_v = mid_v + out_slew_v_per_s * Step;
-      mid_v = settle_v;
+      next_v = stage_next + (mid_v - stage_input_v) * out_decay - (stage_next - stage_input_v) * out_ramp;
+      if (next_v - mid_v > out_slew_v_per_s * Step) next_v = mid_v + out_slew_v_per_s * Step;
+      mid_v = next_v;
       stage_input_v = stage_next;
       out = out_level_v + mid_v;
       if (out > out_high_v) out = out_high_v;
