@@ -89,7 +89,7 @@ model-params: layout
 model-recording:
 	@test -f $(SEQUENCER) || { echo "model-recording: no sequencer at $(SEQUENCER)"; exit 1; }
 	@mkdir -p $(MODEL_BUILD)/recording
-	python3 model/trim.py --params 37=$(MODEL_PARAMS) --dir $(MODEL_BUILD)/recording --code-file $(MODEL_BUILD)/recording/code.txt
+	python3 model/model_trim.py --params 37=$(MODEL_PARAMS) --dir $(MODEL_BUILD)/recording --code-file $(MODEL_BUILD)/recording/code.txt
 	iverilog -g2012 -o $(MODEL_BUILD)/recording/recording.vvp $(SEQUENCER) model/fusrec.sv model/recording_tb.sv
 	vvp -n $(MODEL_BUILD)/recording/recording.vvp +params=$(MODEL_PARAMS) +trim=$$(cat $(MODEL_BUILD)/recording/code.txt) +out=$(MODEL_BUILD)/recording/log.txt $(MODEL_ARGS)
 	python3 model/recording.py $(MODEL_BUILD)/recording/log.txt --csv $(MODEL_BUILD)/recording/stimuli.csv | tee $(MODEL_BUILD)/recording/summary.txt
@@ -98,7 +98,7 @@ model-recording:
 model-trim: layout
 	@mkdir -p $(MODEL_BUILD)/trim
 	signoff sim signoff/fusrec.toml model -j 1 --corner tt --samples 0 --at temp=0,37,70 2>&1 | tee $(MODEL_BUILD)/trim/signoff.log
-	python3 model/trim.py --dir $(MODEL_BUILD)/trim \
+	python3 model/model_trim.py --dir $(MODEL_BUILD)/trim \
 	  --params 0=$$(ls -d $(MODEL_RUNS)/tt_temp_0*)/params.txt \
 	  --params 37=$$(ls -d $(MODEL_RUNS)/tt_temp_37*)/params.txt \
 	  --params 70=$$(ls -d $(MODEL_RUNS)/tt_temp_70*)/params.txt | tee $(MODEL_BUILD)/trim/summary.txt

@@ -158,6 +158,30 @@ def startup_figures(time, iref, params, steady_level, band=1e-3, wait=10e-3):
     return {"iref_error_mv": error * 1e3, "settle_ms": settle * 1e3}
 
 
+def sweep_corners(text, codes=16):
+    """Lower corners by temperature label and code from the lines the sweep deck printed."""
+    corners = {}
+    for label, code, value in re.findall(r"^f_low_(run|0c|70c)_code(\d+) = (\S+)\s*$", text, flags=re.M):
+        try:
+            corners[(label, int(code))] = float(value)
+        except ValueError:
+            raise FigureError(f"unparsed corner for {label} code {code}: {value!r}") from None
+    for label in ("run", "0c", "70c"):
+        for code in range(codes):
+            value = corners.get((label, code))
+            if value is None or not value > 0:
+                raise FigureError(f"no lower corner for code {code} at {label}")
+    return corners
+
+
+def sweep_figures(corners, codes=16):
+    """Count the code steps whose corner does not rise, over the three temperatures."""
+    reversals = sum(1 for label in ("run", "0c", "70c") for code in range(codes - 1)
+                    if corners[(label, code + 1)] <= corners[(label, code)])
+    return {"reversals": reversals, "f_low_code0_hz": corners[("run", 0)],
+            "f_low_code15_hz": corners[("run", codes - 1)]}
+
+
 def recording_level_from_log(path, name):
     with open(path) as log:
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read(), flags=re.M)
@@ -171,10 +195,16 @@ def recording_level_from_log(path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "recovery", "recovery_wake", "wake", "sleep", "startup"])
+    parser.add_argument("bench", choices=["channel", "recovery", "recovery_wake", "wake", "sleep", "startup", "trim_sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
+        if args.bench == "trim_sweep":
+            with open(os.path.join(args.dir, "run.log")) as log:
+                figures = sweep_figures(sweep_corners(log.read()))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         params = deck_params(os.path.join(args.dir, "run.sp"))
         if args.bench == "channel":
             time, (out,) = read_wrdata(os.path.join(args.dir, "channel.txt"), 1)

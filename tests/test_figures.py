@@ -238,3 +238,46 @@ def test_recovery_main_reads_out_from_the_first_column(tmp_path, capsys):
 def test_recovery_main_fails_on_missing_control_columns(tmp_path):
     write_recovery_run(tmp_path, 1)
     assert figures.main(["recovery", "--dir", str(tmp_path)]) == 1
+
+
+def sweep_log(run, cold=None, hot=None):
+    lines = []
+    for label, values in (("run", run), ("0c", cold or run), ("70c", hot or run)):
+        lines += [f"f_low_{label}_code{code} = {value:g}" for code, value in enumerate(values)]
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_of_rising_corners_has_no_reversal():
+    run = [0.2 + 0.1 * code for code in range(16)]
+    result = figures.sweep_figures(figures.sweep_corners(sweep_log(run)))
+    assert result["reversals"] == 0
+    assert result["f_low_code0_hz"] == pytest.approx(0.2)
+    assert result["f_low_code15_hz"] == pytest.approx(1.7)
+
+
+def test_sweep_counts_swapped_codes_at_each_temperature():
+    run = [0.2 + 0.1 * code for code in range(16)]
+    swapped = list(run)
+    swapped[4], swapped[8] = swapped[8], swapped[4]
+    corners = figures.sweep_corners(sweep_log(run, hot=swapped))
+    assert figures.sweep_figures(corners)["reversals"] == 2
+    corners = figures.sweep_corners(sweep_log(swapped, cold=swapped, hot=run))
+    assert figures.sweep_figures(corners)["reversals"] == 4
+
+
+def test_sweep_flat_step_counts_as_a_reversal():
+    run = [0.2 + 0.1 * code for code in range(16)]
+    run[9] = run[8]
+    assert figures.sweep_figures(figures.sweep_corners(sweep_log(run)))["reversals"] == 3
+
+
+def test_sweep_missing_code_fails():
+    text = sweep_log([1.0 + code for code in range(16)]).replace("f_low_70c_code9 = 10\n", "")
+    with pytest.raises(figures.FigureError):
+        figures.sweep_corners(text)
+
+
+def test_sweep_garbled_value_fails():
+    text = sweep_log([1.0 + code for code in range(16)]).replace("f_low_0c_code0 = 1\n", "f_low_0c_code0 = nan?\n")
+    with pytest.raises(figures.FigureError):
+        figures.sweep_corners(text)

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import recording  # noqa: E402
-import trim  # noqa: E402
+import model_trim  # noqa: E402
 from extract import ExtractionError  # noqa: E402
 from recording import RecordingError  # noqa: E402
 
@@ -110,16 +110,16 @@ def test_main_exits_one_on_a_missed_limit(tmp_path):
 
 
 def test_trim_parameter_arguments():
-    files = trim.parameter_files(["0=a.txt", "37=b.txt"])
+    files = model_trim.parameter_files(["0=a.txt", "37=b.txt"])
     assert [str(path) for path in files.values()] == ["a.txt", "b.txt"]
     assert list(files) == [0.0, 37.0]
     with pytest.raises(ExtractionError):
-        trim.parameter_files(["37"])
+        model_trim.parameter_files(["37"])
     with pytest.raises(ExtractionError):
-        trim.parameter_files(["hot=a.txt"])
+        model_trim.parameter_files(["hot=a.txt"])
 
 
 def test_trim_judges_both_ends():
-    assert trim.judge(1.0, (0.5, 2.0)) == "met"
-    assert trim.judge(0.49, (0.5, 2.0)) == "missed"
-    assert trim.judge(2.01, (0.5, 2.0)) == "missed"
+    assert model_trim.judge(1.0, (0.5, 2.0)) == "met"
+    assert model_trim.judge(0.49, (0.5, 2.0)) == "missed"
+    assert model_trim.judge(2.01, (0.5, 2.0)) == "missed"
