@@ -42,10 +42,20 @@ cblank blank_a 0 5f
 * rising clock edge as 0-X-1, which Verilog counts as two posedges.
 asample [clk_a reset_a pd_req_a blank_a] [clk rst_n pd_req blank] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-asequencer [clk rst_n pd_req blank] [pd_d track_d rec_d drive_d discharge_d rst_d] sequencer
+asequencer [clk rst_n pd_req blank] [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
-adrive [pd_d track_d rec_d drive_d discharge_d rst_d] [pd_s track_s rec_s drive_s dis_s rst_s] logic_out
+adrive [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] [pd_b track_b rec_b drive_s dis_s rst_b] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+
+* Inverters back to the active-high controls
+.subckt control_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends control_inverter
+xpd_inverter pd_b pd_s vdd 0 control_inverter
+xtrack_inverter track_b track_s vdd 0 control_inverter
+xrec_inverter rec_b rec_s vdd 0 control_inverter
+xrst_inverter rst_b rst_s vdd 0 control_inverter
 
 * Controls through 1 kOhm
 rpd pd_s pd 1k

@@ -54,7 +54,7 @@ The kit's pfet_01v8 model has no n-well-to-substrate diode, so the wells on lout
 Trim DAC current and the replica
 --------------------------------
 
-The plan asked for at least 55 pA from the DAC at code 7, with a replica K = 400 times the pseudo-resistor device. In the kit's models the pseudo-resistor's W = 1 um devices have about 70 mV lower threshold magnitude than 10 um fingers, so they conduct about 13.5 times more per um of width at the same V_SG (block run), and the saturated replica gains again through DIBL over devices at V_DS = 0. With a 1940 um replica at L = 1 um, 1 Hz sits at code 3 to 7 at 37 C (sign-off run, trim bench) and I_DAC at code 7 is 14.8 pA at tt, 13.7 pA at slow and 17.3 pA at fast (review run, operating bench, with the always-on reference described below), not 55 pA. Reaching 55 pA would need a replica about five times wider, whose drain leakage grows in proportion. The aim behind the 55 pA, that leakage into vpr stays under 1 LSB at 70 C, is met in another way: a p+ junction in its own n-well on vpr leaks out of vpr as the replica's drain leaks in, and the net leakage was 0.16 to 0.18 LSB at 70 C at code 7 on the first cut (block run) and is 0.39 LSB at fast with the always-on reference (block run: the replica's current less the selected units' current). The 55 pA figure of the plan stays on the pending list.
+The plan asked for at least 55 pA from the DAC at code 7, with a replica K = 400 times the pseudo-resistor device. In the kit's models the pseudo-resistor's W = 1 um devices have about 70 mV lower threshold magnitude than 10 um fingers, so they conduct about 13.5 times more per um of width at the same V_SG (block run), and the saturated replica gains again through DIBL over devices at V_DS = 0. With a 1940 um replica at L = 1 um, 1 Hz sits at codes 5 to 12 at 37 C over the three corners (codes 8, 12 and 5 by the earlier .ac search, signoff sim, and 8, 11 and 5 by the production trim, signoff sim, trim bench) and I_DAC at code 7 is 14.8 pA at tt, 13.7 pA at slow and 17.3 pA at fast (review run, operating bench, with the always-on reference described below), not 55 pA. Reaching 55 pA would need a replica about five times wider, whose drain leakage grows in proportion. The aim behind the 55 pA, that leakage into vpr stays under 1 LSB at 70 C, is met in another way: a p+ junction in its own n-well on vpr leaks out of vpr as the replica's drain leaks in, and the net leakage was 0.16 to 0.18 LSB at 70 C at code 7 on the first cut (block run) and is 0.39 LSB at fast with the always-on reference (block run: the replica's current less the selected units' current). The 55 pA figure of the plan stays on the pending list.
 
 An R-2R ladder for the DAC was tried first and dropped, because its junctions leaked more than an LSB at 70 C. The DAC's output diodes were first W = 0.42 um at L = 20 um, with which the operating point at the slow corner did not converge; at W = 0.6 um it does.
 
@@ -72,7 +72,7 @@ The first cut's buffer had about 41 dB of gain at slow (block run), so the resto
 Lower corner at 70 C
 --------------------
 
-With the 37 C code the first cut's lower corner at 70 C was 7.9 Hz to 9.1 Hz, outside the 0.3 Hz to 3 Hz of the stretch row (sign-off run on the first cut). The p+ diffusions on inn sat in the n-well on lout at zero bias, and each one's junction conductance, about 2.6 pS at ff and 70 C (block run), lay in parallel with the pseudo-resistor's 0.64 pS. The pseudo-resistor's device on inn and the reset switch now sit in an n-well on ref. ref is at inn's DC level and an AC ground, so that conductance leaves the feedback path and only shifts lout by its ratio to the pseudo-resistor's conductance times the OTA's offset. The lower corner at 70 C is now 2.14 Hz at tt, 2.33 Hz at slow and 1.94 Hz at fast, and 1.06 Hz to 1.17 Hz at 0 C (signoff sim, trim bench). The same move takes the junctions' capacitance out of C2, which raised the gain by about 0.1 dB.
+With the 37 C code the first cut's lower corner at 70 C was 7.9 Hz to 9.1 Hz, outside the 0.3 Hz to 3 Hz of the stretch row (sign-off run on the first cut). The p+ diffusions on inn sat in the n-well on lout at zero bias, and each one's junction conductance, about 2.6 pS at ff and 70 C (block run), lay in parallel with the pseudo-resistor's 0.64 pS. The pseudo-resistor's device on inn and the reset switch now sit in an n-well on ref. ref is at inn's DC level and an AC ground, so that conductance leaves the feedback path and only shifts lout by its ratio to the pseudo-resistor's conductance times the OTA's offset. The lower corner at 70 C is now 2.14 Hz at tt, 2.33 Hz at slow and 1.94 Hz at fast, and 1.06 Hz to 1.17 Hz at 0 C (signoff sim of the earlier .ac search over all codes, which the production trim replaced). The same move takes the junctions' capacitance out of C2, which raised the gain by about 0.1 dB.
 
 Electrode away from ref
 -----------------------
@@ -253,6 +253,78 @@ Crossings of the specification's ranges
      - 4.063
 
 Every row holds at every crossing but the project's own upper_corner row, which is missed at four: 6.14 kHz at ss 1.62 V 70 C, 6.09 kHz at ff 1.98 V 70 C with res and cap high, 8.78 kHz at ff 1.62 V 0 C, and 9.09 kHz at ss 1.62 V 0 C with res and cap low. The corner is the follower's gm over its MIM load. At a fixed bias current the gm follows kT/q, 25 % from 0 C to 70 C, and the MIM capacitance follows its own corner, so the crossings that put a hot die with high capacitance, or a cold one with low capacitance, together leave the 6.4 kHz to 8.6 kHz band. The case stands on the pending list. The LNA's reset loop is tightest at ss 1.62 V 70 C, 61.2 degrees. An earlier run of the same configuration, on the netlist with the wider reset switch and the LNA's compensation capacitor, gave the same picture, with upper_corner missed at three crossings.
+
+Sequencer
+---------
+
+logic/sequencer.sv is a state machine on levels with the states off, wake, record, blank and restore, in that order of precedence. Its first synchroniser flop on blank and pd_req feeds the state and output flops, which act as the second stage after a whole 10 us period, so every output moves one to two clock periods after its pin and rec falls 20 us to 30 us after blank rises. The self-checking bench runs it around the real-number model with its parameters at tt and gives no failure in 99 checks, and the reset test finds no unknown output (signoff sim, logic bench). Through the model the output is within 17.9 uV, 19.0 uV and 11.1 uV input-referred of its baseline 1.0 ms after one stimulus, after two stimuli 150 us apart and after a stimulus during the wake (same run). No design failure was met in the sequencer itself.
+
+Icarus 13 returns 1 from ``$isunknown`` on a concatenation of known signals once one of them has changed. The sequencer's benches test a continuously assigned vector instead. The model's first guard against unknown controls used the same form, so the model stopped stepping at the first control edge, and the sequencer bench still passed with residuals of -0.0 uV on a frozen output. The guard now reduces the controls with xor. A scratch bench that traced the model's states through one blank showed it, and the bench's residuals are now -1.3 uV, -0.4 uV and -0.3 uV without noise.
+
+The routed sequencer has 161 cells and no violations (signoff sim, flow bench). Its worst hold slack is 0.101 ns at the fast corner, where the flow's 0.1 ns hold margin holds it, and its worst setup slack is 7997 ns at slow, set by the 2 us input and output budgets. The kit has no standard-cell library at 1.62 V or 1.98 V. The slow corner is the 1.60 V library at -40 C, which is slower than the one at 100 C, and the fast corner is the 1.95 V library at -40 C, which has the fastest flip-flops.
+
+Sequencer in the channel
+------------------------
+
+The recovery benches run the sequencer in Icarus through d_cosim, compiled by the deck into its run folder, with the clock, rst_n, pd_req and blank from bench sources through 1 kOhm and its outputs reaching the channel through dac_bridge edges of 5 ns, kit inverters where noted below, and 1 kOhm. The first run gave the wake's reset release after 15 slots and a restore of 10 slots, half the table's counts. The input bridge had a band between two thresholds, so every rising clock edge passed as 0, X, 1, which Verilog counts as two posedges. The bridge now has one threshold at vdd/2, and the slots land as the table gives them: at tt, pd falls 15 us after rst_n, rst 300 us after pd, track 15 us and rec 25 us after blank rises, discharge 15 us after blank falls, the reconnection 200 us and the release 220 us after that (signoff sim, recovery bench).
+
+d_cosim's outputs are still low at the operating point, because Icarus runs from the first time step. With every control low, ain and C_H floated, and the first sign-off run reported that the recovery bench's operating point converged only by ngspice's transient fallback (sign-off run). The bench's wrapper now passes pd, track, rec and rst out inverted and turns them back with kit inverters, so the operating point is the sequencer's reset state (off), which converges by gmin stepping as the wake bench's power-down state does. The residual at tt then fell from 22.5 uV to 0.5 uV (signoff sim, recovery bench before and after), because the channel no longer starts from an unsettled point. The sequencer wakes the channel, and the first test spike comes 1.5 ms after the wake. The benches that drive blanking from sources stay as they were, so the channel's own rows and the sequencer's are judged apart.
+
+Production trim
+---------------
+
+scripts/trim.py picks the trim code from what a tester can measure on the macro's pins. After each code change the tester waits 0.2 s for vpr, pulses elec by 50 uV for 0.3 s and samples out every 10 ms from 5 ms after each edge. Each decay is fitted with its asymptote free, and the code's corner is the geometric mean of the corners after the rising and the falling edge. The search bisects the codes from code 7, which relies on a lower corner that rises with the code, and measures every code if the measured corners break that order. It takes four codes and 3.2 s of tester time at tt, slow and fast (signoff sim, trim bench). The row trim_monotonic holds the order that the bisection relies on, over every code at 0 C, 37 C and 70 C by .ac (trim_sweep bench).
+
+Two failures were met while the method was chosen. The first was the pseudo-resistor's nonlinearity. A single 0.5 mV step at code 8 at tt decayed with a corner of 0.975 Hz and a -0.5 mV step with 1.2 Hz to 1.4 Hz, against 1.031 Hz by .ac (runs of a first trim fixture at tt, not kept), because the pseudo-resistor's conductance follows lout, so a 50 mV decay at out is not first-order. With a 50 uV pulse and the mean of both edges the corner is 1.030 Hz, 1.028 Hz and 1.036 Hz for pulses of 20 uV, 50 uV and 100 uV (runs of the trim bench's script at tt with the pulse changed, not kept). The second was the level taken as the asymptote. The first fits used out's level before the edge, but the code change leaves a decay of a few tens of microvolts, and pulses of 10 uV and -10 uV gave 1.005 Hz and 1.059 Hz (same first fixture). That decay has the new code's time constant once vpr has settled, so a free asymptote removes it. Code 3 measured after code 7 reads 0.5893 Hz against 0.5900 Hz from a settled start (runs of the trim bench's script at tt, not kept).
+
+At 37 C the pulse is within 0.5 % of the -3 dB corner by .ac at the chosen code at every corner. At 0 C and 70 C it differs by up to -2.4 % and +3.4 % (signoff sim, trim bench), because the response there is not first-order: the .ac points from 0.1 Hz to 2 Hz fit 1.144 Hz to 1.175 Hz at 0 C and 2.147 Hz to 2.168 Hz at 70 C at tt (an .ac run of the trim fixture, not kept). The fixture drives elec through 1 kOhm without the electrode model, as a tester does, and at code 8 at tt .ac gives 1.031 Hz there against 1.022 Hz with the electrode. At slow, codes 11 and 12 lie almost equally far from 1 Hz (0.974 Hz and 1.032 Hz), and the pulse picks code 11 where the earlier .ac search picked code 12.
+
+Real-number model
+-----------------
+
+model/fusrec.sv is a fixed-step model of the channel (1 us by default, parameter StepNs) that Icarus runs. Voltages are taken relative to ref, except out.
+
+- Electrode: (C_I + C1 rec) dv_I/dt = I_stim + i_dis - v_I/R_L - C1 rec dv_t/dt, and elec = v_t + v_I + R_S (I_stim + i_dis).
+- Restore: i_dis = (v_buf - v_t - v_I - R_S I_stim)/(R_buf + R_dis + R_S), limited to the buffer's largest current.
+- Hold: elec is sampled as track falls. In hold v_buf = a_h v_s + V_h + droop t. ain follows elec through SW_rec and buf through SW_drive, and keeps its level with both open.
+- Amplifier: tau_L dlout/dt = -lout - K tau_L d(ain + v_n)/dt, with K = (C1/C2) abs(T_1k/(1 + T_1k)) and tau_L = C2 (1 + 1/T_0)/G(vpr(code)), G interpolated in log between the points of the conductance table. rst holds lout, and its release adds the measured step.
+- Output stage: tau_O dm/dt = g lout - m with the rise limited to the measured slew, out = V_out + m within the linear range. In power-down out sits at its power-down level, and at wake m starts from the measured dip.
+- Noise: v_n is seeded white noise through one pole at 10 kHz, sized so that 100 Hz to 10 kHz gives the .noise figure.
+
+The model leaves out the pseudo-resistor's large-signal law, the LNA's own closed-loop bandwidth, C_H's load on the electrode while tracking, and the first 10 us of the wake's overshoot. model/extract.py, the model bench, measures its parameters at the run's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameters
+     - Block bench
+   * - electrode_series_ohm, electrode_cap_f, electrode_leak_ohm
+     - the electrode model of the benches
+   * - rec_on_ohm, drive_on_ohm, discharge_on_ohm
+     - sample_hold with bias, operating points at vdd/2 with 0.2 uA either way through each switch
+   * - hold_gain, hold_offset_v, hold_droop_v_per_s, buffer_max_a, buffer_out_ohm
+     - channel transient with the electrode held 0.1 V either side of ref, and the restore of a 0.2 V lift
+   * - c1_f, c2_f
+     - MIM units between inn and ain and between inn and lout in the lna netlist, times one unit's capacitance by .ac, plus the extracted wiring on the same pair
+   * - pr_vpr_N, pr_siemens_N
+     - lna with bias, output stage and ADC, vpr from a source in 15 mV steps over the DAC's range, G = omega C1 Im(ain/lout) at 1 Hz
+   * - vpr_code_N
+     - bias, trim_dac, lna and output stage, one sweep of the 16 codes (the DAC current is printed beside it)
+   * - loop_gain, loop_gain_1khz_db, loop_phase_1khz_deg
+     - lna with bias and DAC, test source on the OTA's reference input at 30 Hz and 1 kHz
+   * - out_gain, out_corner_hz, out_level_v, out_low_v, out_high_v, out_slew_v_per_s
+     - output stage with bias and ADC: .ac, a dc transfer and a 0.2 V step
+   * - out_pd_v, wake_dip_v, release_step_v
+     - channel wake, pd falling and rst 300 us later
+   * - noise_vrms
+     - channel .noise, 100 Hz to 10 kHz
+
+The model's corner is measured on its own response, a 100 uV step at all 16 codes whose Fourier sum is compared with a 1 kHz tone's gain, and the code closest to 1 Hz is then simulated on the transistors with .ac. The model never takes the channel's corner as a parameter. At tt, slow and fast it picks codes 8, 12 and 5 with 1.0115 Hz, 1.0078 Hz and 0.9906 Hz, against 1.0210 Hz, 1.0141 Hz and 0.9987 Hz on the transistors, 0.93 %, 0.62 % and 0.82 % apart (signoff sim, model bench). The project's own row model_trimmed_corner holds the model's trimmed corner to the specification's 0.5 Hz to 2 Hz. It catches the planted fault, the replica's width typed as 19400 um instead of 1940 um, which leaves code 15 at 0.342 Hz, 0.263 Hz and 0.445 Hz, while model_lower_corner still holds because the model and the transistors move together (signoff sim of the model bench on a patched copy).
+
+Two failures were met in the model besides the frozen guard above. White noise at the full step rate was rectified by the follower's slew limit, so the output level wandered by about 3 mV between blanks and the first 20 stimuli of the long recording left residuals up to -148.5 uV. The noise is now band-limited to 10 kHz. A template fit of the test spikes first read the gain as 79.8 instead of 97.6, because the output pole delays the edges, so spikes are measured on their settled plateaus. A first fault candidate, a DAC copy device of L = 40 um, lies outside nfet_01v8's model bins and stops ngspice, so the planted fault is the replica's width.
+
+The runs too long for CI are make targets. ``make model-recording`` records 10 s with 1000 stimuli at 100 Hz and a test spike 1.0 ms after each, with blanking from the sequencer, at code 8 with the parameters at tt. With noise the worst residual is 45.1 uV after stimulus 381 and the spikes read 92.1 uV to 109.8 uV, a worst change of 0.816 dB after stimulus 211. Without noise the first residual is 24.1 uV, the reset release's step, and the later ones settle at 5.6 uV. ``make model-trim`` gives the model's corner at every code at 0 C, 37 C and 70 C from parameters extracted at tt: 0.140 Hz to 1.967 Hz, 0.220 Hz to 1.560 Hz and 0.249 Hz to 3.524 Hz, and at the 37 C code 8, 1.127 Hz, 1.0115 Hz and 2.138 Hz, against 1.150 Hz, 1.022 Hz and 2.147 Hz on the transistors (trim bench at tt). Every figure met its limit in both runs.
 
 Bench faults
 ------------

@@ -55,9 +55,9 @@ Plan review
    * - R7
      - A sequencer acting on edges without precedence releases rst during wake-up, can set discharge while track is high, never wakes after rst_n with pd_req low, and reconnects during a second close stimulus.
      - medium
-     - A state machine on levels with explicit precedence.
-     - sequencer bench and the Icarus reset test, when the sequencer lands.
-     - Not built yet. Covered when the sequencer lands, and on the pending list.
+     - A state machine on levels (off, wake, record, blank, restore) with explicit precedence. drive and discharge are set only while track is low, rst falls only in record at the later of 30 slots after pd_req falls and 22 slots after blank falls, a blank during the restore returns to blank and keeps the sample, and reset starts in off and wakes on the level of pd_req.
+     - sequencer bench in Icarus around the real-number model (a stimulus during wake-up, rst_n with pd_req low, two stimuli 150 us apart, orphan blank falls, blank high at wake, continuous checks of drive and discharge against track and of rst against rec), the Icarus reset test, and the project's own row recovery_during_wake on transistors at tt.
+     - Fixed. failures = 0 in 99 checks and unknown_outputs = 0 (signoff sim, logic bench). The planted fault restore_ignores_blank gives 7 failures, among them a residual of 479 uV after two stimuli 150 us apart. On transistors a stimulus during the wake leaves 0.06 uV against a copy without it (signoff sim, recovery_wake bench).
    * - R8
      - The NMOS fold sinks are the OTA's largest flicker source and were left out of the noise budget.
      - medium
@@ -68,8 +68,8 @@ Plan review
      - With a two-flop synchroniser the input disconnects 20 to 30 us after blank rises, later than the plan assumed.
      - medium
      - blank rises at least 50 us before the stimulus, and the benches start the stimulus 50 us after blank.
-     - channel bench timeline now; sequencer bench and recovery bench when the sequencer lands.
-     - Bench timeline fixed. The sequencer's check is not built yet and is on the pending list.
+     - sequencer bench (rec low when each stimulus starts, each output edge in its slot) and the recovery bench, whose sequencer runs through d_cosim.
+     - Fixed. rec falls 20 us to 30 us after blank rises and is low at every stimulus start (signoff sim, logic bench). In the recovery bench at tt rec falls 25 us after blank rises, 25 us before the stimulus (signoff sim, recovery bench).
 
 Second review of the plan
 -------------------------
@@ -170,3 +170,38 @@ The first cut's netlists and waveforms were read at the three corners, and each 
      - medium
      - The DAC runs through power-down (R13), and a small PMOS holds the OTA's tail at vdd while pd is high.
      - Fixed. No wake, pd or startup run at tt, slow or fast starts the transient fallback (their run logs, signoff sim).
+
+Review of the last stage
+------------------------
+
+The sequencer, the model and the production trim were read against the parts they drive, and each case below was shown by a run before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R20
+     - The trim bench chose the code from .ac sweeps of all 16 codes, which a tester cannot make on the macro's pins, and no production trim script existed.
+     - medium
+     - scripts/trim.py fits the decay of out after a 50 uV pulse on elec at each code, bisects the codes and measures all 16 when the order breaks. The trim bench runs it as a command on transistor simulations, and tests/test_trim.py holds its tests.
+     - Fixed. Codes 8, 11 and 5 give 1.028 Hz, 0.974 Hz and 1.010 Hz at tt, slow and fast, within 0.5 % of .ac at the chosen code, with four codes and 3.2 s of tester time (signoff sim, trim bench).
+   * - R21
+     - The bisection that keeps the tester time at four codes is only right if the lower corner rises with the code at every temperature, which no row held.
+     - medium
+     - The project's own row trim_monotonic steps every code by .ac at 0 C, 37 C and 70 C with the run at 37 C and counts the steps whose corner does not rise.
+     - Fixed. No reversal at tt (signoff sim, trim_sweep bench).
+   * - R22
+     - Through d_cosim the sequencer counted every clock edge twice, because the input bridge's band between two thresholds passed each rising edge as 0, X, 1, so the wake and the restore were half their slots.
+     - high
+     - The bridge has one threshold at vdd/2.
+     - Fixed. The slots land as the blanking table gives them (signoff sim, recovery bench at tt).
+   * - R23
+     - The real-number model and the transistors move together under a circuit slip that shifts the DAC, so model_lower_corner cannot see it.
+     - medium
+     - The project's own row model_trimmed_corner holds the model's trimmed corner to the specification's 0.5 Hz to 2 Hz, and the planted fault replica_width_mistyped (the replica typed ten times wider) is aimed at it.
+     - Fixed. The fault leaves the model's best code at 0.342 Hz, 0.263 Hz and 0.445 Hz at tt, slow and fast (signoff sim of the model bench on a patched copy), and the faults check reruns it in CI.

@@ -35,6 +35,10 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 | output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA whose gm and a 4.1 pF MIM load set the 7.5 kHz upper corner, buffered by a 2 uA NMOS follower in its own p-well that drives the ADC; in power-down the follower's output is held at vdd and out at vss, with both stages' paths open |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
 | fusrec | circuits/fusrec.spice | top level, connections only |
+| sequencer | logic/sequencer.sv | SystemVerilog state machine at 100 kHz that runs the wake, the blanking and the reset from blank and pd_req; taken through the stock OpenROAD flow on sky130hd by flow/run.sh |
+| model | model/fusrec.sv | timed real-number SystemVerilog model of the channel, whose parameters model/extract.py measures from block benches at each corner |
+
+The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the electrical characteristics with their curves.
 
 ## Ports
 
@@ -112,7 +116,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help` desc
 
 ## Use
 
-You need ngspice, Magic, Python 3.11 with pytest, GNU make and `signoff`, with the SKY130 PDK under PDK_ROOT. The layout picture needs KLayout's Python module (the interpreter in $PYTHON_EXE has it).
+You need ngspice, Magic, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Python 3.11 with pytest and matplotlib, GNU make and `signoff`, with the SKY130 PDK under PDK_ROOT. The layout picture needs KLayout's Python module (the interpreter in $PYTHON_EXE has it).
 
 | Command | What it does |
 |---|---|
@@ -120,21 +124,32 @@ You need ngspice, Magic, Python 3.11 with pytest, GNU make and `signoff`, with t
 | `make layout` | draws the lna core into build/layout/lna.gds with Magic (layout/lna.tcl) |
 | `make test` | runs the project's own tests, prints the pending list and runs `signoff run` on every configuration in signoff/; it fails on SIGNOFF FAIL or ERROR |
 | `make bench BENCH=gain CORNER=slow` | runs one bench at one corner |
+| `make trim CORNER=slow` | runs the production trim search on transistor simulations at one corner |
+| `make logic` | runs the sequencer's reset test and its self-checking bench on the model in Icarus |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
+| `make model-params` | regenerates model/params_tt.txt from the model bench at tt and 37 C |
+| `make model-recording` | records 10 s with a 100 Hz stimulation train on the model, blanking from the sequencer (MODEL_ARGS=+noise=0 turns the model's noise off) |
+| `make model-trim` | gives the model's lower corner at every code at 0 C, 37 C and 70 C from parameters extracted at tt |
 | `make results` | prints the results table above from the last sign-off run |
 | `make review` | runs the design-review decks in benches/review, outside CI |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges (benches/review/crossings.toml), outside CI |
 
-.ci/run installs what CI needs and calls `make test`, which draws the layout before `signoff run` on signoff/fusrec.toml and signoff/lna.toml.
+.ci/run installs what CI needs and calls `make test`, which draws the layout before `signoff run` on signoff/fusrec.toml and signoff/lna.toml. The recovery benches compile the sequencer into their own run folders for d_cosim, and the model bench compiles the model, so nothing else is built beforehand.
+
+A production tester trims the lower corner with scripts/trim.py. It changes the code, waits 0.2 s, pulses elec by 50 uV for 0.3 s and samples out every 10 ms from 5 ms after each edge. `python3 scripts/trim.py FILE` reads such a record, a CSV with the columns code, time_s, elec_v and out_v, and prints each code's corner, the code closest to 1 Hz and the test time.
 
 ## Folder layout
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits |
-| benches/ | ngspice decks, the electrode and stimulator models, the bench figure script |
+| benches/ | ngspice decks, the electrode and stimulator models, the ADC model, the tester fixture of the trim bench, the sequencer's d_cosim wrapper and the bench figure script |
 | benches/review/ | design-review decks, the crossings configuration, run outside CI |
 | layout/ | the Magic script that draws the lna core |
-| scripts/ | the trim DAC netlist generator, the results table and the layout picture |
+| logic/ | the sequencer, its reset test, its self-checking bench and the script that runs both |
+| flow/ | the OpenROAD flow configuration, constraints and run script for the sequencer |
+| model/ | the real-number model, its parameter extraction, its committed parameters at tt and its long runs |
+| scripts/ | the production trim script and its bench, the trim DAC netlist generator, the results table, the datasheet plots and the layout picture |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| tests/ | unit tests of the netlists and scripts, planted faults in tests/faults/ |
-| doc/ | design review table, design notes and the picture of the drawn core (doc/lna_layout.png, written by scripts/layout_png.py from build/layout/lna.gds) |
+| tests/ | unit tests of the netlists and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet with its plots (written by scripts/datasheet.py from the sign-off run), design review table, design notes and the picture of the drawn core (doc/lna_layout.png, written by scripts/layout_png.py from build/layout/lna.gds) |
