@@ -268,7 +268,7 @@ Sequencer in the channel
 
 The recovery benches run the sequencer in Icarus through d_cosim, compiled by the deck into its run folder, with the clock, rst_n, pd_req and blank from bench sources through 1 kOhm and its outputs reaching the channel through dac_bridge edges of 5 ns, kit inverters where noted below, and 1 kOhm. The first run gave the wake's reset release after 15 slots and a restore of 10 slots, half the table's counts. The input bridge had a band between two thresholds, so every rising clock edge passed as 0, X, 1, which Verilog counts as two posedges. The bridge now has one threshold at vdd/2, and the slots land as the table gives them: at tt, pd falls 15 us after rst_n, rst 300 us after pd, track 15 us and rec 25 us after blank rises, discharge 15 us after blank falls, the reconnection 200 us and the release 220 us after that (signoff sim, recovery bench).
 
-d_cosim's outputs are still low at the operating point, because Icarus runs from the first time step. With every control low, ain and C_H floated, and the first sign-off run reported that the recovery bench's operating point converged only by ngspice's transient fallback (sign-off run). The bench's wrapper now passes pd, track, rec and rst out inverted and turns them back with kit inverters, so the operating point is the sequencer's reset state (off), which converges by gmin stepping as the wake bench's power-down state does. The residual at tt then fell from 22.5 uV to 0.5 uV (signoff sim, recovery bench before and after), because the channel no longer starts from an unsettled point. The sequencer wakes the channel, and the first test spike comes 1.5 ms after the wake. The benches that drive blanking from sources stay as they were, so the channel's own rows and the sequencer's are judged apart.
+d_cosim's outputs are still low at the operating point, because Icarus runs from the first time step. With every control low, ain and C_H floated, and the first sign-off run reported that the recovery bench's operating point converged only by ngspice's transient fallback (sign-off run). The bench's wrapper now passes pd, track, rec and rst out inverted and turns them back with kit inverters, so the operating point is the sequencer's reset state (off), which converges by gmin stepping as the wake bench's power-down state does. The residual at tt then fell from 22.5 uV to 0.5 uV (signoff sim, recovery bench before and after), because the channel no longer starts from an unsettled point. The sequencer wakes the channel, and the first test spike comes 1.5 ms after the wake. Over 8 mismatch samples at each corner the recovery row gives at most 0.64 uV at tt, 0.24 uV at slow and 8.5 uV at fast, and the test spike 1.0 ms after the stimulus is within 0.0013 dB of the one before it (sign-off run). A stimulus during the wake leaves 0.04 uV against a copy of the channel on the same controls without it (sign-off run, recovery_wake bench). The benches that drive blanking from sources stay as they were, so the channel's own rows and the sequencer's are judged apart.
 
 Production trim
 ---------------

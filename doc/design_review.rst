@@ -57,7 +57,7 @@ Plan review
      - medium
      - A state machine on levels (off, wake, record, blank, restore) with explicit precedence. drive and discharge are set only while track is low, rst falls only in record at the later of 30 slots after pd_req falls and 22 slots after blank falls, a blank during the restore returns to blank and keeps the sample, and reset starts in off and wakes on the level of pd_req.
      - sequencer bench in Icarus around the real-number model (a stimulus during wake-up, rst_n with pd_req low, two stimuli 150 us apart, orphan blank falls, blank high at wake, continuous checks of drive and discharge against track and of rst against rec), the Icarus reset test, and the project's own row recovery_during_wake on transistors at tt.
-     - Fixed. failures = 0 in 99 checks and unknown_outputs = 0 (signoff sim, logic bench). The planted fault restore_ignores_blank gives 7 failures, among them a residual of 479 uV after two stimuli 150 us apart. On transistors a stimulus during the wake leaves 0.06 uV against a copy without it (signoff sim, recovery_wake bench).
+     - Fixed. failures = 0 in 99 checks and unknown_outputs = 0 (signoff sim, logic bench). The planted fault restore_ignores_blank gives 7 failures, among them a residual of 479 uV after two stimuli 150 us apart. On transistors a stimulus during the wake leaves 0.04 uV against a copy without it (sign-off run, recovery_wake bench).
    * - R8
      - The NMOS fold sinks are the OTA's largest flicker source and were left out of the noise budget.
      - medium

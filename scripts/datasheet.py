@@ -118,7 +118,8 @@ def plot_recovery(spec, path):
     plt.close(figure)
 
 
-NETLISTS = {"logic": "RTL in Icarus", "flow": "routed sequencer", "model": "model against transistors"}
+NETLISTS = {"logic": "RTL in Icarus", "flow": "routed sequencer", "model.f_low_error_pct": "model against transistors",
+            "model.f_low_hz": "model"}
 DRAWN_LABEL = "lna extracted, rest schematic"
 
 
@@ -164,8 +165,7 @@ def characteristics(values_path):
     lines = ["| Row | Limit | Min | Typ | Max | Unit | Netlist | Runs |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         entries = found.get(row["name"])
-        bench = row["figure"].split(".")[0]
-        netlist = NETLISTS.get(bench, DRAWN_LABEL)
+        netlist = NETLISTS.get(row["figure"], NETLISTS.get(row["figure"].split(".")[0], DRAWN_LABEL))
         if not entries:
             lines.append(f"| {row['name']} | {limit(row)} | - | - | - | {row.get('unit', '')} | {netlist} | not measured |")
             continue

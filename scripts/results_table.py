@@ -37,6 +37,9 @@ def main(values_path, pending_path=ROOT / "signoff/pending"):
     # signoff calls a bench's netlist schematic unless every block in it is drawn
     drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
     label = {"schematic": f"{', '.join(drawn)} extracted, rest schematic"} if drawn else {}
+    # Command benches that simulate no SPICE netlist name what they ran on
+    command_label = {"logic": "RTL in Icarus", "flow": "routed sequencer", "model.f_low_hz": "model",
+                     "model.f_low_error_pct": "model against lna extracted, rest schematic"}
     pending = {}
     for line in pathlib.Path(pending_path).read_text().splitlines():
         if line.strip():
@@ -64,7 +67,8 @@ def main(values_path, pending_path=ROOT / "signoff/pending"):
                 cells.append("")
                 continue
             value, netlist = min(found[corner], key=lambda item: margin(item[0], row))
-            netlists.add(label.get(netlist, netlist))
+            netlists.add(command_label.get(row["figure"], command_label.get(row["figure"].split(".")[0],
+                                                                             label.get(netlist, netlist))))
             cells.append(f"{value:.4g}")
             worst = value if worst is None or margin(value, row) < margin(worst, row) else worst
         key = f"fusrec:spec:{name}"
