@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit layout signoff test pending results review crossings clean
+.PHONY: all channel bench unit layout signoff test pending results datasheet review crossings clean
 
 all: channel
 
@@ -52,6 +52,10 @@ crossings: layout
 # Print the README's results table from the last sign-off run
 results:
 	python3 scripts/results_table.py build/signoff/fusrec/spec/values.csv
+
+# Draw the datasheet's plots and table from the last sign-off run
+datasheet:
+	python3 scripts/datasheet.py --spec build/signoff/fusrec/spec --out doc
 
 clean:
 	rm -rf build

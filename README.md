@@ -135,6 +135,7 @@ You need ngspice, Magic, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with Op
 | `make model-recording` | records 10 s with a 100 Hz stimulation train on the model, blanking from the sequencer (MODEL_ARGS=+noise=0 turns the model's noise off) |
 | `make model-trim` | gives the model's lower corner at every code at 0 C, 37 C and 70 C from parameters extracted at tt |
 | `make results` | prints the results table above from the last sign-off run |
+| `make datasheet` | draws the datasheet's plots and fills its characteristics table from the last sign-off run |
 | `make review` | runs the design-review decks in benches/review, outside CI |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges (benches/review/crossings.toml), outside CI |
 

@@ -121,6 +121,8 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 
 ## Curves
 
+The plots below and the characteristics table above are written by scripts/datasheet.py (`make datasheet`) from the run folders of the sign-off run.
+
 Gain, out over elec, and phase at each corner (gain bench):
 
 ![gain](datasheet_gain.png)
