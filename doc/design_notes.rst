@@ -252,7 +252,7 @@ Crossings of the specification's ranges
      - 4.283
      - 4.063
 
-Every row holds at every crossing but the project's own upper_corner row, which is missed at four: 6.14 kHz at ss 1.62 V 70 C, 6.09 kHz at ff 1.98 V 70 C with res and cap high, 8.78 kHz at ff 1.62 V 0 C, and 9.09 kHz at ss 1.62 V 0 C with res and cap low. The corner is the follower's gm over its MIM load. At a fixed bias current the gm follows kT/q, 25 % from 0 C to 70 C, and the MIM capacitance follows its own corner, so the crossings that put a hot die with high capacitance, or a cold one with low capacitance, together leave the 6.4 kHz to 8.6 kHz band. The case stands on the pending list. The LNA's reset loop is tightest at ss 1.62 V 70 C, 61.2 degrees. An earlier run of the same configuration, on the netlist with the wider reset switch and the LNA's compensation capacitor, gave the same picture, with upper_corner missed at three crossings.
+Every row holds at every crossing but the project's own upper_corner row, which is missed at four: 6.14 kHz at ss 1.62 V 70 C, 6.09 kHz at ff 1.98 V 70 C with res and cap high, 8.78 kHz at ff 1.62 V 0 C, and 9.09 kHz at ss 1.62 V 0 C with res and cap low. The corner is the follower's gm over its MIM load. At a fixed bias current the gm follows kT/q, 25 % from 0 C to 70 C, and the MIM capacitance follows its own corner, so the crossings that put a hot die with high capacitance, or a cold one with low capacitance, together leave the 6.4 kHz to 8.6 kHz band. The case stands on the pending list. The LNA's reset loop is tightest at ss 1.62 V 70 C, 61.2 degrees. The table's trim column comes from the earlier .ac search. The production trim bench, run alone at each crossing from a copy of the crossings configuration, picks codes 11, 10, 5, 5, 8 and 8 and gives 0.974 Hz, 0.977 Hz, 0.949 Hz, 0.949 Hz, 1.036 Hz and 1.032 Hz at ss 1.62 V 70 C, ss 1.98 V 0 C, ff 1.62 V 0 C, ff 1.62 V 70 C, ff with res and cap high and ss with res and cap low (signoff sim at each crossing). An earlier run of the same configuration, on the netlist with the wider reset switch and the LNA's compensation capacitor, gave the same picture, with upper_corner missed at three crossings.
 
 Sequencer
 ---------
