@@ -38,23 +38,10 @@ def read_columns(path, columns):
     """Read an ngspice wrdata file into lists of x and y values."""
     if not path.is_file():
         raise DatasheetError(f"missing {path}")
-    x, ys = [], [[] for _ in range(columns)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * columns:
-            raise DatasheetError(f"{path}:{number}: expected {2 * columns} columns")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: unparsed line") from None
-        x.append(row[0])
-        for index in range(columns):
-            ys[index].append(row[2 * index + 1])
-    if len(x) < 3:
-        raise DatasheetError(f"{path}: too few points")
-    return x, ys
+    try:
+        return figures.read_wrdata(path, columns)
+    except figures.FigureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def plot_gain(spec, path):
