@@ -34,7 +34,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V | one supply for the channel and the sequencer |
-| elec | analog | ref +- 0.45 V during a stimulus | electrode |
+| elec | analog | ref at rest, up to ref + 0.42 V during a 2 uA stimulus | electrode |
 | ref | analog input | vdd/2 | bath reference, the OTA's non-inverting input |
 | out | analog output | about 0.6 V at rest at tt, vss in power-down | drives the ADC's 2 pF sampling capacitor |
 | ibias | analog input | 1 uA sunk | bias current from the system, none flows in power-down |
