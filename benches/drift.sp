@@ -195,11 +195,16 @@ end
 
 * Scale to the 10 mV offset of the budget
 * The whole output error is scaled, the channel's own share included, so
-* these are linear estimates rather than a simulation at 10 mV.
-let scale = 10/abs(interface_error_mv)
-let peak_10mv_uv = peak_uv*scale
-let elec_recovery_10mv_uv = abs(elec_recovery_uv)*scale
-print scale peak_10mv_uv elec_recovery_10mv_uv
+* these are linear estimates rather than a simulation at 10 mV. A restore that
+* leaves the interface exactly where it was gives nothing to scale.
+if abs(interface_error_mv) > 0
+  let scale = 10/abs(interface_error_mv)
+  let peak_10mv_uv = peak_uv*scale
+  let elec_recovery_10mv_uv = abs(elec_recovery_uv)*scale
+  print scale peak_10mv_uv elec_recovery_10mv_uv
+else
+  echo "the restore left no interface error, so the 10 mV scaling is not defined"
+end
 
 wrdata drift.txt error_uv elec_drift_uv
 .endc
