@@ -6,13 +6,13 @@ vdd vdd 0 {vdd}
 vcounter counter 0 {vdd/2}
 xibias vdd ibias bias_source
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac counter vpr iref vdd vdd vdd 0 vdd 0 trim_dac
+xdac counter vpr lout vpl iref vdd vdd vdd 0 vdd 0 trim_dac
 
 * LNA with a test source on its own reference input
 * inn is driven only through the feedback network, so the loop gain is
 * v(inn) / (v(refac) - v(inn)).
 vrefac refac counter dc 0 ac {1 - probing}
-xlna ain refac lout rst pd vpr vbp vbpc vbn vbnc vdd 0 lna
+xlna ain refac lout rst pd vpr vpl vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 .include adc.spice
 xadc out 0 adc

@@ -1,6 +1,6 @@
 * low-noise amplifier
 .include ota.spice
-.subckt lna ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss
+.subckt lna ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss
 
 * amplifier
 * lout carries no compensation capacitor. With ain on the electrode in reset, C1 and the
@@ -113,17 +113,13 @@ xc1_99 inn ain sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc2 inn lout sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * pseudo-resistor
-* The device on inn sits in an n-well on ref with the reset switch. ref is at inn's DC level and
-* is an AC ground, so their junction conductance on inn leaves the feedback path and their
-* junction capacitance no longer adds to C2. The other seven share an n-well on lout.
-xpr1 inn vpr pr1 ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr2 pr1 vpr pr2 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr3 pr2 vpr pr3 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr4 pr3 vpr pr4 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr5 pr4 vpr pr5 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr6 pr5 vpr pr6 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr7 pr6 vpr pr7 lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr8 pr7 vpr lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+* Two mirror-image halves in series meet at pr_mid. The half on inn has its gate on vpr, a
+* replica's V_SG under ref, and its n-well on ref with the reset switch. The half on lout has its
+* gate on vpl, the same V_SG under lout, and its n-well on lout. Whichever half has its source at
+* its own terminal saturates, so the current is odd in lout - inn and limited to one half's
+* saturation current, about 2 U_T times the small-signal conductance, at either sign.
+xpr1 inn vpr pr_mid ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr2 pr_mid vpl lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xpr1
 
 * reset driver
 xinv_rst_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C

@@ -340,7 +340,7 @@ set port_shapes(ain) [list m2 -1.0 [expr {[grid_y 5] - 0.2}] -0.6 [expr {[grid_y
 
 # Rows below the array, each under a routing channel of that many tracks
 set center [expr {([grid_x 11] + 2.97) / 2.0}]
-set channel_tracks {7 5 4 5 4 5 6 2}
+set channel_tracks {8 5 4 5 4 5 6 2}
 set row_heights {2.6 11.7 11.7 11.7 11.3 5.4 7.7}
 set y 0.0
 for {set k 0} {$k < [llength $row_heights]} {incr k} {
@@ -355,12 +355,8 @@ set channel_top($k) $y
 # pr1 and the reset switch share inn at the spine under the array. The inverters sit right of the reset switch, so rst_b
 # never crosses inn.
 set row0 {}
-for {set k 8} {$k >= 1} {incr k -1} {
-    set left [expr {$k == 8 ? {lout down} : {pr bridge}}]
-    set right {pr bridge}
-    set body [expr {$k == 1 ? {ref down} : {lout down}}]
-    lappend row0 [list pr$k $pfet 1 1 1 [list gate {vpr up} left $left right $right body $body]]
-}
+lappend row0 [list pr2 $pfet 1 1 1 {gate {vpl up} left {lout down} right {pr_mid bridge} body {lout down}}]
+lappend row0 [list pr1 $pfet 1 1 1 {gate {vpr up} left {pr_mid bridge} right {inn bridge} body {ref down}}]
 lappend row0 [list rst $pfet 0.42 0.15 1 {gate {rst_b up} left {inn bridge} right {lout down} body {ref down}}]
 lappend row0 [list inv_rst_n $nfet 0.42 0.5 1 {gate {rst up} left {vss down} right {rst_b bridge} body {vss down}}]
 lappend row0 [list inv_rst_p $pfet 0.84 0.5 1 {gate {rst up} left {rst_b bridge} right {vdd down} body {vdd down}}]
@@ -381,9 +377,7 @@ foreach spec $row0 {
 }
 set row0_center [expr {$inn_x - $joint_offset + ($row0_width - 2.0) / 2.0}]
 device_row 0 $row_center(0) $row0_center $row0
-for {set k 8} {$k >= 2} {incr k -1} {
-    bridge pr$k pr[expr {$k - 1}]
-}
+bridge pr2 pr1
 bridge pr1 rst
 bridge inv_rst_n inv_rst_p
 bridge clamp_p clamp_n
@@ -501,10 +495,10 @@ foreach first $drops {
 }
 
 # Spines: fixed columns at the edges, inn and lout in the middle
-set ports {ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss}
+set ports {ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss}
 set spine_x(inn) [lindex $joint(inn) 0]
 set spine_x(lout) $lout_x
-set left_spines {vss vdd vpr ref tail pair_l fold_l vbp vbn vbnc vbpc mirror top_l}
+set left_spines {vss vdd vpr ref tail pair_l fold_l vbp vbn vbnc vbpc mirror top_l vpl}
 set right_spines {rst pd pair_r fold_r top_r rst_b pd_b}
 set k 0
 foreach net $left_spines {set spine_x($net) [expr {1.0 + $k}]; incr k}
@@ -557,7 +551,7 @@ foreach net [array names spine_ys] {
 
 # Label the ports on metal, and inn for probes
 set order 0
-foreach net {ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss} {
+foreach net {ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss} {
     lassign $port_shapes($net) layer x1 y1 x2 y2
     rect $layer $x1 $y1 $x2 $y2
     label $net c $layer

@@ -67,8 +67,8 @@ print unit_f
 .end
 """
 
-# The dac drives vpr into the lna's pseudo-resistor gates, as in the channel.
-# vsense carries the replica's current from ref. One dc sweep of vcode steps the
+# The dac drives vpr and vpl into the lna's pseudo-resistor gates, as in the
+# channel. vsense carries the current of the replica on ref. One dc sweep of vcode steps the
 # 16 codes, each from the last one's operating point.
 DAC = ("model extraction: trim dac per code\n" + INCLUDES + SUPPLY + CONTROLS + """\
 vcode code 0 dc 0
@@ -82,8 +82,8 @@ rt2 t2_s t2 1k
 rt3 t3_s t3 1k
 vsense ref ref_dac 0
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac ref_dac vpr iref t0 t1 t2 t3 vdd 0 trim_dac
-xlna ref ref lout rst pd vpr vbp vbpc vbn vbnc vdd 0 lna
+xdac ref_dac vpr lout vpl iref t0 t1 t2 t3 vdd 0 trim_dac
+xlna ref ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 xadc out 0 adc sampling=0
 .control
@@ -95,14 +95,17 @@ wrdata @DIR@/dac.txt v(vpr) i(vsense) v(t0) v(t1) v(t2) v(t3)
 
 # ain is driven through the electrode's 10 kOhm and vpr from a source, which the
 # replica's gate capacitance of several pF also makes an AC ground in the channel.
+# vpl follows lout at the same distance under it as vpr is under ref, as the
+# dac's replica on lout holds it.
 # lout over ain is -Y1 / (Yf + (Y1 + Yf + Yp) / A), so with Y1 = jwC1 the
 # pseudo-resistor's conductance is w C1 Im(ain / lout) within 1 / A.
 PSEUDO_RESISTOR = ("model extraction: pseudo-resistor conductance against vpr\n" + INCLUDES + SUPPLY + CONTROLS + """\
 vvpr vpr 0 dc 0.6
+evpl vpl lout vpr ref 1
 vain ain_s ref dc 0 ac 1
 rain ain_s ain 10k
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xlna ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd 0 lna
+xlna ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 xadc out 0 adc sampling=0
 .control
@@ -118,8 +121,8 @@ vrefac ref_ac ref dc 0 ac 1
 vain ain_s ref dc 0
 rain ain_s ain 10k
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac ref vpr iref t0 t1 t2 t3 vdd 0 trim_dac
-xlna ain ref_ac lout rst pd vpr vbp vbpc vbn vbnc vdd 0 lna
+xdac ref vpr lout vpl iref t0 t1 t2 t3 vdd 0 trim_dac
+xlna ain ref_ac lout rst pd vpr vpl vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 xadc out 0 adc sampling=0
 .control

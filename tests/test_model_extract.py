@@ -217,7 +217,7 @@ def test_error_pct_in_both_directions():
 
 NETLIST = """\
 * cells
-.subckt lna ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss
+.subckt lna ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss
 X1 inn ain sky130_fd_pr__cap_mim_m3_1 l=7 w=7
 X2 ain inn sky130_fd_pr__cap_mim_m3_1 l=7 w=7
 X3 inn ain sky130_fd_pr__cap_mim_m3_1

@@ -9,8 +9,8 @@ CIRCUITS = pathlib.Path(__file__).resolve().parent.parent / "circuits"
 KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
 PORTS = {
     "ota": "inp inn out vbp vbpc vbn vbnc pd_b vdd vss",
-    "lna": "ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss",
-    "trim_dac": "ref vpr iref trim0 trim1 trim2 trim3 vdd vss",
+    "lna": "ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss",
+    "trim_dac": "ref vpr lout vpl iref trim0 trim1 trim2 trim3 vdd vss",
     "sample_hold": "elec ain ref track rec drive discharge vbn vdd vss",
     "output_stage": "lout out vbp pd vdd vss",
     "bias": "ibias pd vbp vbpc vbn vbnc iref vdd vss",

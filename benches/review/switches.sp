@@ -42,7 +42,7 @@ vtop_drive xdrive.top node dc 0
 
 * LNA reset switch, inn to lout
 * The pseudo-resistor's gates sit at vdd, so only the switch joins inn to lout.
-xreset ref ref node vdd 0 vdd vbp vbpc vbn vbnc vdd 0 lna
+xreset ref ref node vdd 0 vdd vdd vbp vbpc vbn vbnc vdd 0 lna
 vtest_reset xreset.inn node dc 1m
 
 .control
