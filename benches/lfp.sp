@@ -3,9 +3,12 @@ fusrec field potential sine through the channel
 .include ../circuits/fusrec.spice
 
 * Sine
-* A 5 mVpp sine at 40 Hz stands for an evoked field potential. The figures
-* judge the last 5 whole periods of the run.
-.param fsig=40 amplitude=2.5m cycles=5
+* A 5 mVpp sine at 40 Hz stands for an evoked field potential. Its amplitude
+* rises over the first 5 periods, so the 1 Hz high-pass starts no transient of
+* lout's mean, and the run lasts 2 s, because the mean walks to its level with
+* the pseudo-resistor's large-signal time constant of about 0.4 s. The figures
+* judge the last 5 whole periods.
+.param fsig=40 amplitude=2.5m cycles=5 rise=5
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -14,7 +17,7 @@ xibias vdd ibias bias_source
 
 * Electrode with the sine in series
 xelec elec tissue electrode
-vsine tissue counter dc 0 sin(0 {amplitude} {fsig})
+bsine tissue counter v = {amplitude}*min(1, time*{fsig}/{rise})*sin(2*pi*{fsig}*time)
 
 * Recording state through 1 kOhm
 vpd pd_s 0 0
@@ -44,13 +47,16 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 xadc out 0 adc sampling=0
 
 .control
-save v(out) v(xdut.lout) v(xdut.xlna.inn)
+save v(out) v(xdut.lout) v(xdut.xlna.inn) v(xdut.vpr) v(xdut.vpl) v(counter)
 op
 let recording_out = v(out)
 let recording_lout = v(xdut.lout)
 let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
-print recording_out recording_lout op_lout_minus_inn_mv
-tran 100u 0.5 0 100u
+let op_vpr = v(xdut.vpr)
+let op_vpl_minus_lout = v(xdut.vpl) - v(xdut.lout)
+let op_vpr_minus_ref = v(xdut.vpr) - v(counter)
+print recording_out recording_lout op_lout_minus_inn_mv op_vpr op_vpl_minus_lout op_vpr_minus_ref
+tran 100u 2 0 100u
 wrdata lfp.txt v(out) v(xdut.lout)
 .endc
 .end
