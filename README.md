@@ -29,8 +29,8 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 
 | Block | File | Contents |
 |---|---|---|
-| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, the other seven devices in one on lout. Drawn: layout/lna.tcl |
-| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into a diode-connected multi-finger PMOS replica whose gate is vpr, with a leakage compensator; it runs through power-down, so vpr is at its recording level at wake |
+| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected multi-finger PMOS replicas, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr is at its recording level at wake |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA whose gm and a 4.1 pF MIM load set the 7.5 kHz upper corner, buffered by a 2 uA NMOS follower in its own p-well that drives the ADC; in power-down the follower's output is held at vdd and out at vss, with both stages' paths open |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
@@ -110,7 +110,7 @@ In CI's clone signoff's lock check has no locked original beside the project to 
 
 ## Drawn core
 
-The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, and `make layout` writes it to build/layout/lna.gds. The capacitor array is a common-centroid 10 x 10 block of C1 units inside a ring of dummy units, with C2 in the ring on the side facing the OTA. The input pair is four 28-finger instances a side in ABBA over BAAB with dummies, and every other matched pair of devices is split ABBA. signoff/lna.toml signs it off on its own: DRC in the kit's KLayout deck and in Magic, LVS, extraction and the row core_gain (lout over ain at 1 kHz with 16 mismatch samples on the extracted netlist), which gives 39.96 dB to 40.00 dB over its 48 runs (sign-off run of signoff/lna.toml in CI). Its area (lna.area_um2) is 26317 um2 (125.0 um x 210.6 um). The picture below is doc/lna_layout.png, written from the GDS by scripts/layout_png.py.
+The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, and `make layout` writes it to build/layout/lna.gds. The capacitor array is a common-centroid 10 x 10 block of C1 units inside a ring of dummy units, with C2 in the ring on the side facing the OTA. The input pair is four 28-finger instances a side in ABBA over BAAB with dummies, and every other matched pair of devices is split ABBA. signoff/lna.toml signs it off on its own: DRC in the kit's KLayout deck and in Magic, LVS, extraction and the row core_gain (lout over ain at 1 kHz with 16 mismatch samples on the extracted netlist), which gives 39.96 dB to 40.00 dB over its 48 runs (sign-off run of signoff/lna.toml in CI). Its area (lna.area_um2) is 26442 um2 (125.0 um x 211.6 um). The picture below is doc/lna_layout.png, written from the GDS by scripts/layout_png.py.
 
 ![lna core](doc/lna_layout.png)
 

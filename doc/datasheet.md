@@ -22,7 +22,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 
 | Block | Function |
 |---|---|
-| lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of eight PMOS, PMOS reset switch; drawn in layout |
+| lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of two mirror-image PMOS halves in series, PMOS reset switch; drawn in layout |
 | trim_dac | 4-bit current DAC into a diode-connected replica that sets vpr, the pseudo-resistors' gate bias; stays on in power-down |
 | sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis |
 | output_stage | 7 nA PMOS source follower that sets the upper corner, and a 2 uA NMOS follower that drives the ADC |
@@ -164,7 +164,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Power-down current | | 3.1 nA | fast (ff, 1.98 V, 70 C) |
 | ADC load | 2 pF sampling capacitor | sample error at most 2.3 uV input-referred | 30 kS/s, 2 us acquisition, capacitor returned at vdd/2 from each conversion |
 | LNA and hold-buffer phase margin | 71.3 and 84.0 degrees | at least 70.8 and 83.6 degrees | worst of their reset and load states |
-| Area of the drawn lna core | 26317 um2 | | 125.0 um x 210.6 um; the other blocks are not drawn yet |
+| Area of the drawn lna core | 26442 um2 | | 125.0 um x 211.6 um; the other blocks are not drawn yet |
 | Sequencer | 161 cells, 1420 um2 of cells | die 3943 um2 | stock OpenROAD flow on sky130hd, hold slack 0.101 ns, setup slack 7997 ns |
 
 Input-referred figures divide by the gain measured in the same run where it has a test spike, and by 89.1 otherwise. The noise of the clocked channel comes from .noise in recording, because ngspice's devices are silent in transient, so it is an estimate. The real-number model (model/fusrec.sv) agrees with the transistors' trimmed lower corner within 0.93 %, and its long runs give a worst residual of 45.1 uV over 10 s of 100 Hz stimulation with its noise source on (`make model-recording`, design notes).
