@@ -332,3 +332,50 @@ Bench faults
 The train bench first started the electrode at vdd/2. At 70 C the junction leakage of the switches on elec sets the electrode's rest 2.78 mV lower, and that relaxation showed up as a 164 uV residual at fast. The bench now takes the rest level from the operating point first.
 
 The trim bench first reported the 37 C corner at 0 C and 70 C as well, because ngspice keeps the temperature through ``reset`` unless ``option temp`` is set again after it. The deck now sets the temperature after each reset.
+
+Pseudo-resistor for large signals
+---------------------------------
+
+The eight-device pseudo-resistor had its gates on vpr, a fixed V_SG under ref. A positive swing of lout raised the sources of the devices near lout and turned them on exponentially, while a negative swing left the device on inn saturated at about 0.1 pA, so the pseudo-resistor rectified and lout's mean walked down. A dc sweep of that string gave 20.4 pA at lout - inn = +0.25 V and -0.10 pA at -0.25 V at tt, and the mean at which a sine at lout draws no net current from inn was -46 mV, -61 mV and -48 mV for the 134 mV at lout of a 1.5 mV input at tt, slow and fast (block runs of the pseudo-resistor alone with its trim dac). The review's transient runs of the channel gave -52 mV, -65 mV and -51 mV, so the dc sweep predicts the walk. The same sweeps also showed the device on inn forward-biasing its other diffusion by 0.18 V against its well on ref at +0.3 V.
+
+Three other structures were swept in the same way before one was drawn.
+
+- Two such strings in parallel, one biased from ref and one from a replica on lout, are odd in lout - inn but exponential at both signs: 75 pA at both signs at 0.3 V (block run), which, at a fortieth of C2's current for the small-signal conductance, puts a third harmonic of about 20 % on lout by estimate from the sweep.
+- Two halves meeting at a common node with their gates on that node less V_SG, as with a buffered replica, saturate at both signs, but the common node swings to the higher of inn and lout. The diffusion of the device on inn that faces it, in the n-well on ref, was then forward-biased by 0.13 V and the current was not odd: 29 fA at +0.3 V against -37 fA at -0.3 V (block run).
+- Two halves in series, the half on inn with its gate on vpr and its n-well on ref, and the half on lout with its gate on vpl, the same V_SG under lout, and its n-well on lout, are mirror images. Whichever half has its source on its own terminal saturates, and the other keeps the common node within 20 mV of its terminal, so no diffusion is forward-biased by more than that. The current saturates at about 2 U_T times the small-signal conductance at either sign.
+
+The drawn pseudo-resistor is the last structure with one W = 1 um, L = 1 um device a half. vpl comes from a copy of the dac's replica with its source and n-well on lout, fed by a second set of dac units from the same mirror, so vpl stays biased through power-down as vpr does. Longer halves of four devices each lost most of their conductance at fast, where each internal diffusion leaks about 104 fA at 0.3 V of reverse bias and shunts its node to its well (1.2 fA at tt and 0.32 fA at slow, block run of one W = 1 um device, almost all of it from the diffusion's perimeter).
+
+The first run of the drawn structure gave a mean shift of out of -99.8 uV at tt and -115.6 uV at slow input-referred for a 5 mVpp sine at 40 Hz, against the project's 50 uV (signoff sim, lfp bench at tt and slow, 2 s run), with THD of 0.26 % and 0.36 %. vpl follows lout only through the replica's gate capacitance of a few pF, and the leakage compensator's junction and the estimated wire load put about 25 fF from vpl to fixed nodes, so vpl lagged lout by a fraction of a percent and the half on lout conducted a few percent more at positive swings. The compensator was taken off vpl and vpl's wire load moved to lout, as a wire inside a shield on lout would give. The shift was then 41.9 uV at tt, 38.1 uV at slow and 129.6 uV at fast (signoff sim, lfp bench, slow and fast on the schematic core).
+
+Two halves of one device each conduct about 2.5 times what eight devices in series did at the same V_SG, so the production trim picked codes 2, 3 and 1 at tt, slow and fast (signoff sim, trim bench), and the replica fault could no longer be caught, because even a fifth of the conductance still reached 0.5 Hz at code 15. The dac's second mirror now divides by 40 instead of 16, and the trim picks codes 7, 9 and 5 with 1.032 Hz, 0.955 Hz and 1.055 Hz (signoff sim, trim bench). With the smaller current the shift at fast grew to 176.4 uV (signoff sim, lfp bench at fast), because the remaining error scales as the junction leakage over the saturation current. At a positive swing the saturated half on lout has its drain junction at pr_mid reverse-biased by the swing, and that leakage flows through the conducting half into inn; at a negative swing the mirror junction's leakage flows to lout instead. A p+ junction on vpl in an n-well on lout now leaks into vpl by the same junction law, so the half on lout conducts less as that leakage grows. With it 26 um wide the shift at fast was +64.5 uV, and at 18 um it is 2.6 uV (signoff sim, lfp bench at fast). At tt and slow the junctions leak a hundred times less and the cancellation hardly acts there.
+
+The lfp bench gives, at tt, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - THD at out
+     - 0.164 %
+     - 0.383 %
+     - 0.106 %
+   * - Mean shift at out, input-referred
+     - +11.0 uV
+     - -2.30 uV
+     - +2.55 uV
+   * - THD at lout
+     - 0.170 %
+     - 0.157 %
+     - 0.113 %
+   * - Mean shift at lout
+     - +1.077 mV
+     - +0.081 mV
+     - +0.239 mV
+
+Each run is signoff sim of the lfp bench at that corner without mismatch. The mean walks to its level with the pseudo-resistor's large-signal time constant of about 0.4 s, so the bench runs for 2 s with the sine's amplitude rising over its first 5 periods, and a 0.5 s run reads about half of the settled shift. The bench takes about 80 s at each corner.
+
+Two limits of the figure are not covered by a bench. The shift follows a difference of the two halves' saturation currents, about (pi/4) a epsilon at lout for a relative difference epsilon at an amplitude a of 0.25 V, so 2.5 % between the halves, about 1 mV of threshold, spends the whole 50 uV. The halves are single W = 1 um, L = 1 um devices, whose threshold mismatch is likely several millivolts (estimated, not run), so with mismatch the shift can reach a few hundred microvolts. At fast the figure rests on the cancellation of two junction leakages: the shift moved by about 30 uV for each micron of the dummy junction's width (signoff sim, lfp bench at fast with 18 um and 26 um), so a 20 % error in their ratio moves it by about 50 uV.

@@ -205,3 +205,8 @@ The sequencer, the model and the production trim were read against the parts the
      - medium
      - The project's own row model_trimmed_corner holds the model's trimmed corner to the specification's 0.5 Hz to 2 Hz, and the planted fault replica_width_mistyped (the replica typed ten times wider) is aimed at it.
      - Fixed. The fault leaves the model's best code at 0.342 Hz, 0.263 Hz and 0.445 Hz at tt, slow and fast (signoff sim of the model bench on a patched copy), and the faults check reruns it in CI.
+   * - R25
+     - The pseudo-resistor's gates sat on vpr, fixed against ref, so it conducted exponentially at positive swings of lout and saturated at negative ones, and lout's mean walked down under a field potential: -52 mV, -65 mV and -51 mV at tt, slow and fast for a 1.5 mV sine at 40 Hz at elec.
+     - high
+     - Two mirror-image halves in series, the one on inn biased from a replica on ref and the one on lout from a replica on lout, with vpl bootstrapped to lout and a junction on vpl that follows the leakage of the lout half's drain. The project's rows lfp_thd and lfp_shift judge a 5 mVpp sine at 40 Hz on the lfp bench.
+     - Fixed without mismatch. THD 0.164 %, 0.383 % and 0.106 % and a mean shift of +11.0 uV, -2.3 uV and +2.6 uV input-referred at tt, slow and fast (signoff sim, lfp bench). With mismatch the shift is estimated at a few hundred microvolts, and at fast it rests on the cancellation of two junction leakages; the design notes give both.
