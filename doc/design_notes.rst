@@ -379,3 +379,5 @@ The lfp bench gives, at tt, slow and fast:
 Each run is signoff sim of the lfp bench at that corner without mismatch. The mean walks to its level with the pseudo-resistor's large-signal time constant of about 0.4 s, so the bench runs for 2 s with the sine's amplitude rising over its first 5 periods, and a 0.5 s run reads about half of the settled shift. The bench takes about 80 s at each corner.
 
 Two limits of the figure are not covered by a bench. The shift follows a difference of the two halves' saturation currents, about (pi/4) a epsilon at lout for a relative difference epsilon at an amplitude a of 0.25 V, so 2.5 % between the halves, about 1 mV of threshold, spends the whole 50 uV. The halves are single W = 1 um, L = 1 um devices, whose threshold mismatch is likely several millivolts (estimated, not run), so with mismatch the shift can reach a few hundred microvolts. At fast the figure rests on the cancellation of two junction leakages: the shift moved by about 30 uV for each micron of the dummy junction's width (signoff sim, lfp bench at fast with 18 um and 26 um), so a 20 % error in their ratio moves it by about 50 uV.
+
+The planted replica fault now widens only the replica on ref, so only the half on inn loses its conductance. The model's best code then gives 0.244 Hz at tt (signoff sim of the model bench on a patched copy), and model_lower_corner fails beside model_trimmed_corner at 41.9 %, because the model bench drives vpl at vpr's distance under lout and so carries the slip into both halves.
