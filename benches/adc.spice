@@ -10,9 +10,14 @@
 * time and the output stage's own load sets the upper corner.
 * sampling=0 keeps that state for the whole run, with no edges, for benches
 * that read out as a waveform and for the copy without the kick.
-.subckt adc in vss sampling=1 period={1/30k} start=1u acquire=2u
+* mux=1 returns the capacitor in turn at vss, vdd/2 and vdd - 0.4 V, the levels
+* that the previous channel behind a multiplexer can leave on it. Each level
+* is set half a period before the acquisition that takes it.
+.subckt adc in vss sampling=1 mux=0 period={1/30k} start=1u acquire=2u
 vsupply supply vss {vdd}
-vcommon common vss {vdd/2}
+vcommon common mux_a {(1-mux)*vdd/2}
+vmux_a mux_a mux_b pulse(0 {mux*vdd/2} {start+0.5*period+(1-mux)*1k} 5n 5n {2*period} {3*period})
+vmux_b mux_b vss pulse(0 {mux*(vdd/2-0.4)} {start+1.5*period+(1-mux)*1k} 5n 5n {period} {3*period})
 
 * Gate drives through 1 kOhm with 5 ns edges
 * The reset gate opens 0.5 us before each acquisition and closes 1 us after it.

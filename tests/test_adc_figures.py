@@ -145,3 +145,33 @@ def test_main_fails_on_missing_column(tmp_path):
     rows = [f"{t:.9e} {h:.9e}\n" for t, h in zip(time, held)]
     write_run(tmp_path, rows)
     assert adc_figures.main(["--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("vss_error, top_error", [(4.0, -9.0), (-9.0, 4.0)])
+def test_worst_of_each_arrival_level(vss_error, top_error):
+    errors = {}
+    for index in range(100):
+        errors[index] = {0: vss_error, 1: 1.0, 2: top_error}[index % 3]
+    time, held, unkicked = waveforms(errors)
+    result = adc_figures.sampling_figures(time, held, unkicked, PARAMS, STOP, arrivals=3)
+    assert result["worst_uv"] == pytest.approx(9.0, rel=0.01)
+    assert result["worst_from_vss_uv"] == pytest.approx(abs(vss_error), rel=0.01)
+    assert result["worst_from_half_uv"] == pytest.approx(1.0, rel=0.01)
+    assert result["worst_from_top_uv"] == pytest.approx(abs(top_error), rel=0.01)
+
+
+def test_unknown_arrival_count_fails():
+    time, held, unkicked = waveforms()
+    with pytest.raises(figures.FigureError):
+        adc_figures.sampling_figures(time, held, unkicked, PARAMS, STOP, arrivals=2)
+
+
+def test_main_reads_the_named_bench(tmp_path, capsys):
+    time, held, unkicked = waveforms({index: 6.0 * (index % 3 == 2) for index in range(100)})
+    write_run(tmp_path, [f"{t:.9e} {h:.9e} {t:.9e} {u:.9e}\n" for t, h, u in zip(time, held, unkicked)])
+    os.rename(tmp_path / "adc.txt", tmp_path / "adc_mux.txt")
+    assert adc_figures.main(["--dir", str(tmp_path), "--bench", "adc_mux", "--arrivals", "3"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["worst_from_top_uv"]) == pytest.approx(6.0, rel=0.01)
+    assert float(printed["worst_from_vss_uv"]) < 0.1
+    assert adc_figures.main(["--dir", str(tmp_path)]) == 1
