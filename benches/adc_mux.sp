@@ -10,6 +10,10 @@ fusrec output behind the ADC's multiplexer
 * corner-setting node, and each is read as the switch starts to open.
 .param adc_period={1/30k} adc_start=1u adc_acquire=1u adc_first=0.5m
 
+* Integrate by gear, because the trapezoidal rule rings on the 0.9 V steps
+* at the 0.2 us time step and the ringing lands in the samples.
+.options method=gear
+
 * Supplies and reference
 vdd vdd 0 {vdd}
 vcounter counter 0 {vdd/2}
