@@ -46,7 +46,7 @@ xdown_diode down_drain down_drain upper upper sky130_fd_pr__pfet_01v8 w=400 l=0.
 * current, about 3.6 nA at rest. Both gm set the upper corner with the corner capacitor, and the
 * device that the signal turns on delivers many times that current, so the slew rate is not tied
 * to the rest current.
-xpush upper up mid mid sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xpush upper_push up mid mid sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 xpull lower down mid mid sky130_fd_pr__pfet_01v8 w=200 l=0.2 ad=58 as=58 pd=400.6 ps=400.6
 
 
@@ -67,7 +67,10 @@ xbuffer_switch buffer_drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16
 xbuffer buffer_drain mid out out sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * power-down paths
-xupper_switch upper pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nA at rest, more while slewing
+xupper_switch upper pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 7.3 nA only
+* The push device has a switch of its own: sharing the diode's would let held mid reach held down
+* through the push device, the diode and the down follower in power-down.
+xpush_switch upper_push pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nA at rest, more while slewing
 xlower_switch lower pd_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nA at rest, more while slewing
 xhold_mid mid pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
 xhold_up up pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at ff 70 C
@@ -84,6 +87,7 @@ cwire_out out vss 30f
 cwire_up up vss 10f
 cwire_down down vss 10f
 cwire_upper upper vss 5f
+cwire_upper_push upper_push vss 5f
 cwire_lower lower vss 5f
 cwire_up_drain up_drain vss 5f
 cwire_down_drain down_drain vss 5f
