@@ -332,3 +332,38 @@ Bench faults
 The train bench first started the electrode at vdd/2. At 70 C the junction leakage of the switches on elec sets the electrode's rest 2.78 mV lower, and that relaxation showed up as a 164 uV residual at fast. The bench now takes the rest level from the operating point first.
 
 The trim bench first reported the 37 C corner at 0 C and 70 C as well, because ngspice keeps the temperature through ``reset`` unless ``option temp`` is set again after it. The deck now sets the temperature after each reset.
+
+Output stage for the 1 kHz input range and the multiplexed ADC
+--------------------------------------------------------------
+
+A 5 mVpp sine at 1 kHz swings lout by 0.25 V either side of ref, whose slope peaks at 1.57 V/ms. The earlier follower ran at 7.3 nA in weak inversion into 4.1 pF, so it slewed at 1.8 V/ms. Any weak-inversion follower that sets a pole alone slews at n U_T times 2 pi f_c, whatever its current, so more current or a larger capacitor does not help. Its source also ran out of headroom with lout 0.15 V above ref at ss 1.62 V 0 C.
+
+The corner is now set by a push-pull pair on mid: an NMOS with its drain on vdd and a PMOS with its drain on vss, each in its own well on mid. A PMOS follower puts the NMOS gate (up) one V_SG above lout, and an NMOS follower puts the PMOS gate (down) one V_GS below it. At rest each device of the pair carries half a follower's current, about 4 nA, and both gm set the pole with 4.3 pF of MIM. A fast rise of lout turns the NMOS on exponentially and a fast fall turns the PMOS on, so the current into mid is not limited by the rest current. For a 0.5 V step of lout at ref the steepest slope of mid is 1.56 V/us rising and 1.43 V/us falling at tt, 1.39 V/us and 1.24 V/us at slow, and 1.75 V/us and 1.66 V/us at fast (block run: output stage with the bias block, lout from a source through 1 kOhm). That is about 800 times the sine's slope. The followers' source and sink copy weak-inversion diodes of the 7.3 nA stack, so they saturate within about 0.1 V of their rail. At slow, up sits 0.38 V under vdd at rest, and out keeps 0.17 V over vss with lout 0.25 V under ref (same block run). The stage is linear over ref +- 0.25 V there: the slope of mid against lout stays within 0.3 % of its value at rest, and a 0.25 V sine at 1 kHz on lout leaves 0.38 % THD at out (same block run).
+
+The first cut held each follower's drain with a bootstrap device while the pair's drains sat at the rails. Drain-induced barrier lowering then moved the pair's current against the followers', and the rest current rose from 5.1 nA at slow to 7.2 nA at fast, which put the stage's own corner at 10.0 kHz, 12.2 kHz and 14.8 kHz (block runs). Each follower's drain now goes through a diode of the other type, which puts every terminal of each follower where its device in the pair has it, and the rest current is 3.8 nA, 4.0 nA and 4.2 nA at slow, tt and fast (block runs). The weak-inversion copies first had L = 1 um and drifted by 15 % over the corners; at L = 4 um they stay within 10 %. Drain-induced barrier lowering still takes about 3 % from the stage's gain, so the two stages now cost 0.46 dB at tt, 0.44 dB at slow and 0.53 dB at fast, against 0.15 dB before, and the gain is 39.52 dB, 39.54 dB and 39.43 dB (signoff sim, gain bench). The upper corner is 7.56 kHz, 7.07 kHz and 7.82 kHz (same runs).
+
+The first power-down run of the new stage drew 30.9 uA at tt (signoff sim, pd bench on that netlist). The push device and the down follower's diode shared one switch to vdd, so held mid reached held down through the push device, the diode and the down follower. The push device now has its own switch, and the channel draws 2.68 nA at tt and 3.07 nA at fast in power-down (signoff sim, pd bench).
+
+Behind the multiplexer the 2 pF arrives at up to vdd - 0.4 V, 0.9 V to 1.0 V above out, and must be taken down within a 1 us acquisition. The buffer's sink went from 2 uA to 4 uA, and the buffer is W = 100 um, L = 0.5 um, so that it stays in weak inversion and leaves the sink its headroom. The active power is 40.6 uW at tt (signoff sim, power bench). The first run of the adc_mux bench gave 34.8 uV at tt, with the sample ringing from -11 mV to +8 mV at out every 0.2 us after the slew (signoff sim, adc_mux bench with the trapezoidal rule). The ringing was the trapezoidal rule's, at the 0.2 us time step on a 0.9 V step, and the bench now integrates by gear. The worst sample is then 4.66 uV at tt, 2.32 uV at slow and 3.88 uV at fast, all from the highest arrival level, and the adc bench gives 1.88 uV, 2.08 uV and 2.07 uV (signoff sim, adc_mux and adc benches).
+
+The thd bench puts a 1 kHz sine of 2.5 mV amplitude in series with the electrode. out carries 1.12 % THD at tt, 1.27 % at slow and 0.55 % at fast, and lout carries 1.12 %, 1.27 % and 0.51 % (signoff sim, thd bench), so the distortion is the pseudo-resistor's on lout, whose mean also falls by 36 mV, 45 mV and 13 mV. The row linearity_1khz stands on the pending list until the pseudo-resistor's repair. The amplitude at 1 % THD is 2.34 mV at tt, 2.14 mV at slow and 3.40 mV at fast (signoff sim, thd bench at amplitudes from 2.1 mV to 3.4 mV).
+
+The upper corner at the crossings of the specification's ranges keeps the earlier picture, because the pair's gm still follows kT/q at a fixed bias current and the MIM load its own corner (signoff sim of the gain bench at each crossing of benches/review/crossings.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Upper corner
+   * - ss 1.62 V 70 C
+     - 6.00 kHz
+   * - ss 1.98 V 0 C
+     - 7.40 kHz
+   * - ff 1.62 V 0 C
+     - 8.84 kHz
+   * - ff 1.62 V 70 C
+     - 7.54 kHz
+   * - ff 1.98 V 70 C, res and cap high
+     - 6.29 kHz
+   * - ss 1.62 V 0 C, res and cap low
+     - 8.80 kHz

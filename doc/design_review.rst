@@ -205,3 +205,13 @@ The sequencer, the model and the production trim were read against the parts the
      - medium
      - The project's own row model_trimmed_corner holds the model's trimmed corner to the specification's 0.5 Hz to 2 Hz, and the planted fault replica_width_mistyped (the replica typed ten times wider) is aimed at it.
      - Fixed. The fault leaves the model's best code at 0.342 Hz, 0.263 Hz and 0.445 Hz at tt, slow and fast (signoff sim of the model bench on a patched copy), and the faults check reruns it in CI.
+   * - R26
+     - The corner-setting follower ran at 7.3 nA in weak inversion into 4.1 pF and slewed at 1.8 V/ms, near the 1.57 V/ms slope of a 5 mVpp sine at 1 kHz, because a weak-inversion follower that sets a pole alone slews at n U_T times 2 pi f_c. A 1 kHz sine of 5 mV amplitude left 24.6 % THD at slow, and the follower's source ran out of headroom with lout 0.15 V over ref.
+     - high
+     - A push-pull source-follower pair sets the corner on mid with 4.3 pF, its gates one V_SG above and one V_GS below lout from two level-shifting followers whose drains run through diodes that copy the pair's terminals. The device that the signal turns on delivers far more than the 4 nA rest current. The project's row linearity_1khz and the thd bench hold the THD of a 5 mVpp sine at 1 kHz.
+     - Fixed for the output stage. The stage's steepest slope for a 0.5 V step is 1.24 V/us to 1.75 V/us (block run), and out's THD equals lout's within 0.04 % at tt and slow (signoff sim, thd bench). The row reads 1.12 %, 1.27 % and 0.55 % at tt, slow and fast, set by the pseudo-resistor on lout, and stays pending until its repair.
+   * - R28
+     - The adc bench modelled a dedicated ADC, with 2 us acquisitions and the capacitor returned at vdd/2, while behind the 16-channel multiplexer each channel gets about 1 us and the capacitor arrives from vss up to the top of another channel's swing.
+     - medium
+     - benches/adc.spice can return the capacitor at vss, vdd/2 and vdd - 0.4 V in turn, and the adc_mux bench runs 1 us acquisitions at 30 kS/s against a copy whose ADC never samples, integrated by gear. The buffer's sink went from 2 uA to 4 uA.
+     - Fixed. The worst sample is 4.66 uV at tt, 2.32 uV at slow and 3.88 uV at fast, from the highest arrival level (signoff sim, adc_mux bench), and the project's row adc_mux holds it to 20 uV.
