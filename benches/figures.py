@@ -12,7 +12,13 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 SPIKE_PP_V = 200e-6
 SPIKE_WINDOW_S = 0.6e-3
 NOMINAL_GAIN = 89.1
-RECOVERY_COLUMNS = 9
+RECOVERY_COLUMNS = 10
+DRIFT_START_S = 1e-3
+DRIFT_STOP_S = 250e-3
+RESIDUAL_START_S = 1e-3
+RESIDUAL_SPAN_S = 2e-3
+RELEASE_BEFORE_S = 2e-6
+RELEASE_AFTER_S = 100e-6
 
 
 class FigureError(Exception):
@@ -123,6 +129,80 @@ def channel_figures(time, out, params):
     }
 
 
+def spike_response(time, out, start, span):
+    """The response to a test spike as (offsets, change from the level at its start)."""
+    level = value_at(time, out, start)
+    offsets, change = [], []
+    for t, v in zip(time, out):
+        if start <= t <= start + span:
+            offsets.append(t - start)
+            change.append(v - level)
+    if len(offsets) < 10:
+        raise FigureError(f"too few points in the spike response at {start:g} s")
+    return offsets, change
+
+
+def release_instant(time, rst, after):
+    """The first fall of rst through half its swing after a given instant."""
+    threshold = 0.5 * max(rst)
+    if threshold <= 0:
+        raise FigureError("rst never rises")
+    for index in range(1, len(time)):
+        if time[index] > after and rst[index - 1] >= threshold > rst[index]:
+            share = (rst[index - 1] - threshold) / (rst[index - 1] - rst[index])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise FigureError(f"rst is not released after {after:g} s")
+
+
+def recovery_figures(time, out, lout, rst, params, recording_level):
+    """Recovery against the recording level, with the second test spike taken out by the first one's response."""
+    before = spike_amplitude(time, out, params["tspike1"])
+    after = spike_amplitude(time, out, params["tspike2"])
+    lna_gain = spike_amplitude(time, lout, params["tspike1"]) / SPIKE_PP_V
+    if before <= 0 or after <= 0 or lna_gain <= 0:
+        raise FigureError("a test spike gave no output")
+    gain = before / SPIKE_PP_V
+
+    # Take the second spike out of the window with the first one's response
+    start = params["tend"] + RESIDUAL_START_S
+    if time[-1] < start + RESIDUAL_SPAN_S:
+        raise FigureError(f"the run ends {time[-1]:g} s, before the residual window's end")
+    span = params["tblank"] - params["tspike1"]
+    offsets, change = spike_response(time, out, params["tspike1"], span)
+    residual = []
+    for t, v in zip(time, out):
+        if t < start:
+            continue
+        offset = t - params["tspike2"]
+        if 0 <= offset <= span:
+            v -= value_at(offsets, change, offset)
+        residual.append(abs(v - recording_level))
+    if len(residual) < 10:
+        raise FigureError("too few points in the residual window")
+
+    # Measure the reset release of the restore
+    release = release_instant(time, rst, params["tfall"])
+    step = value_at(time, lout, release + RELEASE_AFTER_S) - value_at(time, lout, release - RELEASE_BEFORE_S)
+    return {
+        "spike_gain_db": 20 * math.log10(gain),
+        "spike_change_db": 20 * math.log10(after / before),
+        "residual_uv": max(residual) / gain * 1e6,
+        "release_step_mv": step * 1e3,
+        "release_step_uv": step / lna_gain * 1e6,
+    }
+
+
+def drift_figures(time, out, params, recording_level, start=DRIFT_START_S, stop=DRIFT_STOP_S):
+    """Worst distance of out from its recording level over a long window after release, input-referred."""
+    release = params["twake"]
+    if time[-1] < release + stop:
+        raise FigureError(f"the run ends {time[-1]:g} s, before {stop:g} s after release")
+    error = [abs(v - recording_level) for t, v in zip(time, out) if release + start <= t <= release + stop]
+    if len(error) < 10:
+        raise FigureError("too few points in the drift window")
+    return {"drift_uv": max(error) / NOMINAL_GAIN * 1e6}
+
+
 def quiet_copy_figures(time, out, quiet, params):
     """Distance of the stimulated channel from its unstimulated copy 1.0 ms after the stimulus."""
     instant = params["tend"] + 1e-3
@@ -210,8 +290,10 @@ def main(argv=None):
             time, (out,) = read_wrdata(os.path.join(args.dir, "channel.txt"), 1)
             figures = channel_figures(time, out, params)
         elif args.bench == "recovery":
-            time, (out, *_controls) = read_wrdata(os.path.join(args.dir, "recovery.txt"), RECOVERY_COLUMNS)
-            figures = channel_figures(time, out, params)
+            time, columns = read_wrdata(os.path.join(args.dir, "recovery.txt"), RECOVERY_COLUMNS)
+            out, rst, lout = columns[0], columns[8], columns[9]
+            level = recording_level_from_log(os.path.join(args.dir, "run.log"), "recording_out")
+            figures = recovery_figures(time, out, lout, rst, params, level)
         elif args.bench == "recovery_wake":
             time, (out, quiet) = read_wrdata(os.path.join(args.dir, "recovery_wake.txt"), 2)
             figures = quiet_copy_figures(time, out, quiet, params)
@@ -222,7 +304,9 @@ def main(argv=None):
         else:
             time, (out, vpr) = read_wrdata(os.path.join(args.dir, f"{args.bench}.txt"), 2)
             log = os.path.join(args.dir, "run.log")
-            figures = wake_figures(time, out, params, recording_level_from_log(log, "recording_out"))
+            level = recording_level_from_log(log, "recording_out")
+            figures = wake_figures(time, out, params, level)
+            figures |= drift_figures(time, out, params, level)
             figures |= vpr_figures(time, vpr, params, recording_level_from_log(log, "recording_vpr"))
     except (OSError, FigureError, KeyError) as error:
         print(f"figures: {error}", file=sys.stderr)

@@ -6,6 +6,7 @@ fusrec channel recovery with the sequencer
 * The sequencer leaves reset at treset with pd_req low and wakes the channel.
 * The stimulator raises blank at tblank, starts its pulse 50 us later and
 * drops blank 5 us after the pulse ends. The sequencer takes it from there.
+* The run ends 3 ms after the stimulus, so the residual window lasts 2 ms.
 .param treset=20u tspike1=1.5m tblank=2.5m
 .param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u} tspike2={tend+1m}
 .param tr=5n
@@ -47,15 +48,23 @@ asequencer [clk rst_n pd_req blank] [pd_bd track_bd rec_bd drive_d discharge_d r
 adrive [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] [pd_b track_b rec_b drive_s dis_s rst_b] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 
+* Recording operating point
+* recording = 1 lifts pd_b and rst_b for the operating point only, which
+* holds the channel in its recording state and gives the baseline. The
+* transient runs with recording = 0 from the sequencer's reset state.
+.param recording=1
+vpd_hold pd_bh pd_b dc {vdd*recording}
+vrst_hold rst_bh rst_b dc {vdd*recording}
+
 * Inverters back to the active-high controls
 .subckt control_inverter in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends control_inverter
-xpd_inverter pd_b pd_s vdd 0 control_inverter
+xpd_inverter pd_bh pd_s vdd 0 control_inverter
 xtrack_inverter track_b track_s vdd 0 control_inverter
 xrec_inverter rec_b rec_s vdd 0 control_inverter
-xrst_inverter rst_b rst_s vdd 0 control_inverter
+xrst_inverter rst_bh rst_s vdd 0 control_inverter
 
 * Controls through 1 kOhm
 rpd pd_s pd 1k
@@ -80,8 +89,13 @@ xadc out 0 adc sampling=0
 
 .control
 shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
-save v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst)
-tran 0.5u 4.6m
-wrdata recovery.txt v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst)
+save v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)
+op
+let recording_out = v(out)
+print recording_out
+alterparam recording=0
+reset
+tran 0.5u 6m
+wrdata recovery.txt v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)
 .endc
 .end

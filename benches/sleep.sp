@@ -6,6 +6,7 @@ fusrec wake after one second of power-down
 * The channel records, pd rises at tsleep with rst, and 1 s later pd falls
 * and rst follows 300 us after it, as the sequencer does.
 .param tsleep=50u twake={tsleep+1} tr=5n
+.param tguide={twake-16u} tfine=1.5m
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -27,6 +28,16 @@ rrec rec_s rec 1k
 rdrive drive_s drive 1k
 rdis dis_s discharge 1k
 
+* Step guide
+* A tran has one max step. This pulse train puts a breakpoint every 4 us from
+* just before the release to tfine after it, and ngspice restarts each gap at a
+* tenth of it, so the steps stay near 2 us there. The tran's 200 us max step
+* holds everywhere else: nothing moves faster in power-down, and in the drift
+* window it reads 0.3 uV from a run at 50 us (wake bench at fast). Nothing is
+* connected to guide. A pulse of zero width sets no breakpoints.
+vguide guide 0 pulse(0 1 {tguide} 4u 4u 4u 16u {floor(tfine/16u)+1})
+rguide guide 0 1meg
+
 * Trim code 7
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -46,7 +57,8 @@ op
 let recording_out = v(out)
 let recording_vpr = v(xdut.vpr)
 print recording_out recording_vpr
-tran 10u 1.0012 0 20u
+* Run to 250.2 ms after twake for the drift window
+tran 10u 1.25025 0 200u
 wrdata sleep.txt v(out) v(xdut.vpr)
 .endc
 .end

@@ -24,7 +24,7 @@ xadc out 0 adc
 * against the parasitics of top is part of it.
 .param probing=0
 vrefhold refhold counter dc 0 ac {probing}
-xsh elec ain refhold track rec drive discharge vbn vdd 0 sample_hold
+xsh elec ain refhold track rec drive discharge pd vbn vdd 0 sample_hold
 
 * Electrode with its half-cell offset
 .param elec_offset=0

@@ -6,6 +6,7 @@ fusrec wake from power-down
 * asleep = 0 gives the recording operating point, asleep = 1 the run from
 * power-down. pd falls at twake and rst 300 us later, as the sequencer does.
 .param asleep=0 twake=50u tr=5n
+.param tfine={twake+1.5m}
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -26,6 +27,15 @@ rtrack track_s track 1k
 rrec rec_s rec 1k
 rdrive drive_s drive 1k
 rdis dis_s discharge 1k
+
+* Step guide
+* A tran has one max step. This pulse train puts a breakpoint every 4 us up to
+* tfine, and ngspice restarts each gap at a tenth of it, so the steps stay
+* near 2 us around the release, where 50 us steps read the wake row 9 uV off.
+* The tran's 200 us max step takes over after it, 0.3 uV from a run at 50 us.
+* Nothing is connected to guide. A pulse of zero width sets no breakpoints.
+vguide guide 0 pulse(0 1 0 4u 4u 4u 16u {floor(tfine/16u)})
+rguide guide 0 1meg
 
 * Trim code 7
 vt0 t0 0 {vdd}
@@ -49,7 +59,8 @@ let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
 print recording_out recording_vpr op_lout_minus_inn_mv
 alterparam asleep=1
 reset
-tran 1u 1.2m
+* Run to 250.2 ms after twake for the drift window
+tran 1u 250.25m 0 200u
 wrdata wake.txt v(out) v(xdut.vpr)
 .endc
 .end

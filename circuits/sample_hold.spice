@@ -1,6 +1,6 @@
 * sample and hold
 
-.subckt sample_hold elec ain ref track rec drive discharge vbn vdd vss
+.subckt sample_hold elec ain ref track rec drive discharge pd vbn vdd vss
 
 * control inverters
 xtrack_invert track track_b vdd vss sample_hold_inverter
@@ -125,6 +125,17 @@ xdrive_p ain drive_b buf vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6
 xdischarge_n elec discharge_t buf vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xdischarge_p elec discharge_b buf vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
+* power-down hold of buf at ref
+* pd cuts vbn, and the unbiased buffer would let buf and, through S_zero, top
+* drift towards vss. At wake the buffer then lifts top back to ref, and C_H
+* pushes that step onto the electrode. The sequencer holds track high in
+* power-down, so S_zero ties top to the held buf and C_H keeps its tracking
+* charge. The clamp sits on buf, not on top, so no extra junction leaks onto
+* the sampled node in hold.
+xpd_invert pd pd_b vdd vss sample_hold_inverter
+xclamp_n buf pd ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds buf against leakage only, long for low leakage
+xclamp_p buf pd_b ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds buf against leakage only, long for low leakage
+
 * wire loads
 cwire_elec elec vss 50f
 cwire_ain ain vss 30f
@@ -140,6 +151,7 @@ cwire_plus_source plus_source vss 2f
 cwire_minus_source minus_source vss 2f
 cwire_vcp vcp vss 5f
 cwire_vcn vcn vss 5f
+cwire_pd_b pd_b vss 2f
 
 .ends sample_hold
 

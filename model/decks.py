@@ -174,7 +174,7 @@ relec elec_s elec {elec_ohm}
 iforce_ain 0 ain dc 0
 iforce_elec 0 elec dc 0
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xsh elec ain ref track rec drive discharge vbn vdd 0 sample_hold
+xsh elec ain ref track rec drive discharge pd vbn vdd 0 sample_hold
 .control
 @STEPS@
 .endc

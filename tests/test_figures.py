@@ -102,11 +102,15 @@ def test_vpr_error_needs_the_window():
         figures.vpr_figures(time, [0.56] * len(time), PARAMS, 0.56)
 
 
+def wake_times():
+    """1 us steps to 1.2 ms and 100 us steps from there to 251 ms."""
+    return [index * 1e-6 for index in range(1200)] + [1.2e-3 + index * 100e-6 for index in range(2499)]
+
+
 def write_wake_run(folder, log, columns=2):
     (folder / "run.sp").write_text(".param asleep=0 twake=50u tr=5n\n")
     rows = []
-    for index in range(1200):
-        t = index * 1e-6
+    for t in wake_times():
         values = [1.2225, 0.5605][:columns]
         rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in values))
     (folder / "wake.txt").write_text("\n".join(rows) + "\n")
@@ -118,7 +122,39 @@ def test_wake_main_prints_both_figures(tmp_path, capsys):
     assert figures.main(["wake", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_uv"]) == pytest.approx(0.1e-3 / 89.1 * 1e6, rel=1e-3)
+    assert float(printed["drift_uv"]) == pytest.approx(0.1e-3 / 89.1 * 1e6, rel=1e-3)
     assert float(printed["vpr_error_mv"]) == pytest.approx(5.5, rel=1e-3)
+
+
+def drift_wave(offsets, level=0.6):
+    """out at its level, plus single-point offsets at given instants after the 50 us release."""
+    time = wake_times()
+    out = [level] * len(time)
+    for instant, offset in offsets:
+        index = min(range(len(time)), key=lambda i: abs(time[i] - (PARAMS["twake"] + instant)))
+        out[index] += offset
+    return time, out
+
+
+def test_drift_takes_worst_deviation_in_both_orders():
+    time, out = drift_wave([(20e-3, 4.455e-3), (200e-3, -8.91e-3)])
+    assert figures.drift_figures(time, out, PARAMS, 0.6)["drift_uv"] == pytest.approx(100.0, rel=1e-3)
+    time, out = drift_wave([(20e-3, -8.91e-3), (200e-3, 4.455e-3)])
+    assert figures.drift_figures(time, out, PARAMS, 0.6)["drift_uv"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_drift_reads_from_one_to_250_milliseconds():
+    time, out = drift_wave([(0.6e-3, 0.1), (1.1e-3, 8.91e-3), (250.6e-3, 0.1)])
+    assert figures.drift_figures(time, out, PARAMS, 0.6)["drift_uv"] == pytest.approx(100.0, rel=1e-3)
+    time, out = drift_wave([(249.9e-3, 17.82e-3)])
+    assert figures.drift_figures(time, out, PARAMS, 0.6)["drift_uv"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_drift_needs_the_whole_window():
+    time, out = drift_wave([])
+    short = [t for t in time if t < 200e-3]
+    with pytest.raises(figures.FigureError):
+        figures.drift_figures(short, out[:len(short)], PARAMS, 0.6)
 
 
 def test_wake_main_fails_without_recording_vpr(tmp_path):
@@ -218,25 +254,105 @@ def test_quiet_copy_reads_one_millisecond_after_the_stimulus():
     assert figures.quiet_copy_figures(time, out, [0.6] * len(time), PARAMS)["residual_uv"] == 0
 
 
-def write_recovery_run(folder, columns):
-    (folder / "run.sp").write_text(".param tspike1=0.5m tblank=2.5m tend=2.955m tspike2=3.955m\n")
-    time, out = channel_wave(90.0, 90.0, 9e-3)
+RECOVERY_PARAMS = PARAMS | {"tfall": 2.96e-3}
+RELEASE = 3.2e-3
+
+
+def recovery_wave(residual_v=9e-3, jump_v=3e-3, extra=(), end=6.0e-3, level=0.6):
+    """out, lout and rst of a recovery run: spikes at gains 90 and 100, a residual and a release jump after tend."""
+    time = [index * 1e-6 for index in range(int(round(end / 1e-6)) + 1)]
+    out, lout, rst = [], [], []
+    for t in time:
+        value = level + 90.0 * spike(t, PARAMS["tspike1"], 100e-6)
+        if t >= PARAMS["tend"]:
+            value += residual_v + 90.0 * spike(t, PARAMS["tspike2"], 100e-6)
+        for start, stop, offset in extra:
+            if start <= t < stop:
+                value += offset
+        out.append(value)
+        lout.append(0.9 + 100.0 * spike(t, PARAMS["tspike1"], 100e-6) + (jump_v if t >= RELEASE else 0.0))
+        rst.append(1.8 if t < 0.3e-3 or PARAMS["tblank"] <= t < RELEASE else 0.0)
+    return time, out, lout, rst
+
+
+def recovery_result(level=0.6, **wave):
+    time, out, lout, rst = recovery_wave(**wave)
+    return figures.recovery_figures(time, out, lout, rst, RECOVERY_PARAMS, level)
+
+
+def test_recovery_known_answer_against_the_recording_level():
+    result = recovery_result()
+    assert result["residual_uv"] == pytest.approx(100.0, rel=0.01)
+    assert result["spike_gain_db"] == pytest.approx(20 * math.log10(90), abs=0.01)
+    assert result["spike_change_db"] == pytest.approx(0.0, abs=0.01)
+    assert recovery_result(level=0.6 + 9e-3)["residual_uv"] == pytest.approx(0.0, abs=0.01)
+    assert recovery_result(level=0.6 + 18e-3)["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_recovery_takes_worst_distance_in_both_orders():
+    early = (PARAMS["tend"] + 1.5e-3, PARAMS["tend"] + 1.6e-3, -18e-3)
+    late = (PARAMS["tend"] + 2.8e-3, PARAMS["tend"] + 2.9e-3, -27e-3)
+    assert recovery_result(extra=[early, late])["residual_uv"] == pytest.approx(200.0, rel=0.01)
+    early = (early[0], early[1], -27e-3)
+    late = (late[0], late[1], -18e-3)
+    assert recovery_result(extra=[early, late])["residual_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_recovery_keeps_a_residual_under_the_second_spike():
+    hidden = (PARAMS["tspike2"] + 100e-6, PARAMS["tspike2"] + 150e-6, 18e-3 - 9e-3)
+    assert recovery_result(extra=[hidden])["residual_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_recovery_reads_nothing_before_one_millisecond():
+    early = (PARAMS["tend"] + 0.2e-3, PARAMS["tend"] + 0.9e-3, 0.05)
+    assert recovery_result(extra=[early])["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_recovery_needs_two_milliseconds_of_window():
+    with pytest.raises(figures.FigureError):
+        recovery_result(end=PARAMS["tend"] + 2.5e-3)
+
+
+def test_release_step_in_both_signs():
+    for jump in (3e-3, -3e-3):
+        result = recovery_result(jump_v=jump)
+        assert result["release_step_mv"] == pytest.approx(jump * 1e3, rel=1e-3)
+        assert result["release_step_uv"] == pytest.approx(jump / 100.0 * 1e6, rel=0.01)
+
+
+def test_release_needs_a_fall_of_rst():
+    time, out, lout, rst = recovery_wave()
+    held = [1.8 if t >= 0.3e-3 else 0.0 for t in time]
+    with pytest.raises(figures.FigureError):
+        figures.recovery_figures(time, out, lout, held, RECOVERY_PARAMS, 0.6)
+
+
+def write_recovery_run(folder, columns, log="recording_out = 6.0e-01\n"):
+    (folder / "run.sp").write_text(".param tspike1=0.5m tblank=2.5m tend=2.955m tfall={tend+5u} tspike2=3.955m\n")
+    time, out, lout, rst = recovery_wave()
     rows = []
-    for t, value in zip(time, out):
-        values = [value] + [0.9] * (columns - 1)
+    for t, level, amplifier, reset in zip(time, out, lout, rst):
+        values = ([level] + [0.9] * 7 + [reset, amplifier])[:columns]
         rows.append(" ".join(f"{t:.6e} {v:.9e}" for v in values))
     (folder / "recovery.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text(log)
 
 
-def test_recovery_main_reads_out_from_the_first_column(tmp_path, capsys):
+def test_recovery_main_reads_out_rst_and_lout(tmp_path, capsys):
     write_recovery_run(tmp_path, figures.RECOVERY_COLUMNS)
     assert figures.main(["recovery", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["residual_uv"]) == pytest.approx(100.0, rel=0.01)
+    assert float(printed["release_step_mv"]) == pytest.approx(3.0, rel=1e-3)
 
 
 def test_recovery_main_fails_on_missing_control_columns(tmp_path):
     write_recovery_run(tmp_path, 1)
+    assert figures.main(["recovery", "--dir", str(tmp_path)]) == 1
+
+
+def test_recovery_main_fails_without_recording_out(tmp_path):
+    write_recovery_run(tmp_path, figures.RECOVERY_COLUMNS, log="")
     assert figures.main(["recovery", "--dir", str(tmp_path)]) == 1
 
 

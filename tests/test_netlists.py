@@ -11,7 +11,7 @@ PORTS = {
     "ota": "inp inn out vbp vbpc vbn vbnc pd_b vdd vss",
     "lna": "ain ref lout rst pd vpr vbp vbpc vbn vbnc vdd vss",
     "trim_dac": "ref vpr iref trim0 trim1 trim2 trim3 vdd vss",
-    "sample_hold": "elec ain ref track rec drive discharge vbn vdd vss",
+    "sample_hold": "elec ain ref track rec drive discharge pd vbn vdd vss",
     "output_stage": "lout out vbp pd vdd vss",
     "bias": "ibias pd vbp vbpc vbn vbnc iref vdd vss",
     "fusrec": "elec ref out ibias trim0 trim1 trim2 trim3 pd track rec drive discharge rst vdd vss",

@@ -15,26 +15,26 @@ enode node 0 fraction 0 {vdd}
 * the top plate of C_H is pinned too, because nothing else sets it at DC.
 
 * S/H input switch, elec to the bottom plate of C_H
-xtrack node node node vdd 0 0 0 vbn vdd 0 sample_hold
+xtrack node node node vdd 0 0 0 0 vbn vdd 0 sample_hold
 vtest_track xtrack.bottom node dc 1m
 vbuf_track xtrack.buf node dc 0
 
 * SW_rec, elec to ain
-xrec node rec_ain node 0 vdd 0 0 vbn vdd 0 sample_hold
+xrec node rec_ain node 0 vdd 0 0 0 vbn vdd 0 sample_hold
 vtest_rec rec_ain node dc 1m
 vbottom_rec xrec.bottom node dc 0
 vbuf_rec xrec.buf node dc 0
 vtop_rec xrec.top node dc 0
 
 * SW_dis, buf to elec
-xdis dis_elec node node 0 0 0 vdd vbn vdd 0 sample_hold
+xdis dis_elec node node 0 0 0 vdd 0 vbn vdd 0 sample_hold
 vtest_dis dis_elec node dc 1m
 vbottom_dis xdis.bottom node dc 0
 vbuf_dis xdis.buf node dc 0
 vtop_dis xdis.top node dc 0
 
 * SW_drive, buf to ain
-xdrive node drive_ain node 0 0 vdd 0 vbn vdd 0 sample_hold
+xdrive node drive_ain node 0 0 vdd 0 0 vbn vdd 0 sample_hold
 vtest_drive drive_ain node dc 1m
 vbottom_drive xdrive.bottom node dc 0
 vbuf_drive xdrive.buf node dc 0
