@@ -130,13 +130,14 @@ def channel_figures(time, out, params):
 
 
 def spike_response(time, out, start, span):
-    """The response to a test spike as (offsets, change from the level at its start)."""
-    level = value_at(time, out, start)
+    """A test spike's response as (offsets, change), less the straight line between the span's ends."""
+    first = value_at(time, out, start)
+    last = value_at(time, out, start + span)
     offsets, change = [], []
     for t, v in zip(time, out):
         if start <= t <= start + span:
             offsets.append(t - start)
-            change.append(v - level)
+            change.append(v - (first + (last - first) * (t - start) / span))
     if len(offsets) < 10:
         raise FigureError(f"too few points in the spike response at {start:g} s")
     return offsets, change

@@ -49,12 +49,15 @@ adrive [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] [pd_b track_b rec_b dr
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 
 * Recording operating point
-* recording = 1 lifts pd_b and rst_b for the operating point only, which
-* holds the channel in its recording state and gives the baseline. The
-* transient runs with recording = 0 from the sequencer's reset state.
-.param recording=1
-vpd_hold pd_bh pd_b dc {vdd*recording}
-vrst_hold rst_bh rst_b dc {vdd*recording}
+* These sources lift pd_b and rst_b by vdd until trecording, so the
+* transient's operating point holds the channel in its recording state and
+* its first point gives the baseline. From then on the sequencer's reset state
+* powers the channel down and wakes it. The baseline cannot come from a
+* separate op, because d_cosim runs Icarus only once: a second analysis, with
+* or without reset, stops it with "This VVP simulation has already run".
+.param trecording=1u
+vpd_hold pd_bh pd_b pwl(0 {vdd} {trecording} {vdd} {trecording+tr} 0)
+vrst_hold rst_bh rst_b pwl(0 {vdd} {trecording} {vdd} {trecording+tr} 0)
 
 * Inverters back to the active-high controls
 .subckt control_inverter in out vdd vss
@@ -90,12 +93,9 @@ xadc out 0 adc sampling=0
 .control
 shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
 save v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)
-op
-let recording_out = v(out)
-print recording_out
-alterparam recording=0
-reset
 tran 0.5u 6m
+let recording_out = v(out)[0]
+print recording_out
 wrdata recovery.txt v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)
 .endc
 .end

@@ -303,6 +303,20 @@ def test_recovery_keeps_a_residual_under_the_second_spike():
     assert recovery_result(extra=[hidden])["residual_uv"] == pytest.approx(200.0, rel=0.01)
 
 
+def test_recovery_takes_no_drift_under_the_first_spike_for_its_response():
+    span = PARAMS["tblank"] - PARAMS["tspike1"]
+    time, out, lout, rst = recovery_wave(residual_v=0.0)
+    for index, t in enumerate(time):
+        if PARAMS["tspike1"] <= t < PARAMS["tblank"]:
+            out[index] += 9e-3 * (t - PARAMS["tspike1"]) / span
+        elif PARAMS["tblank"] <= t < PARAMS["tend"]:
+            out[index] += 9e-3
+        elif PARAMS["tspike2"] + 0.9e-3 <= t < PARAMS["tspike2"] + 0.95e-3:
+            out[index] += 9e-3
+    result = figures.recovery_figures(time, out, lout, rst, RECOVERY_PARAMS, 0.6)
+    assert result["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
 def test_recovery_reads_nothing_before_one_millisecond():
     early = (PARAMS["tend"] + 0.2e-3, PARAMS["tend"] + 0.9e-3, 0.05)
     assert recovery_result(extra=[early])["residual_uv"] == pytest.approx(100.0, rel=0.01)
