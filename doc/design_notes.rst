@@ -102,7 +102,7 @@ A start-up that relied on an off PMOS's leakage found the right operating point 
 Power-down operating point
 --------------------------
 
-In power-down vpr floated with the DAC unbiased, and the operating point of the wake bench at slow converged only through ngspice's transient fallback, which then left the reference unsettled. With the always-on DAC that cause is gone. On the extracted core the fallback came back at slow, where the OTA's tail, the pair's drains and the fold nodes floated with the bias cut, and vpr read 183 mV off. A 1 TOhm resistor from those nodes to vss in a copy of the bench let the operating point converge. A minimum PMOS now holds the tail at vdd while pd is high, and no wake, pd or startup run at tt, slow or fast starts the fallback (run logs, signoff sim). The hold buffer's sampled node and output still have no DC path in power-down, which ngspice reaches by gmin stepping.
+In power-down vpr floated with the DAC unbiased, and the operating point of the wake bench at slow converged only through ngspice's transient fallback, which then left the reference unsettled. With the always-on DAC that cause is gone. On the extracted core the fallback came back at slow, where the OTA's tail, the pair's drains and the fold nodes floated with the bias cut, and vpr read 183 mV off. A 1 TOhm resistor from those nodes to vss in a copy of the bench let the operating point converge. A minimum PMOS now holds the tail at vdd while pd is high, and no wake, pd or startup run at tt, slow or fast starts the fallback (run logs, signoff sim). The hold buffer's sampled node and output had no DC path in power-down, which ngspice reached by gmin stepping. They are now held at ref, as the section on the hold buffer in power-down below describes.
 
 Gain margin and the input cascodes
 ----------------------------------
@@ -268,7 +268,7 @@ Sequencer in the channel
 
 The recovery benches run the sequencer in Icarus through d_cosim, compiled by the deck into its run folder, with the clock, rst_n, pd_req and blank from bench sources through 1 kOhm and its outputs reaching the channel through dac_bridge edges of 5 ns, kit inverters where noted below, and 1 kOhm. The first run gave the wake's reset release after 15 slots and a restore of 10 slots, half the table's counts. The input bridge had a band between two thresholds, so every rising clock edge passed as 0, X, 1, which Verilog counts as two posedges. The bridge now has one threshold at vdd/2, and the slots land as the table gives them: at tt, pd falls 15 us after rst_n, rst 300 us after pd, track 15 us and rec 25 us after blank rises, discharge 15 us after blank falls, the reconnection 200 us and the release 220 us after that (signoff sim, recovery bench).
 
-d_cosim's outputs are still low at the operating point, because Icarus runs from the first time step. With every control low, ain and C_H floated, and the first sign-off run reported that the recovery bench's operating point converged only by ngspice's transient fallback (sign-off run). The bench's wrapper now passes pd, track, rec and rst out inverted and turns them back with kit inverters, so the operating point is the sequencer's reset state (off), which converges by gmin stepping as the wake bench's power-down state does. The residual at tt then fell from 22.5 uV to 0.5 uV (signoff sim, recovery bench before and after), because the channel no longer starts from an unsettled point. The sequencer wakes the channel, and the first test spike comes 1.5 ms after the wake. Over 8 mismatch samples at each corner the recovery row gives at most 0.64 uV at tt, 0.24 uV at slow and 8.5 uV at fast, and the test spike 1.0 ms after the stimulus is within 0.0013 dB of the one before it (sign-off run). A stimulus during the wake leaves 0.04 uV against a copy of the channel on the same controls without it (sign-off run, recovery_wake bench). The benches that drive blanking from sources stay as they were, so the channel's own rows and the sequencer's are judged apart.
+d_cosim's outputs are still low at the operating point, because Icarus runs from the first time step. With every control low, ain and C_H floated, and the first sign-off run reported that the recovery bench's operating point converged only by ngspice's transient fallback (sign-off run). The bench's wrapper now passes pd, track, rec and rst out inverted and turns them back with kit inverters, so the operating point is the sequencer's reset state (off), which converges by gmin stepping as the wake bench's power-down state does. The residual at tt then fell from 22.5 uV to 0.5 uV (signoff sim, recovery bench before and after), but only because the baseline before blank now carried the wake's reset-release step, which the restore repeats. Against the recording level the residual is 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast (signoff sim, recovery bench), as the section on the recovery baseline below describes. The sequencer wakes the channel, and the first test spike comes 1.5 ms after the wake. The test spike 1.0 ms after the stimulus is within 0.0013 dB of the one before it over 8 mismatch samples at each corner (sign-off run). A stimulus during the wake leaves 0.04 uV against a copy of the channel on the same controls without it (sign-off run, recovery_wake bench). The benches that drive blanking from sources stay as they were, so the channel's own rows and the sequencer's are judged apart.
 
 Production trim
 ---------------
@@ -332,3 +332,27 @@ Bench faults
 The train bench first started the electrode at vdd/2. At 70 C the junction leakage of the switches on elec sets the electrode's rest 2.78 mV lower, and that relaxation showed up as a 164 uV residual at fast. The bench now takes the rest level from the operating point first.
 
 The trim bench first reported the 37 C corner at 0 C and 70 C as well, because ngspice keeps the temperature through ``reset`` unless ``option temp`` is set again after it. The deck now sets the temperature after each reset.
+
+Power-down and the recovery baseline
+------------------------------------
+
+Hold buffer in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In power-down the sequencer holds track and rec high, while pd cuts vbn and leaves the hold buffer unbiased. buf and top, tied by S_zero, sank to 0.206 V at fast against ref at 0.99 V (signoff sim, wake bench at fast, with elec, buf, top and bottom probed from the power-down operating point). The electrode rested 2.799 mV below ref, only 19 uV below its recording level of 2.780 mV below ref, which the switches' junction leakage sets in both states, so the pull through the open switches onto the low buf was small. The kick was not: at wake the buffer lifted top by 0.784 V within 10 us, and C_H pushed the electrode up by 1.34 mV. The electrode then relaxed with its 0.2 s time constant, and out's error, input-referred against the recording level, went from -45.7 uV at 1 ms to +237 uV at 102 ms after release (same run, with the bench taken to 250 ms).
+
+A transmission gate of L = 0.5 um now holds buf at ref while pd is high, and S_zero ties top to it, because track is high in power-down. The clamp sits on buf and not on top, so the sampled node gets no extra junction in hold. The electrode now rests 2.780 mV below ref in power-down and stays there through the wake, and C_H keeps its tracking charge. The worst output error from 1 ms to 250 ms after release is 27.6 uV at tt, 18.5 uV at slow and 41.7 uV at fast, the wake's own reset-release step as it decays (signoff sim, wake bench, row wake_drift). After 1 s of power-down that follows recording the same window gives 27.6 uV, 18.5 uV and 41.7 uV (signoff sim, sleep bench, row wake_drift_after_sleep). Power-down current is 2.68 nA at tt, 2.62 nA at slow and 3.09 nA at fast (signoff sim, pd bench), against 3.10 nA at fast before.
+
+Time steps of the long wake runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tran has one max step, and the drift window needs 250 ms. With a 50 us max step over the whole run the wake row read 53.7 uV at fast against 44.8 uV with 1 us steps (signoff sim, wake bench at fast on the netlist before the clamp), because the output settles in the first millisecond. The wake and sleep benches therefore put a pulse train on an unconnected node that sets a breakpoint every 4 us around the release, and ngspice starts each gap at a tenth of it, so the steps stay near 2 us there. A first train of zero pulse width set no breakpoints at all. Elsewhere the max step is 200 us, which reads within 0.33 uV of a run at 50 us over the drift window, and breakpoints every 2 us change the wake row by 0.006 uV (signoff sim, wake bench at fast). The wake bench now takes 15.6 s at tt, 17.9 s at slow and about 15 s at fast, and the sleep bench 51.7 s, 58.6 s and 30.2 s, against 49.0 s and 3 min 54 s at fast before, whose power-down operating points needed gmin stepping around the floating buf.
+
+Recovery against the recording level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The recovery bench woke the channel 2.2 ms before the stimulus and took its baseline just before blank, so the baseline carried the wake's reset-release step, which the restore's reset clears and its release repeats. A channel that has recorded for longer than the lower corner's 160 ms time constant carries no such step. The bench now takes its baseline from the same sample's recording operating point, and the row judges the worst distance from it from 1.0 ms after the second phase to the end of the run, 3 ms after the stimulus.
+
+d_cosim runs Icarus only once. An operating point with the controls in the recording state, then alterparam and reset before the transient, stopped the sequencer with "This VVP simulation has already run and can not be reused", and so did an operating point followed by alter and the transient without reset (signoff sim, recovery bench at fast, both voided). Two bench sources now lift pd_b and rst_b by vdd for the first microsecond of the transient, so its own operating point is the recording state and its first point gives recording_out. From then on the sequencer's reset state powers the channel down and wakes it as before.
+
+The second test spike, 1.0 ms after the stimulus, lies in the window. It is taken out by subtracting the first spike's response from the same run, less the straight line between the ends of its 1 ms span, so a drift under the first spike is not mistaken for its response. recovery_spike shows the two spikes equal within 0.0006 dB, about 0.01 uV input-referred. The residual is 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, and lout's jump at the restore's release is -2.41 mV, -1.65 mV and -3.56 mV, -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), so the residual is the release step. The old figures (0.64 uV, 0.24 uV and 8.5 uV over 8 mismatch samples, sign-off run) were the difference between two release steps. The bench takes 130 s at tt, 182 s at slow and 132 s at fast, against 158 s at fast before.

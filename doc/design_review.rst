@@ -205,3 +205,13 @@ The sequencer, the model and the production trim were read against the parts the
      - medium
      - The project's own row model_trimmed_corner holds the model's trimmed corner to the specification's 0.5 Hz to 2 Hz, and the planted fault replica_width_mistyped (the replica typed ten times wider) is aimed at it.
      - Fixed. The fault leaves the model's best code at 0.342 Hz, 0.263 Hz and 0.445 Hz at tt, slow and fast (signoff sim of the model bench on a patched copy), and the faults check reruns it in CI.
+   * - R24
+     - The recovery bench woke the channel 2.2 ms before the stimulus and took its baseline just before blank, so the baseline carried the wake's reset-release step, which the restore repeats, and the recovery row read 0.64 uV, 0.24 uV and 8.5 uV. A channel that has recorded for longer than the lower corner's 160 ms time constant carries no such step.
+     - high
+     - The baseline is the same sample's out at its recording operating point, which the transient's own operating point gives with pd and rst held low for its first microsecond, because d_cosim cannot run a second analysis. The row judges the worst distance from 1.0 ms after the second phase to 3 ms after the stimulus, with the second test spike taken out by the first one's response, and the bench prints the restore's release step beside it.
+     - Fixed and measured. 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, the release step of -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench). Over 8 mismatch samples at fast see the design notes.
+   * - R27
+     - In power-down the sequencer holds track and rec high while the hold buffer is unbiased, so buf and top sank to 0.21 V at fast, and at wake C_H pushed the electrode up by 1.34 mV. The electrode then relaxed with its 0.2 s time constant, and out's error reached 237 uV input-referred 102 ms after release at fast, while the wake rows read only 500 us to 1 ms after release.
+     - high
+     - A transmission gate of L = 0.5 um holds buf at ref while pd is high, and S_zero ties top to it. The project's own rows wake_drift and wake_drift_after_sleep judge the worst error from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down.
+     - Fixed. wake_drift is 27.6 uV at tt, 18.5 uV at slow and 41.7 uV at fast, and wake_drift_after_sleep 27.6 uV, 18.5 uV and 41.7 uV (signoff sim, wake and sleep benches). Power-down current is 3.09 nA at fast (signoff sim, pd bench).

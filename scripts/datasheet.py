@@ -18,7 +18,7 @@ import figures  # noqa: E402
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 NOMINAL_GAIN = 89.1
-RECOVERY_NAMES = ["out", "elec", "blank", "pd", "track", "rec", "drive", "discharge", "rst"]
+RECOVERY_NAMES = ["out", "elec", "blank", "pd", "track", "rec", "drive", "discharge", "rst", "lout"]
 
 
 class DatasheetError(Exception):
@@ -77,16 +77,19 @@ def plot_noise(spec, path):
 
 
 def plot_recovery(spec, path):
-    time, columns = read_columns(run_folder(spec, "recovery", "tt") / "recovery.txt", len(RECOVERY_NAMES))
+    folder = run_folder(spec, "recovery", "tt")
+    time, columns = read_columns(folder / "recovery.txt", len(RECOVERY_NAMES))
     waves = dict(zip(RECOVERY_NAMES, columns))
+    try:
+        baseline = figures.recording_level_from_log(folder / "run.log", "recording_out")
+    except (OSError, figures.FigureError) as error:
+        raise DatasheetError(str(error)) from None
     milliseconds = [t * 1e3 for t in time]
     figure, (out_axis, elec_axis, control_axis) = plt.subplots(
         3, 1, figsize=(7, 6.5), sharex=True, gridspec_kw={"height_ratios": [2, 1.2, 2]})
 
-    # Show out from the wake onwards, input-referred about its level before blank
+    # Show out from the wake onwards, input-referred about its recording level
     start = next(index for index, t in enumerate(time) if t >= 1e-3)
-    blank_rise = next(index for index, value in enumerate(waves["blank"]) if value > 0.9 * max(waves["blank"]))
-    baseline = waves["out"][blank_rise - 1]
     out_axis.plot(milliseconds[start:], [(v - baseline) / NOMINAL_GAIN * 1e6 for v in waves["out"][start:]])
     out_axis.set_ylabel("out, input-referred (uV)")
     out_axis.set_ylim(-250, 250)

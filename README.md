@@ -31,7 +31,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of eight PMOS, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's device on inn and the reset switch sit in an n-well on ref, the other seven devices in one on lout. Drawn: layout/lna.tcl |
 | trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into a diode-connected multi-finger PMOS replica whose gate is vpr, with a leakage compensator; it runs through power-down, so vpr is at its recording level at wake |
-| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
+| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | short-channel PMOS source follower at about 7 nA whose gm and a 4.1 pF MIM load set the 7.5 kHz upper corner, buffered by a 2 uA NMOS follower in its own p-well that drives the ADC; in power-down the follower's output is held at vdd and out at vss, with both stages' paths open |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
 | fusrec | circuits/fusrec.spice | top level, connections only |
@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), adc_sampling (every ADC sample against a copy that never samples), upper_corner, wake_vpr, wake_after_sleep and wake_vpr_after_sleep (the lower corner's bias after wake and after 1 s of power-down), reference_startup (the trim DAC's always-on reference), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC and vpr stay biased in power-down, the lower corner needs no settling time after wake.
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), adc_sampling (every ADC sample against a copy that never samples), upper_corner, wake_vpr, wake_after_sleep and wake_vpr_after_sleep (the lower corner's bias after wake and after 1 s of power-down), wake_drift and wake_drift_after_sleep (out's error from 1 ms to 250 ms after wake, from the power-down operating point and after 1 s of power-down), reference_startup (the trim DAC's always-on reference), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC and vpr stay biased in power-down, the lower corner needs no settling time after wake.
 
 The figures come from `signoff run signoff/fusrec.toml`, the run that `make test` makes in CI, whose table is build/signoff/fusrec/spec/table.md. The table below was generated by `make results` (scripts/results_table.py) from that run's values.csv on the commit that last changed it.
 
