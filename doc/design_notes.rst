@@ -346,7 +346,7 @@ A transmission gate of L = 0.5 um now holds buf at ref while pd is high, and S_z
 Time steps of the long wake runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A tran has one max step, and the drift window needs 250 ms. With a 50 us max step over the whole run the wake row read 53.7 uV at fast against 44.8 uV with 1 us steps (signoff sim, wake bench at fast on the netlist before the clamp), because the output settles in the first millisecond. The wake and sleep benches therefore put a pulse train on an unconnected node that sets a breakpoint every 4 us around the release, and ngspice starts each gap at a tenth of it, so the steps stay near 2 us there. A first train of zero pulse width set no breakpoints at all. Elsewhere the max step is 200 us, which reads within 0.33 uV of a run at 50 us over the drift window, and breakpoints every 2 us change the wake row by 0.006 uV (signoff sim, wake bench at fast). The wake bench now takes 15.6 s at tt, 17.9 s at slow and about 15 s at fast, and the sleep bench 51.7 s, 58.6 s and 30.2 s, against 49.0 s and 3 min 54 s at fast before, whose power-down operating points needed gmin stepping around the floating buf.
+A tran has one max step, and the drift window needs 250 ms. With a 50 us max step over the whole run the wake row read 53.7 uV at fast against 44.8 uV with 1 us steps (signoff sim, wake bench at fast on the netlist before the clamp), because the output settles in the first millisecond. The wake and sleep benches therefore put a pulse train on an unconnected node that sets a breakpoint every 4 us around the release, and ngspice starts each gap at a tenth of it, so the steps stay near 2 us there. A first train of zero pulse width set no breakpoints at all. Elsewhere the max step is 200 us, which reads within 0.33 uV of a run at 50 us over the drift window, and breakpoints every 2 us change the wake row by 0.006 uV (signoff sim, wake bench at fast). The wake bench now takes 15.6 s at tt, 17.9 s at slow and 15.8 s at fast for 250 ms, against 15.3 s, 17.7 s and 49.0 s for 1.2 ms before, and the sleep bench 51.7 s, 58.6 s and 30.2 s, against 317 s, 289 s and 234 s before (signoff sim). At fast the power-down operating point before needed gmin stepping around the floating buf.
 
 Recovery against the recording level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -355,4 +355,6 @@ The recovery bench woke the channel 2.2 ms before the stimulus and took its base
 
 d_cosim runs Icarus only once. An operating point with the controls in the recording state, then alterparam and reset before the transient, stopped the sequencer with "This VVP simulation has already run and can not be reused", and so did an operating point followed by alter and the transient without reset (signoff sim, recovery bench at fast, both voided). Two bench sources now lift pd_b and rst_b by vdd for the first microsecond of the transient, so its own operating point is the recording state and its first point gives recording_out. From then on the sequencer's reset state powers the channel down and wakes it as before.
 
-The second test spike, 1.0 ms after the stimulus, lies in the window. It is taken out by subtracting the first spike's response from the same run, less the straight line between the ends of its 1 ms span, so a drift under the first spike is not mistaken for its response. recovery_spike shows the two spikes equal within 0.0006 dB, about 0.01 uV input-referred. The residual is 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, and lout's jump at the restore's release is -2.41 mV, -1.65 mV and -3.56 mV, -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), so the residual is the release step. The old figures (0.64 uV, 0.24 uV and 8.5 uV over 8 mismatch samples, sign-off run) were the difference between two release steps. The bench takes 130 s at tt, 182 s at slow and 132 s at fast, against 158 s at fast before.
+The second test spike, 1.0 ms after the stimulus, lies in the window. It is taken out by subtracting the first spike's response from the same run, less the straight line between the ends of its 1 ms span, so a drift under the first spike is not mistaken for its response. recovery_spike shows the two spikes equal within 0.0006 dB, about 0.01 uV input-referred. The residual is 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, and lout's jump at the restore's release is -2.41 mV, -1.65 mV and -3.56 mV, -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), so without mismatch the residual is the release step. The old figures (0.64 uV, 0.24 uV and 8.5 uV over 8 mismatch samples, sign-off run) were the difference between two release steps. Over 8 mismatch samples at fast the residual is 12.4 uV to 111.7 uV, while the release step stays between -34.3 uV and -36.5 uV (signoff sim, recovery bench with 8 samples at fast). In the worst sample out is already 111.6 uV off the recording level before blank, because the wake's reset, like the restore's, clears the offset between lout and inn that the OTA's offset drives through the junctions on inn, as under "Reset loop with ain on the electrode" above. The row holds, and the figure is a real residual of a channel that has recorded for longer than the lower corner's time constant. The bench takes 130 s at tt, 182 s at slow and 132 s at fast, and 1106 s for the 8 samples at fast, against 104 s, 131 s and 158 s before (signoff sim, the same bench on the netlist and deck before this change).
+
+The sleep bench's wake_after_sleep read 7.8 uV at tt, 11.1 uV at slow and 42.1 uV at fast before and reads 27.8 uV, 18.6 uV and 46.3 uV now, the same as the wake bench (signoff sim, sleep and wake benches). With the clamp nothing of the power-down is left in the channel at wake, so both benches see only the wake's release step. The lower figures before came from a kick that partly cancelled that step after 1 s of power-down, read with 20 us steps; the two causes were not run apart.

@@ -209,7 +209,7 @@ The sequencer, the model and the production trim were read against the parts the
      - The recovery bench woke the channel 2.2 ms before the stimulus and took its baseline just before blank, so the baseline carried the wake's reset-release step, which the restore repeats, and the recovery row read 0.64 uV, 0.24 uV and 8.5 uV. A channel that has recorded for longer than the lower corner's 160 ms time constant carries no such step.
      - high
      - The baseline is the same sample's out at its recording operating point, which the transient's own operating point gives with pd and rst held low for its first microsecond, because d_cosim cannot run a second analysis. The row judges the worst distance from 1.0 ms after the second phase to 3 ms after the stimulus, with the second test spike taken out by the first one's response, and the bench prints the restore's release step beside it.
-     - Fixed and measured. 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, the release step of -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench). Over 8 mismatch samples at fast see the design notes.
+     - Fixed and measured. 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, the release step of -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), and 12.4 uV to 111.7 uV over 8 mismatch samples at fast, where the worst sample is already as far off before blank, because each reset clears the offset between lout and inn that the OTA's offset drives (signoff sim, recovery bench with 8 samples).
    * - R27
      - In power-down the sequencer holds track and rec high while the hold buffer is unbiased, so buf and top sank to 0.21 V at fast, and at wake C_H pushed the electrode up by 1.34 mV. The electrode then relaxed with its 0.2 s time constant, and out's error reached 237 uV input-referred 102 ms after release at fast, while the wake rows read only 500 us to 1 ms after release.
      - high

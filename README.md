@@ -71,7 +71,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | gain | 39 to 41 dB | 39.79 | 39.78 | 39.77 | lna extracted, rest schematic | met |
 | noise | <= 8 uVrms | 5.948 | 5.842 | 6.145 | lna extracted, rest schematic | met |
 | lower_corner | 0.5 to 2 Hz | 1.028 | 0.9736 | 1.01 | lna extracted, rest schematic | met |
-| recovery | <= 200 uV | 0.6401 | 0.2423 | 8.517 | lna extracted, rest schematic | met |
+| recovery | <= 200 uV | 24.71 | 16.77 | 111.7 | lna extracted, rest schematic | met |
 | wake | <= 200 uV | 27.78 | 20.23 | 44.83 | lna extracted, rest schematic | met |
 | active_power | <= 60 uW | 37.05 | - | - | lna extracted, rest schematic | met |
 | pd_current | <= 100 nA | - | - | 3.101 | lna extracted, rest schematic | met |
@@ -95,14 +95,18 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | upper_corner | 6400 to 8600 Hz | 7567 | 7244 | 7612 | lna extracted, rest schematic | met |
 | drift_offset_plus | <= 200 uV | 25.32 | 16.92 | 33.79 | lna extracted, rest schematic | met |
 | drift_offset_minus | <= 200 uV | 25.18 | 16.86 | 33.73 | lna extracted, rest schematic | met |
+| wake_drift | <= 200 uV | 27.6 | 18.46 | 41.7 | lna extracted, rest schematic | met |
 | wake_vpr | <= 6 mV | 0.02142 | 0.01474 | 0.009072 | lna extracted, rest schematic | met |
 | reference_startup | <= 10 ms | 4.508 | 4.066 | 4.273 | lna extracted, rest schematic | met |
 | wake_after_sleep | <= 200 uV | 7.848 | 11.1 | 42.1 | lna extracted, rest schematic | met |
 | wake_vpr_after_sleep | <= 6 mV | 0.03298 | 0.02627 | 0.008223 | lna extracted, rest schematic | met |
+| wake_drift_after_sleep | <= 200 uV | 27.61 | 18.47 | 41.7 | lna extracted, rest schematic | met |
 | recovery_spike | -1 to 1 dB | -0.0001939 | -0.0001111 | -0.001309 | lna extracted, rest schematic | met |
 | recovery_during_wake | <= 200 uV | 0.04111 | - | - | lna extracted, rest schematic | met |
 | model_trimmed_corner | 0.5 to 2 Hz | 1.012 | 1.008 | 0.9906 | model | met |
 <!-- end of generated table -->
+
+The recovery, wake_drift and wake_drift_after_sleep rows are not from that run yet. They come from `signoff sim` runs on the netlist with the sample-and-hold's power-down clamp and the recovery bench's baseline at the recording level. Recovery was run at tt and slow without mismatch and over 8 mismatch samples at fast, and the drift rows without mismatch (wake and sleep benches). The next sign-off run replaces them.
 
 The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification: the plan's DAC current of 55 pA at code 7 (13.7 pA to 17.3 pA, review run), and the upper corner at four crossings of the specification's ranges outside CI (6.09 kHz to 9.09 kHz against 6.4 kHz to 8.6 kHz, crossings run; see the design notes).
 

@@ -86,7 +86,7 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 | gain | 39 to 41 | 39.77 | 39.81 | 39.83 | dB | lna extracted, rest schematic | 48 |
 | noise | <= 8 | 5.842 | 5.948 | 6.145 | uVrms | lna extracted, rest schematic | 3 |
 | lower_corner | 0.5 to 2 | 0.9736 | 1.028 | 1.028 | Hz | lna extracted, rest schematic | 3 |
-| recovery | <= 200 | 0.009069 | 0.4429 | 8.517 | uV | lna extracted, rest schematic | 24 |
+| recovery | <= 200 | 12.37 | 24.71 | 111.7 | uV | lna extracted, rest schematic | 10 |
 | wake | <= 200 | 20.23 | 27.78 | 44.83 | uV | lna extracted, rest schematic | 3 |
 | active_power | <= 60 | 37.05 | 37.05 | 37.05 | uW | lna extracted, rest schematic | 1 |
 | pd_current | <= 100 | 3.101 | - | 3.101 | nA | lna extracted, rest schematic | 1 |
@@ -119,6 +119,8 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 | model_trimmed_corner | 0.5 to 2 | 0.9906 | 1.012 | 1.012 | Hz | model | 3 |
 <!-- end of generated table -->
 
+The recovery row is not from that run yet. It comes from `signoff sim` runs of the recovery bench against the recording level, at tt and slow without mismatch and over 8 mismatch samples at fast, and the next sign-off run replaces it.
+
 ## Curves
 
 The plots below and the characteristics table above are written by scripts/datasheet.py (`make datasheet`) from the run folders of the sign-off run.
@@ -131,7 +133,7 @@ Input-referred noise density, electrode excluded (noise bench, .noise):
 
 ![noise](datasheet_noise.png)
 
-Recovery at tt (mismatch sample 1) with the sequencer in Icarus through d_cosim, the output input-referred about its level before blank, with a 100 uV test spike before and 1.0 ms after the stimulus (recovery bench):
+Recovery at tt (mismatch sample 1) with the sequencer in Icarus through d_cosim, the output input-referred about its recording level, with a 100 uV test spike before and 1.0 ms after the stimulus (recovery bench). Until the next sign-off run the picture comes from the recovery bench at tt without mismatch (signoff sim):
 
 ![recovery](datasheet_recovery.png)
 
@@ -155,10 +157,12 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Upper corner | 7.57 kHz | 7.24 kHz to 7.61 kHz | set by the output stage, ADC switch open |
 | Input-referred noise density | 192 nV/rtHz at 100 Hz, 77 nV/rtHz at 1 kHz, 45 nV/rtHz at 10 kHz | 43 nV/rtHz to 48 nV/rtHz at 10 kHz | .noise, electrode excluded |
 | Input-referred noise, 100 Hz to 10 kHz | 5.95 uVrms | 5.84 uVrms to 6.15 uVrms | .noise, electrode excluded |
-| Recovery, 1.0 ms after the second phase ends | 0.44 uV | at most 8.5 uV | whole channel with the sequencer, 8 mismatch samples a corner |
+| Recovery, worst from 1.0 ms to 3 ms after the second phase ends, against the recording level | 24.7 uV | 12.4 uV to 111.7 uV | whole channel with the sequencer, tt and slow without mismatch, 8 mismatch samples at fast (signoff sim, recovery bench) |
+| Reset-release step of the restore | -24.0 uV | -16.5 uV to -36.5 uV | input-referred, same runs |
 | Test spike change 1.0 ms after the stimulus | -0.0001 dB | -0.0013 dB to 0.0001 dB | same runs |
 | Residual with blanking from sources | 25.7 uV | at most 75.5 uV | channel bench, 8 mismatch samples a corner |
 | Wake, 500 us to 1 ms after pd falls | 27.8 uV | 20.2 uV to 44.8 uV | from the power-down operating point |
+| Wake drift, 1 ms to 250 ms after pd falls | 27.6 uV | 18.5 uV to 41.7 uV | from the power-down operating point and after 1 s of power-down (signoff sim, wake and sleep benches) |
 | Lower corner's bias after wake (vpr) | 0.021 mV off | at most 0.033 mV, also after 1 s of power-down | the DAC stays on in power-down, so the lower corner needs no settling |
 | Active power | 37.1 uW | | tt, ibias included |
 | Power-down current | | 3.1 nA | fast (ff, 1.98 V, 70 C) |
