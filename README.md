@@ -31,7 +31,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
 | trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected multi-finger PMOS replicas, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr is at its recording level at wake |
-| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, SW_rec, SW_drive, SW_dis and their inverters |
+| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
 | fusrec | circuits/fusrec.spice | top level, connections only |
@@ -71,7 +71,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | gain | 39 to 41 dB | 39.79 | 39.78 | 39.77 | lna extracted, rest schematic | met |
 | noise | <= 8 uVrms | 5.948 | 5.842 | 6.145 | lna extracted, rest schematic | met |
 | lower_corner | 0.5 to 2 Hz | 1.028 | 0.9736 | 1.01 | lna extracted, rest schematic | met |
-| recovery | <= 200 uV | 0.6401 | 0.2423 | 8.517 | lna extracted, rest schematic | met |
+| recovery | <= 200 uV | 24.71 | 16.77 | 111.7 | lna extracted, rest schematic | met |
 | wake | <= 200 uV | 27.78 | 20.23 | 44.83 | lna extracted, rest schematic | met |
 | active_power | <= 60 uW | 37.05 | - | - | lna extracted, rest schematic | met |
 | pd_current | <= 100 nA | - | - | 3.101 | lna extracted, rest schematic | met |
@@ -95,10 +95,12 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | upper_corner | 6400 to 8600 Hz | 7567 | 7244 | 7612 | lna extracted, rest schematic | met |
 | drift_offset_plus | <= 200 uV | 25.32 | 16.92 | 33.79 | lna extracted, rest schematic | met |
 | drift_offset_minus | <= 200 uV | 25.18 | 16.86 | 33.73 | lna extracted, rest schematic | met |
+| wake_drift | <= 200 uV | 27.6 | 18.46 | 41.7 | lna extracted, rest schematic | met |
 | wake_vpr | <= 6 mV | 0.02142 | 0.01474 | 0.009072 | lna extracted, rest schematic | met |
 | reference_startup | <= 10 ms | 4.508 | 4.066 | 4.273 | lna extracted, rest schematic | met |
 | wake_after_sleep | <= 200 uV | 7.848 | 11.1 | 42.1 | lna extracted, rest schematic | met |
 | wake_vpr_after_sleep | <= 6 mV | 0.03298 | 0.02627 | 0.008223 | lna extracted, rest schematic | met |
+| wake_drift_after_sleep | <= 200 uV | 27.61 | 18.47 | 41.7 | lna extracted, rest schematic | met |
 | recovery_spike | -1 to 1 dB | -0.0001939 | -0.0001111 | -0.001309 | lna extracted, rest schematic | met |
 | recovery_during_wake | <= 200 uV | 0.04111 | - | - | lna extracted, rest schematic | met |
 | model_trimmed_corner | 0.5 to 2 Hz | 1.012 | 1.008 | 0.9906 | model | met |
