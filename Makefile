@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit layout signoff test pending results datasheet review crossings clean
+.PHONY: all channel bench unit layout signoff test pending results datasheet review crossings input-range clean
 
 all: channel
 
@@ -48,6 +48,12 @@ review:
 crossings: layout
 	@mkdir -p build
 	signoff run benches/review/crossings.toml -j 3 2>&1 | tee build/fusrec-crossings.signoff.log
+
+# Run the 40 Hz and 1 kHz sines at several amplitudes for the datasheet's input range, outside CI
+input-range: layout
+	@mkdir -p build
+	signoff sim signoff/fusrec.toml lfp thd --corner tt,slow,fast --samples 0 --at amplitude=2.5m,3.5m,4.5m,6m \
+	  -j 8 --out build/input-range 2>&1 | tee build/fusrec-input-range.log
 
 # Print the README's results table from the last sign-off run
 results:
