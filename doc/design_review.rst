@@ -205,6 +205,26 @@ The sequencer, the model and the production trim were read against the parts the
      - medium
      - The project's own row model_trimmed_corner holds the model's trimmed corner to the specification's 0.5 Hz to 2 Hz, and the planted fault replica_width_mistyped (the replica typed ten times wider) is aimed at it.
      - Fixed. The fault leaves the model's best code at 0.342 Hz, 0.263 Hz and 0.445 Hz at tt, slow and fast (signoff sim of the model bench on a patched copy), and the faults check reruns it in CI.
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read as netlists and waveforms with the uses of a slice or culture experiment in mind: field potentials of a few millivolts, channels that sleep and wake in an array, and 16 channels behind one multiplexer and ADC. Each case was shown by a run on a copy of its bench before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R24
+     - The recovery bench woke the channel 2.2 ms before the stimulus and took its baseline just before blank, so the baseline carried the wake's reset-release step, which the restore repeats, and the recovery row read 0.64 uV, 0.24 uV and 8.5 uV. A channel that has recorded for longer than the lower corner's 160 ms time constant carries no such step.
+     - high
+     - The baseline is the same sample's out at its recording operating point, which the transient's own operating point gives with pd and rst held low for its first microsecond, because d_cosim cannot run a second analysis. The row judges the worst distance from 1.0 ms after the second phase to 3 ms after the stimulus, with the second test spike taken out by the first one's response, and the bench prints the restore's release step beside it.
+     - Fixed and measured. 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, the release step of -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), and 12.4 uV to 111.7 uV over 8 mismatch samples at fast, where the worst sample is already as far off before blank, because each reset clears the offset between lout and inn that the OTA's offset drives (signoff sim, recovery bench with 8 samples).
    * - R25
      - The pseudo-resistor's gates sat on vpr, fixed against ref, so it conducted exponentially at positive swings of lout and saturated at negative ones, and lout's mean walked down under a field potential: -52 mV, -65 mV and -51 mV at tt, slow and fast for a 1.5 mV sine at 40 Hz at elec.
      - high
@@ -215,18 +235,28 @@ The sequencer, the model and the production trim were read against the parts the
      - high
      - A push-pull source-follower pair sets the corner on mid with 4.3 pF, its gates one V_SG above and one V_GS below lout from two level-shifting followers whose drains run through diodes that copy the pair's terminals. The device that the signal turns on delivers far more than the 4 nA rest current. The project's row linearity_1khz and the thd bench hold the THD of a 5 mVpp sine at 1 kHz.
      - Fixed for the output stage. The stage's steepest slope for a 0.5 V step is 1.24 V/us to 1.75 V/us (block run), and out's THD equals lout's within 0.04 % at tt and slow (signoff sim, thd bench). The row reads 1.12 %, 1.27 % and 0.55 % at tt, slow and fast, set by the pseudo-resistor on lout, and stays pending until its repair.
-   * - R28
-     - The adc bench modelled a dedicated ADC, with 2 us acquisitions and the capacitor returned at vdd/2, while behind the 16-channel multiplexer each channel gets about 1 us and the capacitor arrives from vss up to the top of another channel's swing.
-     - medium
-     - benches/adc.spice can return the capacitor at vss, vdd/2 and vdd - 0.4 V in turn, and the adc_mux bench runs 1 us acquisitions at 30 kS/s against a copy whose ADC never samples, integrated by gear. The buffer's sink went from 2 uA to 4 uA.
-     - Fixed. The worst sample is 4.66 uV at tt, 2.32 uV at slow and 3.88 uV at fast, from the highest arrival level (signoff sim, adc_mux bench), and the project's row adc_mux holds it to 20 uV.
-   * - R24
-     - The recovery bench woke the channel 2.2 ms before the stimulus and took its baseline just before blank, so the baseline carried the wake's reset-release step, which the restore repeats, and the recovery row read 0.64 uV, 0.24 uV and 8.5 uV. A channel that has recorded for longer than the lower corner's 160 ms time constant carries no such step.
-     - high
-     - The baseline is the same sample's out at its recording operating point, which the transient's own operating point gives with pd and rst held low for its first microsecond, because d_cosim cannot run a second analysis. The row judges the worst distance from 1.0 ms after the second phase to 3 ms after the stimulus, with the second test spike taken out by the first one's response, and the bench prints the restore's release step beside it.
-     - Fixed and measured. 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, the release step of -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), and 12.4 uV to 111.7 uV over 8 mismatch samples at fast, where the worst sample is already as far off before blank, because each reset clears the offset between lout and inn that the OTA's offset drives (signoff sim, recovery bench with 8 samples).
    * - R27
      - In power-down the sequencer holds track and rec high while the hold buffer is unbiased, so buf and top sank to 0.21 V at fast, and at wake C_H pushed the electrode up by 1.34 mV. The electrode then relaxed with its 0.2 s time constant, and out's error reached 237 uV input-referred 102 ms after release at fast, while the wake rows read only 500 us to 1 ms after release.
      - high
      - A transmission gate of L = 0.5 um holds buf at ref while pd is high, and S_zero ties top to it. The project's own rows wake_drift and wake_drift_after_sleep judge the worst error from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down.
      - Fixed. wake_drift is 27.6 uV at tt, 18.5 uV at slow and 41.7 uV at fast, and wake_drift_after_sleep 27.6 uV, 18.5 uV and 41.7 uV (signoff sim, wake and sleep benches). Power-down current is 3.09 nA at fast (signoff sim, pd bench).
+   * - R28
+     - The adc bench modelled a dedicated ADC, with 2 us acquisitions and the capacitor returned at vdd/2, while behind the 16-channel multiplexer each channel gets about 1 us and the capacitor arrives from vss up to the top of another channel's swing.
+     - medium
+     - benches/adc.spice can return the capacitor at vss, vdd/2 and vdd - 0.4 V in turn, and the adc_mux bench runs 1 us acquisitions at 30 kS/s against a copy whose ADC never samples, integrated by gear. The buffer's sink went from 2 uA to 4 uA.
+     - Fixed. The worst sample is 4.66 uV at tt, 2.32 uV at slow and 3.88 uV at fast, from the highest arrival level (signoff sim, adc_mux bench), and the project's row adc_mux holds it to 20 uV.
+   * - 6
+     - The drift bench scaled its figures to a 10 mV offset by dividing by the restore's interface error, and a run with an error of exactly zero stopped with "argument out of range for divide".
+     - low
+     - The scaling is printed only when the error is not zero, and the bench says so otherwise. A zero error is a result.
+     - Fixed. The drift rows are unchanged at tt (signoff sim, drift bench).
+   * - 7
+     - The plan asked for a DAC current of at least 55 pA at code 7 and said that no block was self-biased, while the DAC gives 13.7 pA to 17.3 pA and runs on an always-on self-biased reference with a start-up.
+     - low
+     - The plan (fusrec architecture, sections Blocks and Budgets) now states the always-on reference with its start-up, and accepts a DAC current under 55 pA where the leakage into vpr stays under 1 LSB at 70 C.
+     - Closed. Both items are off the pending list. The lower corner's rows at 0 C and 70 C and reference_startup cover what the plan's figures were for.
+   * - 8
+     - The datasheet gave no supply rejection and no input range, and quoted the recovery against a baseline that carried the wake's release step.
+     - low
+     - The psrr bench runs out over vdd and out over elec by .ac at every corner, and the datasheet tabulates both at 100 Hz, 1 kHz, 10 kHz and 100 kHz. ``make input-range`` runs the 40 Hz and 1 kHz sines at several amplitudes, and the datasheet gives the amplitude at 1 % THD. The recovery figures are the new row's.
+     - Fixed. Figures in the datasheet, from the sign-off run and the input-range run.
