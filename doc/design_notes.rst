@@ -442,3 +442,8 @@ d_cosim runs Icarus only once. An operating point with the controls in the recor
 The second test spike, 1.0 ms after the stimulus, lies in the window. It is taken out by subtracting the first spike's response from the same run, less the straight line between the ends of its 1 ms span, so a drift under the first spike is not mistaken for its response. recovery_spike shows the two spikes equal within 0.0006 dB, about 0.01 uV input-referred. The residual is 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast, and lout's jump at the restore's release is -2.41 mV, -1.65 mV and -3.56 mV, -24.0 uV, -16.5 uV and -35.3 uV input-referred (signoff sim, recovery bench), so without mismatch the residual is the release step. The old figures (0.64 uV, 0.24 uV and 8.5 uV over 8 mismatch samples, sign-off run) were the difference between two release steps. Over 8 mismatch samples at fast the residual is 12.4 uV to 111.7 uV, while the release step stays between -34.3 uV and -36.5 uV (signoff sim, recovery bench with 8 samples at fast). In the worst sample out is already 111.6 uV off the recording level before blank, because the wake's reset, like the restore's, clears the offset between lout and inn that the OTA's offset drives through the junctions on inn, as under "Reset loop with ain on the electrode" above. The row holds, and the figure is a real residual of a channel that has recorded for longer than the lower corner's time constant. The bench takes 130 s at tt, 182 s at slow and 132 s at fast, and 1106 s for the 8 samples at fast, against 104 s, 131 s and 158 s before (signoff sim, the same bench on the netlist and deck before this change).
 
 The sleep bench's wake_after_sleep read 7.8 uV at tt, 11.1 uV at slow and 42.1 uV at fast before and reads 27.8 uV, 18.6 uV and 46.3 uV now, the same as the wake bench (signoff sim, sleep and wake benches). With the clamp nothing of the power-down is left in the channel at wake, so both benches see only the wake's release step. The lower figures before came from a kick that partly cancelled that step after 1 s of power-down, read with 20 us steps; the two causes were not run apart.
+
+Model step run under the replica fault
+--------------------------------------
+
+The first sign-off run of the merged channel did not catch the planted fault replica_width_mistyped. With the replica ten times wider, the model's slowest codes at slow have corners near 0.01 Hz, whose step responses had not settled within the model's 60 s run, so the extraction stopped there and signoff counted the row as unmeasured, not as failed (sign-off run). The step run now lasts 200 s of model time, which settles a corner down to about 0.006 Hz. The faulted model then gives 0.176 Hz at slow (signoff sim of the model bench on a patched copy), and the unfaulted model's figures at tt are unchanged, 1.012 Hz and 1.51 % (signoff sim, model bench).

@@ -14,7 +14,7 @@ Recovery comes from fast stimulation reset. Before the stimulus the sample-and-h
         |                      |               +--PR--+-- lout --+-- output_stage -- out (ADC: switch and 2 pF)
         +-------[SW_dis]-------+-- buf         +-rst--+              (push-pull followers, NMOS buffer)
         |                           |
-        +-----> sample_hold --------+          PR gates <-- vpr <-- trim_dac <-- trim[3:0] (on in power-down)
+        +-----> sample_hold --------+          PR gates <-- vpr, vpl <-- trim_dac <-- trim[3:0] (on in power-down)
                                                bias: ibias (1 uA) --> vbp vbpc vbn vbnc, cut by pd; iref always on
 ```
 
@@ -30,7 +30,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 | Block | File | Contents |
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
-| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected multi-finger PMOS replicas, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr is at its recording level at wake |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected multi-finger PMOS replicas, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
@@ -61,7 +61,9 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), upper_corner, wake_vpr, wake_after_sleep and wake_vpr_after_sleep (the lower corner's bias after wake and after 1 s of power-down), reference_startup (the trim DAC's always-on reference), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC and vpr stay biased in power-down, the lower corner needs no settling time after wake.
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_after_sleep and wake_vpr_after_sleep (the lower corner's bias after wake and after 1 s of power-down), reference_startup (the trim DAC's always-on reference), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after wake.
+
+The recovery row's figure is the worst distance of out from the same mismatch sample's level at its recording operating point, from 1.0 ms after the second phase ends to the end of the run about 3 ms after it, input-referred by the test spike's gain in the same run. The second test spike is taken out of that window by subtracting the first spike's response. The locked row's wording still names the 1.0 ms instant, and the window includes it. The recovery bench also prints the restore's release step (lout's jump when rst falls, and input-referred), which is now most of the residual.
 
 The figures come from `signoff run signoff/fusrec.toml`, the run that `make test` makes in CI, whose table is build/signoff/fusrec/spec/table.md. The table below was generated by `make results` (scripts/results_table.py) from that run's values.csv on the commit that last changed it.
 
@@ -140,6 +142,7 @@ You need ngspice, Magic, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with Op
 | `make datasheet` | draws the datasheet's plots and fills its characteristics table from the last sign-off run |
 | `make review` | runs the design-review decks in benches/review, outside CI |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges (benches/review/crossings.toml), outside CI |
+| `make input-range` | runs the 40 Hz and 1 kHz sines at 2.5 mV to 6 mV amplitude at every corner for the datasheet's input range, outside CI |
 
 .ci/run installs what CI needs and calls `make test`, which draws the layout before `signoff run` on signoff/fusrec.toml and signoff/lna.toml. The recovery benches compile the sequencer into their own run folders for d_cosim, and the model bench compiles the model, so nothing else is built beforehand.
 

@@ -14,7 +14,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
         |                      |               +--PR--+-- lout --+-- output_stage -- out --> ADC (switch, 2 pF)
         +-------[SW_dis]-------+-- buf         +-rst--+
         |                           |
-        +-----> sample_hold --------+          PR gates <-- vpr <-- trim_dac <-- trim[3:0]
+        +-----> sample_hold --------+          PR gates <-- vpr, vpl <-- trim_dac <-- trim[3:0]
                                                bias: ibias (1 uA) --> OTA, buffers; dac reference always on
 
  blank, pd_req --> sequencer (100 kHz) --> pd, track, rec, drive, discharge, rst
@@ -23,9 +23,9 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 | Block | Function |
 |---|---|
 | lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of two mirror-image PMOS halves in series, PMOS reset switch; drawn in layout |
-| trim_dac | 4-bit current DAC into a diode-connected replica that sets vpr, the pseudo-resistors' gate bias; stays on in power-down |
-| sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis |
-| output_stage | 7 nA PMOS source follower that sets the upper corner, and a 2 uA NMOS follower that drives the ADC |
+| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down |
+| sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis; the buffer's output is held at ref in power-down, so the electrode is neither pulled nor kicked at wake |
+| output_stage | push-pull source-follower pair at about 4 nA at rest that sets the upper corner and slews far above its rest current, and a 4 uA NMOS follower that drives the ADC |
 | bias | cascode bias from ibias, cut in power-down, and a self-biased reference for the DAC |
 | sequencer | SystemVerilog state machine (logic/sequencer.sv), 100 kHz |
 
