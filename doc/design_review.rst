@@ -229,7 +229,7 @@ The signed-off channel was read as netlists and waveforms with the uses of a sli
      - The pseudo-resistor's gates sat on vpr, fixed against ref, so it conducted exponentially at positive swings of lout and saturated at negative ones, and lout's mean walked down under a field potential: -52 mV, -65 mV and -51 mV at tt, slow and fast for a 1.5 mV sine at 40 Hz at elec.
      - high
      - Two mirror-image halves in series, the one on inn biased from a replica on ref and the one on lout from a replica on lout, with vpl bootstrapped to lout and a junction on vpl that follows the leakage of the lout half's drain. The project's rows lfp_thd and lfp_shift judge a 5 mVpp sine at 40 Hz on the lfp bench.
-     - Fixed without mismatch. THD 0.164 %, 0.383 % and 0.106 % and a mean shift of +11.0 uV, -2.3 uV and +2.6 uV input-referred at tt, slow and fast (signoff sim, lfp bench). With mismatch the shift is estimated at a few hundred microvolts, and at fast it rests on the cancellation of two junction leakages; the design notes give both.
+     - Fixed without mismatch. THD 0.164 %, 0.383 % and 0.106 % and a mean shift of +11.0 uV, -2.3 uV and +2.6 uV input-referred at tt, slow and fast (signoff sim, lfp bench). With mismatch the shift is estimated at a few hundred microvolts, and at fast it rests on the cancellation of two junction leakages; the design notes give both. Over 8 mismatch samples the shift reaches 760 uV at tt and 424 uV at fast (review run, lfp bench with 8 samples), so the case stays open on the pending list as lfp_shift_mismatch. The sign-off run gives THD of at most 0.17 % and a shift of at most 11 uV at the three corners.
    * - R26
      - The corner-setting follower ran at 7.3 nA in weak inversion into 4.1 pF and slewed at 1.8 V/ms, near the 1.57 V/ms slope of a 5 mVpp sine at 1 kHz, because a weak-inversion follower that sets a pole alone slews at n U_T times 2 pi f_c. A 1 kHz sine of 5 mV amplitude left 24.6 % THD at slow, and the follower's source ran out of headroom with lout 0.15 V over ref.
      - high
