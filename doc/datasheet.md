@@ -194,7 +194,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Area of the drawn lna core | 26442 um2 | | 125.0 um x 211.6 um; the other blocks are not drawn yet |
 | Sequencer | 161 cells, 1420 um2 of cells | die 3943 um2 | stock OpenROAD flow on sky130hd, hold slack 0.101 ns, setup slack 7997 ns |
 
-Input-referred figures divide by the gain measured in the same run where it has a test spike, and by 89.1 otherwise. The noise of the clocked channel comes from .noise in recording, because ngspice's devices are silent in transient, so it is an estimate. The real-number model (model/fusrec.sv) agrees with the transistors' trimmed lower corner within 1.74 % (1.51 %, 1.32 % and 1.74 % at tt, slow and fast), and its long runs give a worst residual of 45.1 uV over 10 s of 100 Hz stimulation with its noise source on (`make model-recording`, design notes).
+Input-referred figures divide by the gain measured in the same run where it has a test spike, and by 89.1 otherwise. The noise of the clocked channel comes from .noise in recording, because ngspice's devices are silent in transient, so it is an estimate. The real-number model (model/fusrec.sv) agrees with the transistors' trimmed lower corner within 1.74 % (1.51 %, 1.32 % and 1.74 % at tt, slow and fast), and its long runs gave a worst residual of 45.1 uV over 10 s of 100 Hz stimulation with its noise source on, on the parameters extracted before the repairs of the signed-off channel's review (`make model-recording`, design notes), not yet rerun on the present ones.
 
 ## Open items
 
