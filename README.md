@@ -1,6 +1,6 @@
 # fusrec
 
-fusrec is one recording channel for a multielectrode-array chip that stimulates and records cultured neurons and brain slices. It is a hard macro in SKY130, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, and it is meant to be placed 16 times in an array. The channel amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner, and it records spikes again 1.0 ms after a stimulus on the same electrode ends. A sine at the electrode stays under 1 % THD up to about 4 mV amplitude at 1 kHz and at 40 Hz at every corner (3.7 mV and 4.0 mV at slow, `make input-range`), so evoked field potentials of a few millivolts pass with the spikes.
+fusrec is one recording channel for a multielectrode-array chip that stimulates and records cultured neurons and brain slices. It is a hard macro in SKY130, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, and it is meant to be placed 16 times in an array. The channel amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner, and it records spikes again 1.0 ms after a stimulus on the same electrode ends. A sine at the electrode stays under 1 % THD up to 3.7 mV amplitude at 1 kHz and 4.0 mV at 40 Hz at the slow corner, and up to about 4.7 mV and 5.0 mV at tt and fast (`make input-range`, interpolated between the amplitudes run), so evoked field potentials of a few millivolts pass with the spikes.
 
 Recovery comes from fast stimulation reset. Before the stimulus the sample-and-hold stores the electrode's resting level on C_H. During the stimulus the amplifier input is taken off the electrode and driven by the hold buffer, with the amplifier held in reset. After the stimulus the same buffer drives the electrode back to the held level through a low-impedance switch, and the input switch reconnects with both of its sides at that level, so no step reaches C1. The reset is released last. The hold buffer is auto-zeroed: C_H is flipped around it for the hold, so its offset is not left on the electrode, and the electrode's slow relaxation after the restore stays inside the recovery limit long after the 1.0 ms instant. Its telescopic cascode has about 80 dB of loop gain, so an electrode that rests 100 mV from the bath is restored to within a few tens of microvolts.
 
@@ -113,7 +113,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | adc_mux | <= 20 uV | 4.678 | 2.3 | 3.881 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing with the present output stage, before the pseudo-resistor's halves were merged), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 

@@ -184,7 +184,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Residual with blanking from sources | 24.1 uV | at most 112.4 uV | channel bench, 8 mismatch samples a corner |
 | Wake, 500 us to 1 ms after pd falls | 25.2 uV | 17.0 uV to 34.3 uV | from the power-down operating point |
 | Wake drift, 1 ms to 250 ms after pd falls | 25.1 uV | 14.9 uV to 34.2 uV | from the power-down operating point and after 1 s of power-down |
-| Lower corner's bias after wake (vpr) | 0.023 mV off | at most 0.024 mV, also after 1 s of power-down | the DAC stays on in power-down, so the lower corner needs no settling |
+| Lower corner's bias after wake (vpr) | 0.023 mV off | at most 0.024 mV, also after 1 s of power-down | the DAC stays on in power-down, so the lower corner needs no settling; vpl, the bias of the pseudo-resistor's half on lout, is not measured after wake |
 | Active power | 40.6 uW | | tt, ibias included |
 | Power-down current | | 3.0 nA | fast (ff, 1.98 V, 70 C) |
 | ADC load, dedicated ADC | 2 pF sampling capacitor | sample error at most 2.1 uV input-referred | 30 kS/s, 2 us acquisition, capacitor returned at vdd/2 |
