@@ -23,26 +23,37 @@ vspike tissue counter pwl(0 0 {tspike1} 0 {tspike1+20u} 100u {tspike1+250u} 100u
 + {tspike2+290u} -100u {tspike2+520u} -100u {tspike2+540u} 0)
 xstim counter elec stimulator tstart={tstim}
 
-* Clock, reset, power-down request and blank through 1 kOhm
-vclk clk_s 0 pulse(0 {vdd} 5u {tr} {tr} {5u-tr} 10u)
+* Reset, power-down request and blank through 1 kOhm
 vreset reset_s 0 pwl(0 0 {treset} 0 {treset+tr} {vdd})
 vpd_req pd_req_s 0 0
 vblank blank_s 0 pwl(0 0 {tblank} 0 {tblank+tr} {vdd} {tfall} {vdd} {tfall+tr} 0)
-rclk clk_s clk_a 1k
 rreset reset_s reset_a 1k
 rpd_req pd_req_s pd_req_a 1k
 rblank blank_s blank_a 1k
-cclk clk_a 0 5f
 creset reset_a 0 5f
 cpd_req pd_req_a 0 5f
 cblank blank_a 0 5f
 
 * Sequencer in Icarus
 * The deck compiles the RTL into its own run folder before the transient.
-* The bridge has one threshold, because a band between two would pass each
-* rising clock edge as 0-X-1, which Verilog counts as two posedges.
-asample [clk_a reset_a pd_req_a blank_a] [clk rst_n pd_req blank] logic_in
+* The bridge has one threshold, because a band between two would pass an
+* edge as 0-X-1, which Verilog can count as two.
+asample [reset_a pd_req_a blank_a] [rst_n pd_req blank] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+* 100 kHz clock, rising at 5 us and every 10 us after
+* The clock reaches only the RTL, so it is a digital oscillator: an analog
+* clock through a bridge cut every period into about 36 time points. The
+* guide, connected to nothing, puts a breakpoint on each rising edge, so no
+* analog step is rejected across an event that Icarus has already run, which
+* d_cosim cannot undo ("time reversal"). With 2 us steps the bench takes 76 s
+* to 84 s a corner against 176 s to 200 s, and the residual moves by at most
+* 0.1 uV.
+vclock_control clock_control 0 1
+aclock clock_control clk clock
+vguide guide 0 pulse(0 1 5u 4.9u 4.9u 0.2u 10u)
+rguide guide 0 1meg
+.model clock d_osc(cntl_array=[0 2] freq_array=[100k 100k] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 asequencer [clk rst_n pd_req blank] [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 adrive [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] [pd_b track_b rec_b drive_s dis_s rst_b] logic_out
@@ -93,7 +104,7 @@ xadc out 0 adc sampling=0
 .control
 shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
 save v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)
-tran 0.5u 6m
+tran 2u 6m
 let recording_out = v(out)[0]
 print recording_out
 wrdata recovery.txt v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)

@@ -447,3 +447,8 @@ Model step run under the replica fault
 --------------------------------------
 
 The first sign-off run of the merged channel did not catch the planted fault replica_width_mistyped. With the replica ten times wider, the model's slowest codes at slow have corners near 0.01 Hz, whose step responses had not settled within the model's 60 s run, so the extraction stopped there and signoff counted the row as unmeasured, not as failed (sign-off run). The step run now lasts 200 s of model time, which settles a corner down to about 0.006 Hz. The faulted model then gives 0.176 Hz at slow (signoff sim of the model bench on a patched copy), and the unfaulted model's figures at tt are unchanged, 1.012 Hz and 1.51 % (signoff sim, model bench).
+
+CI time of the recovery bench
+-----------------------------
+
+The recovery bench ran for 176 s at tt and about 200 s at slow and fast, and its 24 mismatch runs took about 1.3 hours of CI's 3 hours of CPU. Its 100 kHz clock came from an analog pulse source through a bridge into the sequencer, and every 10 us period was cut into about 36 time points by the source's corners and the bridge's threshold crossings (21,500 points in 6 ms at tt). The clock reaches only the RTL, so it is now an XSPICE digital oscillator. On its own that gave "time reversal" errors from d_cosim at slow, because an analog step that ngspice rejected had already crossed an event that Icarus had run, so a pulse source connected to nothing puts a breakpoint on each rising clock edge. With a 2 us step limit the run has about 11,700 points and takes 76 s to 84 s a corner. The residual reads 22.861 uV, 15.251 uV and 34.953 uV at tt, slow and fast against 22.865 uV, 15.346 uV and 34.939 uV before, and the release step moves by at most 0.04 uV (signoff sim, recovery bench on both decks).
