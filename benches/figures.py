@@ -19,6 +19,8 @@ RESIDUAL_START_S = 1e-3
 RESIDUAL_SPAN_S = 2e-3
 RELEASE_BEFORE_S = 2e-6
 RELEASE_AFTER_S = 100e-6
+ELECTRODE_BEFORE_S = 20e-6
+ELECTRODE_AFTER_S = 1e-3
 
 
 class FigureError(Exception):
@@ -228,6 +230,18 @@ def vpr_figures(time, vpr, params, recording_vpr):
     return {"vpr_error_mv": max(error) * 1e3}
 
 
+def electrode_figures(time, interface, params, before=ELECTRODE_BEFORE_S, after=ELECTRODE_AFTER_S):
+    """Largest excursion of the electrode's interface from its level just before release, up to 1 ms after it."""
+    release = params["twake"]
+    if time[-1] < release + after:
+        raise FigureError(f"the run ends {time[-1]:g} s, before {after:g} s after release")
+    level = value_at(time, interface, release - before)
+    excursion = [abs(v - level) for t, v in zip(time, interface) if release <= t <= release + after]
+    if len(excursion) < 10:
+        raise FigureError("too few interface points in the first millisecond after release")
+    return {"electrode_uv": max(excursion) * 1e6}
+
+
 def startup_figures(time, iref, params, steady_level, band=1e-3, wait=10e-3):
     """Distance of the dac reference from its steady level after the supply ramp, and its settling time."""
     ramp_end = params["trise"]
@@ -309,6 +323,8 @@ def main(argv=None):
             figures = wake_figures(time, out, params, level)
             figures |= drift_figures(time, out, params, level)
             figures |= vpr_figures(time, vpr, params, recording_level_from_log(log, "recording_vpr"))
+            time, (interface,) = read_wrdata(os.path.join(args.dir, f"{args.bench}_electrode.txt"), 1)
+            figures |= electrode_figures(time, interface, params)
     except (OSError, FigureError, KeyError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

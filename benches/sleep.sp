@@ -4,9 +4,10 @@ fusrec wake after one second of power-down
 
 * Timeline
 * The channel records, pd rises at tsleep with rst, and 1 s later pd falls
-* and rst follows 300 us after it, as the sequencer does.
+* at twake with the wake's sequence from the wake bench.
 .param tsleep=50u twake={tsleep+1} tr=5n
-.param tguide={twake-16u} tfine=1.5m
+.param tdetach={twake-10u} ttrack={twake+40u} tsample={twake+180u} tdrive={twake+190u} treconnect={twake+200u}
+.param tguide={twake-32u} tfine=1.5m
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -17,9 +18,10 @@ xelec elec counter electrode
 * Controls through 1 kOhm
 vpd pd_s 0 pwl(0 0 {tsleep} 0 {tsleep+tr} {vdd} {twake} {vdd} {twake+tr} 0)
 vrst rst_s 0 pwl(0 0 {tsleep} 0 {tsleep+tr} {vdd} {twake+300u} {vdd} {twake+300u+tr} 0)
-vtrack track_s 0 {vdd}
-vrec rec_s 0 {vdd}
-vdrive drive_s 0 0
+vtrack track_s 0 pwl(0 {vdd} {tdetach} {vdd} {tdetach+tr} 0 {ttrack} 0 {ttrack+tr} {vdd}
++ {tsample} {vdd} {tsample+tr} 0 {treconnect} 0 {treconnect+tr} {vdd})
+vrec rec_s 0 pwl(0 {vdd} {tdetach} {vdd} {tdetach+tr} 0 {treconnect} 0 {treconnect+tr} {vdd})
+vdrive drive_s 0 pwl(0 0 {tdrive} 0 {tdrive+tr} {vdd} {treconnect} {vdd} {treconnect+tr} 0)
 vdis dis_s 0 0
 rpd pd_s pd 1k
 rrst rst_s rst 1k
@@ -35,7 +37,7 @@ rdis dis_s discharge 1k
 * holds everywhere else: nothing moves faster in power-down, and in the drift
 * window it reads 0.3 uV from a run at 50 us (wake bench at fast). Nothing is
 * connected to guide. A pulse of zero width sets no breakpoints.
-vguide guide 0 pulse(0 1 {tguide} 4u 4u 4u 16u {floor(tfine/16u)+1})
+vguide guide 0 pulse(0 1 {tguide} 4u 4u 4u 16u {floor(tfine/16u)+2})
 rguide guide 0 1meg
 
 * Trim code 7
@@ -53,6 +55,7 @@ xadc out 0 adc sampling=0
 
 .control
 save v(out) v(xdut.vpr)
+save v(xelec.interface)
 op
 let recording_out = v(out)
 let recording_vpr = v(xdut.vpr)
@@ -60,5 +63,6 @@ print recording_out recording_vpr
 * Run to 250.2 ms after twake for the drift window
 tran 10u 1.25025 0 200u
 wrdata sleep.txt v(out) v(xdut.vpr)
+wrdata sleep_electrode.txt v(xelec.interface)
 .endc
 .end

@@ -4,9 +4,13 @@ fusrec wake from power-down
 
 * Timeline
 * asleep = 0 gives the recording operating point, asleep = 1 the run from
-* power-down. pd falls at twake and rst 300 us later, as the sequencer does.
+* power-down. As the sequencer does, rec and track fall 10 us before pd falls
+* at twake, track rises again 40 us after it and samples at 180 us, drive
+* takes ain to the sample at 190 us, rec reconnects at 200 us and rst falls at
+* 300 us.
 .param asleep=0 twake=50u tr=5n
-.param tfine={twake+1.5m}
+.param tdetach={twake-10u} ttrack={twake+40u} tsample={twake+180u} tdrive={twake+190u}
+.param treconnect={twake+200u} tfine={twake+1.5m}
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -17,9 +21,10 @@ xelec elec counter electrode
 * Controls through 1 kOhm
 vpd pd_s 0 pwl(0 {vdd*asleep} {twake} {vdd*asleep} {twake+tr} 0)
 vrst rst_s 0 pwl(0 {vdd*asleep} {twake+300u} {vdd*asleep} {twake+300u+tr} 0)
-vtrack track_s 0 {vdd}
-vrec rec_s 0 {vdd}
-vdrive drive_s 0 0
+vtrack track_s 0 pwl(0 {vdd} {tdetach} {vdd} {tdetach+tr} {vdd*(1-asleep)} {ttrack} {vdd*(1-asleep)} {ttrack+tr} {vdd}
++ {tsample} {vdd} {tsample+tr} {vdd*(1-asleep)} {treconnect} {vdd*(1-asleep)} {treconnect+tr} {vdd})
+vrec rec_s 0 pwl(0 {vdd} {tdetach} {vdd} {tdetach+tr} {vdd*(1-asleep)} {treconnect} {vdd*(1-asleep)} {treconnect+tr} {vdd})
+vdrive drive_s 0 pwl(0 0 {tdrive} 0 {tdrive+tr} {vdd*asleep} {treconnect} {vdd*asleep} {treconnect+tr} 0)
 vdis dis_s 0 0
 rpd pd_s pd 1k
 rrst rst_s rst 1k
@@ -52,6 +57,7 @@ xadc out 0 adc sampling=0
 
 .control
 save v(out) v(xdut.vpr) v(xdut.lout) v(xdut.xlna.inn)
+save v(xelec.interface)
 op
 let recording_out = v(out)
 let recording_vpr = v(xdut.vpr)
@@ -62,5 +68,6 @@ reset
 * Run to 250.2 ms after twake for the drift window
 tran 1u 250.25m 0 200u
 wrdata wake.txt v(out) v(xdut.vpr)
+wrdata wake_electrode.txt v(xelec.interface)
 .endc
 .end

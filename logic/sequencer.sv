@@ -9,7 +9,11 @@ module sequencer (
   output logic pd, track, rec, drive, discharge, rst
 );
 
-  localparam logic [4:0] WakeSlots = 5'd30;
+  localparam logic [4:0] WakeTrackSlot = 5'd5;
+  localparam logic [4:0] WakeSampleSlot = 5'd19;
+  localparam logic [4:0] WakeDriveSlot = 5'd20;
+  localparam logic [4:0] WakeReconnectSlot = 5'd21;
+  localparam logic [4:0] WakeSlots = 5'd31;
   localparam logic [4:0] ReconnectSlot = 5'd20;
   localparam logic [4:0] ReleaseSlot = 5'd22;
   localparam logic [4:0] SlotLimit = 5'd31;
@@ -58,18 +62,17 @@ module sequencer (
     end else begin
       case (state)
         Off: begin
-          // A blank already high at wake leaves no valid sample, so its discharge is skipped
           wake_slot_next = '0;
           slot_next      = '0;
-          if (blank_sync) state_next = Blank;
-          else state_next = Wake;
+          state_next     = Wake;
         end
 
+        // A blank before the wake's first tracking slot leaves no valid sample, so its discharge is skipped
         Wake, Record: begin
           if (blank_sync) begin
             state_next        = Blank;
             slot_next         = '0;
-            sample_valid_next = 1'b1;
+            sample_valid_next = wake_slot >= WakeTrackSlot;
           end else if (state == Wake && wake_slot_next == WakeSlots) begin
             state_next = Record;
           end
@@ -111,7 +114,18 @@ module sequencer (
     case (state_next)
       Off: pd_next = 1'b1;
 
-      Wake: ;
+      // Keep the electrode off the amplifier and the hold buffer until both are biased
+      // Slot 0 opens SW_rec and stops tracking while pd is still high. The buffer tracks again
+      // from WakeTrackSlot, samples at WakeSampleSlot and drives ain to the sample, so that SW_rec
+      // closes with ain at the electrode's level.
+      Wake: begin
+        if (wake_slot_next < WakeReconnectSlot) begin
+          pd_next    = wake_slot_next == '0;
+          track_next = wake_slot_next >= WakeTrackSlot && wake_slot_next < WakeSampleSlot;
+          rec_next   = 1'b0;
+          drive_next = wake_slot_next >= WakeDriveSlot;
+        end
+      end
 
       Record: rst_next = 1'b0;
 

@@ -110,7 +110,12 @@ module sequencer_tb;
   // An edge in slot n of a pin change lands n + 1 to n + 2 periods after it, because the
   // synchroniser's first stage catches the change at the next clock edge.
   function automatic void check_slot(string label, int index, logic level, realtime pin_time, int slot);
-    realtime edge_at = first_edge(index, level, pin_time);
+    check_slot_after(label, index, level, pin_time, slot, pin_time);
+  endfunction
+
+  function automatic void check_slot_after(string label, int index, logic level, realtime pin_time, int slot,
+                                           realtime after);
+    realtime edge_at = first_edge(index, level, after);
     realtime earliest = pin_time + (slot + 1) * Period;
     realtime latest = pin_time + (slot + 2) * Period;
     checks++;
@@ -141,6 +146,7 @@ module sequencer_tb;
   endfunction
 
   localparam logic [5:0] OffOutputs = 6'b111001;
+  localparam logic [5:0] DetachOutputs = 6'b100001;
   localparam logic [5:0] RecordOutputs = 6'b011000;
 
   // Check the rules that hold at every instant, once for each breach
@@ -167,8 +173,8 @@ module sequencer_tb;
         release_breach = 1'b1;
       end else release_breach = 1'b0;
 
-      if (pd && outputs !== OffOutputs) begin
-        if (!off_breach) fail("pd is high with other outputs than the off state's");
+      if (pd && outputs !== OffOutputs && outputs !== DetachOutputs) begin
+        if (!off_breach) fail("pd is high with other outputs than the off state's or the wake's first slot's");
         off_breach = 1'b1;
       end else off_breach = 1'b0;
     end
@@ -247,6 +253,21 @@ module sequencer_tb;
       fail($sformatf("%s: residual %0.1f uV beyond %0.0f uV", label, residual * 1e6, RecoveryLimitVolts * 1e6));
   endfunction
 
+  // Check the wake's detach, its own sample and the reconnection
+  function automatic void check_wake(string label, realtime wake_time);
+    check_slot({label, ", rec falls"}, Rec, 1'b0, wake_time, 0);
+    check_slot({label, ", track falls"}, Track, 1'b0, wake_time, 0);
+    check_slot({label, ", pd falls"}, Pd, 1'b0, wake_time, 1);
+    check_slot({label, ", track rises"}, Track, 1'b1, wake_time, 5);
+    check_slot_after({label, ", track falls for the sample"}, Track, 1'b0, wake_time, 19, wake_time + 10 * Period);
+    check_slot({label, ", drive rises"}, Drive, 1'b1, wake_time, 20);
+    check_slot({label, ", drive falls"}, Drive, 1'b0, wake_time, 21);
+    check_slot({label, ", rec rises"}, Rec, 1'b1, wake_time, 21);
+    check_slot_after({label, ", track rises to reconnect"}, Track, 1'b1, wake_time, 21, wake_time + 20 * Period);
+    check_slot({label, ", rst falls"}, Rst, 1'b0, wake_time, 31);
+    check_no_edge(label, Discharge, 1'b1, wake_time, wake_time + 40 * Period);
+  endfunction
+
   // Check one blank and its restore
   function automatic void check_blank_rise(string label, realtime blank_rise, logic rst_was_high);
     check_slot({label, ", track falls"}, Track, 1'b0, blank_rise, 0);
@@ -286,10 +307,7 @@ module sequencer_tb;
     wake_time = $realtime;
     pd_req = 1'b0;
     #400us;
-    check_slot("wake, pd falls", Pd, 1'b0, wake_time, 0);
-    check_slot("wake, rst falls", Rst, 1'b0, wake_time, 30);
-    for (int index = Track; index <= Discharge; index++)
-      check_no_edge("wake", index, ~level_of(index), wake_time, $realtime);
+    check_wake("wake", wake_time);
     check_outputs("recording after wake", RecordOutputs);
 
     // Measure the gain once the channel has settled
@@ -353,8 +371,10 @@ module sequencer_tb;
     #BlankTail blank = 1'b0;
     blank_fall = $realtime;
     #(RecoveryDelay - BlankTail) check_residual("stimulus during wake-up", baseline);
-    check_slot("stimulus during wake-up, pd falls", Pd, 1'b0, wake_time, 0);
-    check_blank_rise("stimulus during wake-up", blank_rise, 1'b1);
+    check_slot("stimulus during wake-up, pd falls", Pd, 1'b0, wake_time, 1);
+    check_slot("stimulus during wake-up, track falls", Track, 1'b0, blank_rise, 0);
+    check_slot("stimulus during wake-up, drive rises", Drive, 1'b1, blank_rise, 1);
+    check_no_edge("stimulus during wake-up", Rec, 1'b1, wake_time, blank_fall);
     check_no_edge("stimulus during wake-up", Rst, 1'b0, wake_time, blank_fall);
     check_restore("stimulus during wake-up", blank_fall);
     #2ms;
@@ -369,10 +389,12 @@ module sequencer_tb;
     #30us blank = 1'b0;
     blank_fall = $realtime;
     #400us;
-    check_blank_rise("short blank during wake-up", blank_rise, 1'b1);
-    check_slot("short blank during wake-up, discharge rises", Discharge, 1'b1, blank_fall, 0);
+    check_slot("short blank during wake-up, drive rises", Drive, 1'b1, blank_rise, 1);
+    check_no_edge("short blank during wake-up, no sample yet", Track, 1'b1, wake_time, blank_fall);
+    check_no_edge("short blank during wake-up, discharge skipped", Discharge, 1'b1, wake_time, $realtime);
     check_slot("short blank during wake-up, rec rises", Rec, 1'b1, blank_fall, 20);
-    check_slot("short blank during wake-up, rst falls at the wake count", Rst, 1'b0, wake_time, 30);
+    check_slot("short blank during wake-up, track rises", Track, 1'b1, blank_fall, 20);
+    check_slot("short blank during wake-up, rst falls at the wake count", Rst, 1'b0, wake_time, 31);
     #1ms;
 
     // Reset with pd_req low
@@ -382,8 +404,7 @@ module sequencer_tb;
     #20us rst_n = 1'b1;
     pin_time = $realtime;
     #400us;
-    check_slot("reset with pd_req low, pd falls", Pd, 1'b0, pin_time, 0);
-    check_slot("reset with pd_req low, rst falls", Rst, 1'b0, pin_time, 30);
+    check_wake("reset with pd_req low", pin_time);
     check_outputs("recording after reset with pd_req low", RecordOutputs);
     #1ms;
 
@@ -397,10 +418,10 @@ module sequencer_tb;
     #BlankTail blank = 1'b0;
     blank_fall = $realtime;
     #400us;
-    check_slot("blank high at wake, pd falls", Pd, 1'b0, wake_time, 0);
+    check_slot("blank high at wake, pd falls", Pd, 1'b0, wake_time, 1);
     check_slot("blank high at wake, track falls", Track, 1'b0, wake_time, 0);
-    check_slot("blank high at wake, rec falls", Rec, 1'b0, wake_time, 1);
-    check_slot("blank high at wake, drive rises", Drive, 1'b1, wake_time, 1);
+    check_slot("blank high at wake, rec falls", Rec, 1'b0, wake_time, 0);
+    check_slot("blank high at wake, drive rises", Drive, 1'b1, wake_time, 2);
     check_no_edge("blank high at wake, discharge skipped", Discharge, 1'b1, wake_time, $realtime);
     check_slot("blank high at wake, rec rises", Rec, 1'b1, blank_fall, 20);
     check_slot("blank high at wake, rst falls", Rst, 1'b0, blank_fall, 22);
@@ -415,9 +436,9 @@ module sequencer_tb;
     #100us wake_time = $realtime;
     pd_req = 1'b0;
     #400us;
-    check_no_edge("blank fall in power-down", Track, 1'b0, wake_time - 300us, $realtime);
+    check_no_edge("blank fall in power-down", Track, 1'b0, wake_time - 300us, wake_time);
     check_no_edge("blank fall in power-down", Discharge, 1'b1, wake_time - 300us, $realtime);
-    check_slot("blank fall in power-down, rst falls", Rst, 1'b0, wake_time, 30);
+    check_wake("blank fall in power-down", wake_time);
     blank = 1'b1;
     #100us rst_n = 1'b0;
     pin_time = $realtime;
@@ -425,7 +446,7 @@ module sequencer_tb;
     #20us rst_n = 1'b1;
     #400us;
     check_no_edge("blank fall in reset", Discharge, 1'b1, pin_time, $realtime);
-    check_no_edge("blank fall in reset", Track, 1'b0, pin_time, $realtime);
+    check_no_edge("blank fall in reset", Track, 1'b0, pin_time, pin_time + 40us);
     check_outputs("recording after blank fall in reset", RecordOutputs);
     #1ms;
 
@@ -443,7 +464,7 @@ module sequencer_tb;
     check_outputs("power-down during a blank", OffOutputs);
     wake_time = $realtime;
     pd_req = 1'b0;
-    #400us check_slot("wake after power-down during a blank, rst falls", Rst, 1'b0, wake_time, 30);
+    #400us check_wake("wake after power-down during a blank", wake_time);
     check_outputs("recording at the end", RecordOutputs);
 
     $display("checks = %0d", checks);

@@ -114,6 +114,7 @@ def write_wake_run(folder, log, columns=2):
         values = [1.2225, 0.5605][:columns]
         rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in values))
     (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    (folder / "wake_electrode.txt").write_text("".join(f"{t:.6e} {-2.78e-3:.6e}\n" for t in wake_times()))
     (folder / "run.log").write_text(log)
 
 
@@ -169,6 +170,68 @@ def test_wake_main_fails_on_garbled_recording_vpr(tmp_path):
 
 def test_wake_main_fails_without_the_vpr_column(tmp_path):
     write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n", columns=1)
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def interface_wave(pulses, level=-2.78e-3):
+    """The interface at its level, plus a triangle of given peak and width starting at given instants after release."""
+    time = wake_times()
+    interface = []
+    for t in time:
+        value = level
+        for start, peak, width in pulses:
+            offset = t - PARAMS["twake"] - start
+            if 0 <= offset <= width:
+                value += peak * (1 - abs(2 * offset / width - 1))
+        interface.append(value)
+    return time, interface
+
+
+def test_electrode_known_answer():
+    time, interface = interface_wave([(10e-6, 2e-3, 20e-6)])
+    assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(2000.0, rel=0.01)
+
+
+def test_electrode_takes_worst_excursion_in_both_orders():
+    time, interface = interface_wave([(10e-6, 40e-6, 20e-6), (300e-6, -100e-6, 20e-6)])
+    assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(100.0, rel=0.01)
+    time, interface = interface_wave([(10e-6, -100e-6, 20e-6), (300e-6, 40e-6, 20e-6)])
+    assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_electrode_reads_the_first_millisecond_against_the_level_before_release():
+    time, interface = interface_wave([(-40e-6, 1e-3, 20e-6), (1.1e-3, 1e-3, 20e-6), (100e-6, 50e-6, 20e-6)])
+    assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(50.0, rel=0.01)
+    time, interface = interface_wave([])
+    assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_electrode_needs_the_whole_millisecond():
+    time, interface = interface_wave([])
+    short = [t for t in time if t < 0.9e-3]
+    with pytest.raises(figures.FigureError):
+        figures.electrode_figures(short, interface[:len(short)], PARAMS)
+
+
+def test_wake_main_prints_the_electrode_figure(tmp_path, capsys):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n")
+    time, interface = interface_wave([(20e-6, -30e-6, 40e-6)])
+    rows = "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, interface))
+    (tmp_path / "wake_electrode.txt").write_text(rows)
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["electrode_uv"]) == pytest.approx(30.0, rel=0.01)
+
+
+def test_wake_main_fails_without_the_electrode_file(tmp_path):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n")
+    (tmp_path / "wake_electrode.txt").unlink()
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_main_fails_on_a_garbled_electrode_file(tmp_path):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n")
+    (tmp_path / "wake_electrode.txt").write_text("0 -2.78e-3\n1e-6 garbled\n")
     assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
 
 
