@@ -4,10 +4,13 @@ fusrec power-up of the dac reference
 
 * Timeline
 * ramp = 0 gives the operating point on a steady supply, ramp = 1 the run
-* from 0 V with the supply rising in 100 us. pd rises with the supply, so the
+* from 0 V with the supply rising in trise. pd rises with the supply, so the
 * bias legs stay cut and only the reference's own start-up can bring up the
-* trim dac.
+* trim dac. The run ends 20 ms after the ramp, and its steps are held to a
+* hundredth of the ramp or 20 us, whichever is longer.
 .param ramp=0 trise=100u
+.csparam tstop={trise+20m}
+.csparam tmax={max(trise/100, 20u)}
 
 * Supplies and reference
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
@@ -49,7 +52,7 @@ let steady_iref = v(xdut.iref)
 print steady_iref
 alterparam ramp=1
 reset
-tran 10u 20m
+tran 10u $&tstop 0 $&tmax
 wrdata startup.txt v(xdut.iref)
 .endc
 .end

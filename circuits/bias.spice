@@ -89,12 +89,19 @@ xref_out0 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 xref_out1 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 
 * start-up
-* The capacitor lifts ref_kick with vdd at power-up and the off pmos's leakage holds it up while
-* the reference carries no current, so both gates of the loop are pulled low. Once ref_n rises the
-* sense device takes ref_kick to vss.
-xstart_pull ref_kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, leakage only
-xstart_kick ref_kick vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xstart_sense ref_kick ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outweighs the pull leakage at every corner
+* A copy of the reference's own current charges start_level, which a MIM capacitor holds to vss.
+* Until the copy has lifted it near vdd, the source feeds the kick diode, and the two minimum
+* devices that mirror it pull both gates of the loop low. start_level is charged only by the
+* running reference, so a supply that rises without it leaves start_level behind vdd and the kick
+* on, however slowly it rises. The kick fades as start_level reaches vdd, and once the reference
+* runs nothing but leakage flows.
+xstart_copy start_level ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xstart_hold start_level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Without this leakage path a loop with no current and start_level at vdd is also a DC solution,
+* and the operating point at slow does not converge.
+xstart_leak start_level vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
+xstart_source ref_kick start_level vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ below 1 uA at full vdd
+xstart_diode ref_kick ref_kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstart_g ref_g ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xstart_h ref_h ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the string's gate is slow alone
 
@@ -114,4 +121,6 @@ cwire_ref_g ref_g vss 10f
 cwire_ref_h ref_h vss 10f
 cwire_ref_n ref_n vss 10f
 cwire_ref_x ref_x vss 5f
+cwire_start_level start_level vss 5f
+cwire_ref_kick ref_kick vss 5f
 .ends
