@@ -257,7 +257,7 @@ Every row holds at every crossing but the project's own upper_corner row, which 
 Sequencer
 ---------
 
-logic/sequencer.sv is a state machine on levels with the states off, wake, record, blank and restore, in that order of precedence. Its first synchroniser flop on blank and pd_req feeds the state and output flops, which act as the second stage after a whole 10 us period, so every output moves one to two clock periods after its pin and rec falls 20 us to 30 us after blank rises. The self-checking bench runs it around the real-number model with its parameters at tt and gives no failure in 99 checks, and the reset test finds no unknown output (signoff sim, logic bench). Through the model the output is within 17.9 uV, 19.0 uV and 11.1 uV input-referred of its baseline 1.0 ms after one stimulus, after two stimuli 150 us apart and after a stimulus during the wake (same run). No design failure was met in the sequencer itself.
+logic/sequencer.sv is a state machine on levels with the states off, wake, record, blank and restore, in that order of precedence. Its first synchroniser flop on blank and pd_req feeds the state and output flops, which act as the second stage after a whole 10 us period, so every output moves one to two clock periods after its pin and rec falls 20 us to 30 us after blank rises. The self-checking bench runs it around the real-number model with its parameters at tt and gives no failure in 133 checks, and the reset test finds no unknown output (``make logic``). Through the model the output is -7.9 uV, -4.7 uV and -9.4 uV input-referred from its baseline 1.0 ms after one stimulus, after two stimuli 150 us apart and after a stimulus during the wake (same run), against -9.6 uV, -4.7 uV and -9.4 uV with the wake of the earlier RTL, which kept the electrode connected (``make logic`` on that commit). The wake's own sequence is described under "Electrode at wake" below.
 
 Icarus 13 returns 1 from ``$isunknown`` on a concatenation of known signals once one of them has changed. The sequencer's benches test a continuously assigned vector instead. The model's first guard against unknown controls used the same form, so the model stopped stepping at the first control edge, and the sequencer bench still passed with residuals of -0.0 uV on a frozen output. The guard now reduces the controls with xor. A scratch bench that traced the model's states through one blank showed it, and the bench's residuals are now -1.3 uV, -0.4 uV and -0.3 uV without noise.
 
@@ -266,7 +266,7 @@ The routed sequencer has 161 cells and no violations (signoff sim, flow bench). 
 Sequencer in the channel
 ------------------------
 
-The recovery benches run the sequencer in Icarus through d_cosim, compiled by the deck into its run folder, with the clock, rst_n, pd_req and blank from bench sources through 1 kOhm and its outputs reaching the channel through dac_bridge edges of 5 ns, kit inverters where noted below, and 1 kOhm. The first run gave the wake's reset release after 15 slots and a restore of 10 slots, half the table's counts. The input bridge had a band between two thresholds, so every rising clock edge passed as 0, X, 1, which Verilog counts as two posedges. The bridge now has one threshold at vdd/2, and the slots land as the table gives them: at tt, pd falls 15 us after rst_n, rst 300 us after pd, track 15 us and rec 25 us after blank rises, discharge 15 us after blank falls, the reconnection 200 us and the release 220 us after that (signoff sim, recovery bench).
+The recovery benches run the sequencer in Icarus through d_cosim, compiled by the deck into its run folder, with the clock, rst_n, pd_req and blank from bench sources through 1 kOhm and its outputs reaching the channel through dac_bridge edges of 5 ns, kit inverters where noted below, and 1 kOhm. The first run gave the wake's reset release after 15 slots and a restore of 10 slots, half the table's counts. The input bridge had a band between two thresholds, so every rising clock edge passed as 0, X, 1, which Verilog counts as two posedges. The bridge now has one threshold at vdd/2, and the slots land as the table gives them: at tt, rec and track fall 15 us after rst_n and pd 10 us later, track rises 40 us after pd, samples at 180 us, drive rises at 190 us, rec reconnects at 200 us and rst falls 300 us after pd, track 15 us and rec 25 us after blank rises, discharge 15 us after blank falls, the reconnection 200 us and the release 220 us after that (signoff sim, recovery bench).
 
 d_cosim's outputs are still low at the operating point, because Icarus runs from the first time step. With every control low, ain and C_H floated, and the first sign-off run reported that the recovery bench's operating point converged only by ngspice's transient fallback (sign-off run). The bench's wrapper now passes pd, track, rec and rst out inverted and turns them back with kit inverters, so the operating point is the sequencer's reset state (off), which converges by gmin stepping as the wake bench's power-down state does. The residual at tt then fell from 22.5 uV to 0.5 uV (signoff sim, recovery bench before and after), but only because the baseline before blank now carried the wake's reset-release step, which the restore repeats. Against the recording level the residual is 24.7 uV at tt, 16.8 uV at slow and 35.6 uV at fast (signoff sim, recovery bench), as the section on the recovery baseline below describes. The sequencer wakes the channel, and the first test spike comes 1.5 ms after the wake. The test spike 1.0 ms after the stimulus is within 0.0013 dB of the one before it over 8 mismatch samples at each corner (sign-off run). A stimulus during the wake leaves 0.04 uV against a copy of the channel on the same controls without it (sign-off run, recovery_wake bench). The benches that drive blanking from sources stay as they were, so the channel's own rows and the sequencer's are judged apart.
 
@@ -447,3 +447,37 @@ Model step run under the replica fault
 --------------------------------------
 
 The first sign-off run of the merged channel did not catch the planted fault replica_width_mistyped. With the replica ten times wider, the model's slowest codes at slow have corners near 0.01 Hz, whose step responses had not settled within the model's 60 s run, so the extraction stopped there and signoff counted the row as unmeasured, not as failed (sign-off run). The step run now lasts 200 s of model time, which settles a corner down to about 0.006 Hz. The faulted model then gives 0.176 Hz at slow (signoff sim of the model bench on a patched copy), and the unfaulted model's figures at tt are unchanged, 1.012 Hz and 1.51 % (signoff sim, model bench).
+
+Electrode at wake
+-----------------
+
+The earlier sequencer held track and rec high in power-down and through the wake, so at release the electrode stayed on C1 through SW_rec and on C_H through S_in while the OTA and the hold buffer came up. inn and lout, in reset, swung by up to 170 mV and buf by 20 mV, and the electrode's interface node moved away from its level before release by up to 571 uV at tt and 1558 uV at fast within the first millisecond (signoff sim, wake bench at tt and fast with the interface written out, on the earlier RTL's timing).
+
+The wake now keeps the electrode off both blocks until they are biased. Power-down itself is unchanged, with track and rec high, so S_zero ties top to the clamped buf, C_H keeps its tracking charge and the switches' junctions leave the electrode at its recording level. In the first slot after pd_req falls, pd stays high while rec and track fall, so SW_rec and S_in open while nothing moves. pd falls one slot later. The buffer then holds the power-down sample while both blocks settle, which takes about 7 us for buf and 30 us for inn and lout at slow. From 40 us after pd falls the buffer tracks the electrode with its own auto-zero, it samples at 180 us, drive takes ain to the sample at 190 us, and at 200 us SW_rec reconnects with ain at the electrode's level, as at the end of a restore. rst still falls 300 us after pd.
+
+A first version reconnected SW_rec at 200 us from the power-down sample, without the second tracking phase. The hold buffer's sample, taken while it was unbiased, left buf 6.9 mV above the electrode at fast, because the pair's gate capacitance shares the sampled charge as the bias comes up. SW_rec then put 70 fC through C1 onto the electrode, the interface stepped by 105 uV and relaxed with its 0.2 s time constant, and wake_drift read 413 uV at fast (signoff sim, wake bench at fast with ain, buf, top, bottom, lout and inn written out). The electrode's rest level also depends on which switches touch it, because their junctions leak into the 200 MOhm leak of the electrode: with rec low and drive high for the whole of power-down the interface rested 1.1 mV from its recording level at fast (same run), so rec stays high in power-down.
+
+The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.6 uV and 40.5 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench). A blank within the wake's first four slots finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake.
+
+Start-up of the always-on reference
+-----------------------------------
+
+The earlier start-up coupled vdd's slope onto ref_kick through a 5 um x 5 um MIM capacitor and relied on a leaking PMOS to hold it up. With vdd ramped over 10 ms at fast, iref was still 140.5 mV from its steady level 10 ms after the ramp and had not settled 20 ms after it (signoff sim, startup bench with trise = 10 ms at fast, that netlist).
+
+A copy of the reference's own current now charges start_level, held to vss by a 5 um x 5 um MIM capacitor. While start_level is below vdd a long PMOS with its gate on it feeds a diode, and two minimum NMOS devices that mirror the diode pull ref_g and ref_h low. Only the running reference charges start_level, so a supply that rises without it leaves start_level behind and the kick on, whatever the ramp. As start_level reaches vdd the source turns off and only leakage flows. Power-down current is 2.67 nA at tt, 2.60 nA at slow and 3.05 nA at fast, against 2.68 nA, 2.62 nA and 3.09 nA before (signoff sim, pd bench).
+
+Two versions failed on the way. The first drove the two pull-down devices from an inverter on start_level and turned the kick off as soon as start_level passed the inverter's threshold. At fast that happened within 50 us of a 100 us ramp, with the reference far below its level, and the reference then climbed on its own with a time constant of about 2 ms, so settling took 14.1 ms after a 100 us ramp and 13.8 ms after a 10 ms ramp (signoff sim, startup bench at fast). The second had the diode and pull-down devices of L = 20 um. It settled within 7.3 ms at fast, but the operating point at slow no longer converged in the pd and startup benches, because a loop with no current and start_level at vdd was also a DC solution. Minimum pull-down devices and an off NMOS that leaks start_level towards vss while the loop carries no current remove that solution, and the operating point converges by dynamic gmin stepping at slow.
+
+reference_startup now judges ramps of 100 us, 1 ms, 10 ms and 100 ms at each corner, and each run lasts 20 ms after its ramp, with the step held to a hundredth of the ramp or 20 us. The settling times are 4.68 ms, 5.01 ms, 6.75 ms and 0 ms at tt, 4.47 ms, 4.38 ms, 5.25 ms and 0 ms at slow, and 3.96 ms, 5.05 ms, 4.95 ms and 0 ms at fast. After a 100 ms ramp the reference is already within its band when the ramp ends (signoff sim, startup bench). At the six crossings outside the three corners the 100 us and 10 ms ramps settle within 2.45 ms to 7.24 ms, the longest at ff 1.62 V 70 C after the 10 ms ramp (signoff sim of the startup bench at each crossing of benches/review/crossings.toml). One run takes 19.2 s, 20.9 s, 13.6 s and 11.8 s of CPU at tt for the four ramps (signoff sim under /usr/bin/time, user plus system), so the bench costs about 65 s of CPU a corner against one run of about 19 s before.
+
+Upper corner at the crossings
+-----------------------------
+
+The push-pull pair runs at a share of ibias, so its gm follows 1/T, and the upper corner falls from cold to hot. At the crossings it is 6.00 kHz at ss 1.62 V 70 C and 6.29 kHz at ff 1.98 V 70 C with res and cap high, and 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low (signoff sim of the gain bench at each crossing of benches/review/crossings.toml). The two extremes at ss and 1.62 V differ by 1.465, of which about 1.26 is kT/q from 0 C to 70 C and the rest the MIM's own corner, so a bias that removed half the temperature term would bring every crossing inside 6.4 kHz to 8.6 kHz. Three attempts were run, and none is kept.
+
+1. The follower leg was fed from 37 unit copies of the always-on reference's PMOS side, through a switch opened by pd, instead of from vbp. The corner fell to 3.22 kHz to 7.07 kHz, 4.07 kHz at tt, and its spread grew: the reference's current falls by about 22 % from 0 C to 70 C at ff and stays within 2 % at ss, so it does not rise with temperature (signoff sim of the gain bench at the crossings).
+2. The leg from vbp was kept, and two sink units of the reference, cascoded and switched by pd, took their share out of it, so that the leg rises where the reference falls. The corner was 4.97 kHz to 7.14 kHz, 6.23 kHz at tt (same runs). Scaling that share linearly from these two runs, the smallest ratio of the highest to the lowest crossing is 1.37, above the 1.34 that the band allows.
+3. The leg was made of the vbp share, 42.5 PMOS copies and 16 NMOS sinks of the reference, the mix that a linear fit of the two runs above put at a ratio of 1.27. At 0 C the sinks took more than the other two supply, the leg collapsed and the gain fell to 8.2 dB to 38.9 dB (same runs), so the fit does not hold and the mix would in any case rest on the difference of large mirrored currents.
+
+The kit's transistors give no conductance that is flat in temperature, so neither a weak-inversion difference over a MOS resistor nor the existing reference gives a current that rises with T, and the output stage is back to its share of ibias. upper_corner_crossings stays on the pending list with 6.00 kHz to 8.83 kHz.
+

@@ -260,3 +260,34 @@ The signed-off channel was read as netlists and waveforms with the uses of a sli
      - low
      - The psrr bench runs out over vdd and out over elec by .ac at every corner, and the datasheet tabulates both at 100 Hz, 1 kHz, 10 kHz and 100 kHz. ``make input-range`` runs the 40 Hz and 1 kHz sines at several amplitudes, and the datasheet gives the amplitude at 1 % THD. The recovery figures are the new row's.
      - Fixed. Figures in the datasheet, from the sign-off run and the input-range run.
+
+Review of the range stage
+-------------------------
+
+The channel after the range stage was read as netlists and waveforms, and each case below was run on a copy of its bench before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R32
+     - At power-down release, with track and rec high, the electrode stayed on C1 and C_H while the OTA and the hold buffer came up. inn and lout swung by up to 170 mV and buf by 20 mV, and the electrode's interface moved by up to 571 uV at tt and 1558 uV at fast and came back.
+     - low
+     - The sequencer opens SW_rec and stops tracking one slot before pd falls, lets the hold buffer track again 40 us after pd falls, samples at 180 us, drives ain to the sample at 190 us and reconnects at 200 us, and rst falls at 300 us as before. Power-down keeps track and rec high, so C_H keeps its charge. The wake and sleep benches drive the same timing and print the interface's largest excursion, judged by the project's rows wake_electrode and wake_electrode_after_sleep (at most 200 uV).
+     - Fixed. 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.6 uV and 40.5 uV after 1 s of power-down (signoff sim, wake and sleep benches). The wake rows hold: wake 34.9 uV and wake_drift 34.9 uV at fast. ``make logic`` passes with 133 checks, ``make flow`` routes with no violation and 0.091 ns of hold slack, and the recovery bench gives 22.8 uV at tt (signoff sim).
+   * - R33
+     - upper_corner is missed at four crossings outside CI: 6.00 kHz at ss 1.62 V 70 C, 6.29 kHz at ff 1.98 V 70 C with res and cap high, 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low, because the push-pull pair's gm follows kT/q at a current fixed by ibias.
+     - low
+     - Three attempts at a bias for the pair that rises with temperature, from the always-on reference: its PMOS copies alone, its NMOS sinks subtracted from the ibias share, and a mix of both. The design notes give each with its figures.
+     - Open. The reference's current does not rise with temperature (3.22 kHz to 7.07 kHz with its copies alone, 4.97 kHz to 7.14 kHz with its sinks subtracted, and a collapsed leg with the mix, signoff sim of the gain bench at the crossings), so the output stage keeps its ibias share and upper_corner_crossings stays on the pending list with 6.00 kHz to 8.83 kHz.
+   * - R34
+     - The always-on reference started only on a fast supply ramp. Over a 10 ms ramp at fast the kick capacitor's charge leaked away before vdd was up, and iref was still 140.5 mV low 10 ms after the ramp and had not settled 20 ms after it, against reference_startup's 10 ms.
+     - medium
+     - A copy of the reference's own current charges a MIM-held level, and until that level reaches vdd a PMOS on it feeds a diode whose two mirrors pull both gates of the loop low. Once the reference runs, only leakage flows. reference_startup judges ramps of 100 us, 1 ms, 10 ms and 100 ms at every corner, each run lasting 20 ms after its ramp.
+     - Fixed. At most 6.75 ms (tt, 10 ms ramp) over the 12 runs, 3.96 ms to 6.75 ms for the three shorter ramps and 0 ms after a 100 ms ramp (signoff sim, startup bench). Power-down current is 3.05 nA at fast (signoff sim, pd bench). One run costs 11.8 s to 20.9 s of CPU at tt.
+

@@ -33,9 +33,9 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 | trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected multi-finger PMOS replicas, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
-| bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
+| bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with a start-up that a copy of the reference's own current turns off |
 | fusrec | circuits/fusrec.spice | top level, connections only |
-| sequencer | logic/sequencer.sv | SystemVerilog state machine at 100 kHz that runs the wake, the blanking and the reset from blank and pd_req; taken through the stock OpenROAD flow on sky130hd by flow/run.sh |
+| sequencer | logic/sequencer.sv | SystemVerilog state machine at 100 kHz that runs the wake, the blanking and the reset from blank and pd_req, and keeps the electrode off the amplifier and the hold buffer until both are biased at wake; taken through the stock OpenROAD flow on sky130hd by flow/run.sh |
 | model | model/fusrec.sv | timed real-number SystemVerilog model of the channel, whose parameters model/extract.py measures from block benches at each corner |
 
 The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the electrical characteristics with their curves.
@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_after_sleep and wake_vpr_after_sleep (the lower corner's bias after wake and after 1 s of power-down), reference_startup (the trim DAC's always-on reference), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after wake.
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_after_sleep and wake_vpr_after_sleep (the lower corner's bias after wake and after 1 s of power-down), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after wake.
 
 The recovery row's figure is the worst distance of out from the same mismatch sample's level at its recording operating point, from 1.0 ms after the second phase ends to the end of the run about 3 ms after it, input-referred by the test spike's gain in the same run. The second test spike is taken out of that window by subtracting the first spike's response. The locked row's wording still names the 1.0 ms instant, and the window includes it. The recovery bench also prints the restore's release step (lout's jump when rst falls, and input-referred), which is now most of the residual.
 
@@ -113,7 +113,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | adc_mux | <= 20 uV | 4.678 | 2.3 | 3.881 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing with the present output stage, before the pseudo-resistor's halves were merged), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 

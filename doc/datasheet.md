@@ -51,15 +51,18 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 
 ## Operation
 
-In recording, track and rec are high and pd, drive, discharge and rst are low. The sequencer synchronises blank and pd_req and counts 10 us slots from the clock edge that first sees each change. The table gives each output's slot.
+In recording, track and rec are high and pd, drive, discharge and rst are low. In power-down pd, track, rec and rst are high. The sequencer synchronises blank and pd_req and counts 10 us slots from the clock edge that first sees each change. The table gives each output's slot.
 
 | Slot | After blank rises | After blank falls | After pd_req falls |
 |---|---|---|---|
-| 0 | track = 0 | discharge = 1 | pd = 0, rst stays 1 |
-| 1 | rec = 0, drive = 1, rst = 1 | | |
-| 20 | | discharge = 0, drive = 0, rec = 1, track = 1 | |
+| 0 | track = 0 | discharge = 1 | rec = 0, track = 0, pd stays 1 |
+| 1 | rec = 0, drive = 1, rst = 1 | | pd = 0 |
+| 5 | | | track = 1 |
+| 19 | | | track = 0 |
+| 20 | | discharge = 0, drive = 0, rec = 1, track = 1 | drive = 1 |
+| 21 | | | drive = 0, rec = 1, track = 1 |
 | 22 | | rst = 0 | |
-| 30 | | | rst = 0 |
+| 31 | | | rst = 0 |
 
 ```
  blank      ___/~~~~~~~~~~~~~~~~~~~~~~~~\__________________________________
@@ -72,7 +75,7 @@ In recording, track and rec are high and pd, drive, discharge and rst are low. T
             |<-50us->|<--- 405 us --->|<--- 20 slots --->|2|
 ```
 
-The outputs move one to two clock periods after their pin, so rec falls 20 us to 30 us after blank rises, within the stimulator's 50 us lead. The states are off, wake, record, blank and restore, in that order of precedence. A blank during the wake is handled as in recording with rst held, and rst falls at the later of 30 slots after pd_req falls and 22 slots after blank falls. A new blank during the restore returns to blank and keeps the earlier sample. If blank is high when power-down ends, the discharge is skipped. drive and discharge are only ever high while track is low.
+The outputs move one to two clock periods after their pin, so rec falls 20 us to 30 us after blank rises, within the stimulator's 50 us lead. The states are off, wake, record, blank and restore, in that order of precedence. The wake keeps the electrode off the amplifier and the hold buffer until both are biased. SW_rec and the hold buffer's input open one slot before pd falls, the buffer tracks the electrode again from slot 5 and samples it at slot 19, drive takes ain to that sample at slot 20, and SW_rec reconnects at slot 21 with ain at the electrode's level. A blank during the wake is handled as in recording with rst held, and rst falls at the later of 31 slots after pd_req falls and 22 slots after blank falls. A new blank during the restore returns to blank and keeps the earlier sample. If blank is high when power-down ends, or rises before the wake's slot 5, there is no sample of the electrode yet and the discharge is skipped. drive and discharge are only ever high while track is low.
 
 The lower corner is trimmed once in production by scripts/trim.py. The tester changes the code, waits 0.2 s, pulses elec by 50 uV for 0.3 s, samples out every 10 ms, and fits the decay after each edge. A bisection from code 7 finds the code closest to 1 Hz in four codes, 3.2 s of tester time. It relies on a lower corner that rises with the code, which the row trim_monotonic holds at every corner at 0 C, 37 C and 70 C, and it measures all 16 codes if a record breaks that order.
 
