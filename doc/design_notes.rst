@@ -457,7 +457,7 @@ The wake now keeps the electrode off both blocks until they are biased. Power-do
 
 A first version reconnected SW_rec at 200 us from the power-down sample, without the second tracking phase. The hold buffer's sample, taken while it was unbiased, left buf 6.9 mV above the electrode at fast, because the pair's gate capacitance shares the sampled charge as the bias comes up. SW_rec then put 70 fC through C1 onto the electrode, the interface stepped by 105 uV and relaxed with its 0.2 s time constant, and wake_drift read 413 uV at fast (signoff sim, wake bench at fast with ain, buf, top, bottom, lout and inn written out). The electrode's rest level also depends on which switches touch it, because their junctions leak into the 200 MOhm leak of the electrode: with rec low and drive high for the whole of power-down the interface rested 1.1 mV from its recording level at fast (same run), so rec stays high in power-down.
 
-The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.6 uV and 40.5 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench). A blank within the wake's first four slots finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake.
+The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.6 uV and 40.5 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench). At the six crossings outside the three corners the excursion is 33.7 uV to 47.6 uV, the largest at ss 1.98 V 0 C, with the wake row at most 28.6 uV and power-down current at most 4.03 nA (signoff sim of the wake and pd benches at each crossing; the crossings configuration now holds the row wake_electrode). A blank within the wake's first four slots finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake.
 
 Start-up of the always-on reference
 -----------------------------------
@@ -468,7 +468,7 @@ A copy of the reference's own current now charges start_level, held to vss by a 
 
 Two versions failed on the way. The first drove the two pull-down devices from an inverter on start_level and turned the kick off as soon as start_level passed the inverter's threshold. At fast that happened within 50 us of a 100 us ramp, with the reference far below its level, and the reference then climbed on its own with a time constant of about 2 ms, so settling took 14.1 ms after a 100 us ramp and 13.8 ms after a 10 ms ramp (signoff sim, startup bench at fast). The second had the diode and pull-down devices of L = 20 um. It settled within 7.3 ms at fast, but the operating point at slow no longer converged in the pd and startup benches, because a loop with no current and start_level at vdd was also a DC solution. Minimum pull-down devices and an off NMOS that leaks start_level towards vss while the loop carries no current remove that solution, and the operating point converges by dynamic gmin stepping at slow.
 
-reference_startup now judges ramps of 100 us, 1 ms, 10 ms and 100 ms at each corner, and each run lasts 20 ms after its ramp, with the step held to a hundredth of the ramp or 20 us. The settling times are 4.68 ms, 5.01 ms, 6.75 ms and 0 ms at tt, 4.47 ms, 4.38 ms, 5.25 ms and 0 ms at slow, and 3.96 ms, 5.05 ms, 4.95 ms and 0 ms at fast. After a 100 ms ramp the reference is already within its band when the ramp ends (signoff sim, startup bench). At the six crossings outside the three corners the 100 us and 10 ms ramps settle within 2.45 ms to 7.24 ms, the longest at ff 1.62 V 70 C after the 10 ms ramp (signoff sim of the startup bench at each crossing of benches/review/crossings.toml). One run takes 19.2 s, 20.9 s, 13.6 s and 11.8 s of CPU at tt for the four ramps (signoff sim under /usr/bin/time, user plus system), so the bench costs about 65 s of CPU a corner against one run of about 19 s before.
+reference_startup now judges ramps of 100 us, 1 ms, 10 ms and 100 ms at each corner, and each run lasts 20 ms after its ramp, with the step held to a hundredth of the ramp or 20 us. The settling times are 4.68 ms, 5.01 ms, 6.75 ms and 0 ms at tt, 4.47 ms, 4.38 ms, 5.25 ms and 0 ms at slow, and 3.96 ms, 5.05 ms, 4.95 ms and 0 ms at fast. After a 100 ms ramp the reference is already within its band when the ramp ends (signoff sim, startup bench). At the six crossings outside the three corners the four ramps settle within 0 ms to 7.24 ms, the longest at ff 1.62 V 70 C after the 10 ms ramp (signoff sim of the startup bench at each crossing of benches/review/crossings.toml, whose reference_startup row now runs the four ramps). One run takes 19.2 s, 20.9 s, 13.6 s and 11.8 s of CPU at tt for the four ramps (signoff sim under /usr/bin/time, user plus system), so the bench costs about 65 s of CPU a corner against one run of about 19 s before.
 
 Upper corner at the crossings
 -----------------------------
