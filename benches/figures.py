@@ -231,12 +231,12 @@ def vpr_figures(time, vpr, params, recording_vpr):
 
 
 def electrode_figures(time, interface, params, before=ELECTRODE_BEFORE_S, after=ELECTRODE_AFTER_S):
-    """Largest excursion of the electrode's interface from its level just before release, up to 1 ms after it."""
+    """Largest excursion of the electrode's interface from its level before the wake's first edge, up to 1 ms after release."""
     release = params["twake"]
     if time[-1] < release + after:
         raise FigureError(f"the run ends {time[-1]:g} s, before {after:g} s after release")
     level = value_at(time, interface, release - before)
-    excursion = [abs(v - level) for t, v in zip(time, interface) if release <= t <= release + after]
+    excursion = [abs(v - level) for t, v in zip(time, interface) if release - before <= t <= release + after]
     if len(excursion) < 10:
         raise FigureError("too few interface points in the first millisecond after release")
     return {"electrode_uv": max(excursion) * 1e6}

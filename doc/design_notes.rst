@@ -457,7 +457,7 @@ The wake now keeps the electrode off both blocks until they are biased. Power-do
 
 A first version reconnected SW_rec at 200 us from the power-down sample, without the second tracking phase. The hold buffer's sample, taken while it was unbiased, left buf 6.9 mV above the electrode at fast, because the pair's gate capacitance shares the sampled charge as the bias comes up. SW_rec then put 70 fC through C1 onto the electrode, the interface stepped by 105 uV and relaxed with its 0.2 s time constant, and wake_drift read 413 uV at fast (signoff sim, wake bench at fast with ain, buf, top, bottom, lout and inn written out). The electrode's rest level also depends on which switches touch it, because their junctions leak into the 200 MOhm leak of the electrode: with rec low and drive high for the whole of power-down the interface rested 1.1 mV from its recording level at fast (same run), so rec stays high in power-down.
 
-The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.6 uV and 40.5 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench). At the six crossings outside the three corners the excursion is 33.7 uV to 47.6 uV, the largest at ss 1.98 V 0 C, with the wake row at most 28.6 uV and power-down current at most 4.03 nA (signoff sim of the wake and pd benches at each crossing; the crossings configuration now holds the row wake_electrode). A blank within the wake's first four slots finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake.
+The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.7 uV and 40.6 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench), and a stimulus during the wake leaves 0.039 uV against the copy of the channel without it (signoff sim, recovery_wake bench at tt). At the six crossings outside the three corners the excursion is 33.8 uV to 47.6 uV, the largest at ss 1.98 V 0 C, with the wake row at most 28.6 uV and power-down current at most 4.03 nA (signoff sim of the wake and pd benches at each crossing; the crossings configuration now holds the row wake_electrode). A blank before the wake's slot 5 finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake.
 
 Start-up of the always-on reference
 -----------------------------------

@@ -279,7 +279,7 @@ The channel after the range stage was read as netlists and waveforms, and each c
      - At power-down release, with track and rec high, the electrode stayed on C1 and C_H while the OTA and the hold buffer came up. inn and lout swung by up to 170 mV and buf by 20 mV, and the electrode's interface moved by up to 571 uV at tt and 1558 uV at fast and came back.
      - low
      - The sequencer opens SW_rec and stops tracking one slot before pd falls, lets the hold buffer track again 40 us after pd falls, samples at 180 us, drives ain to the sample at 190 us and reconnects at 200 us, and rst falls at 300 us as before. Power-down keeps track and rec high, so C_H keeps its charge. The wake and sleep benches drive the same timing and print the interface's largest excursion, judged by the project's rows wake_electrode and wake_electrode_after_sleep (at most 200 uV).
-     - Fixed. 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.6 uV and 40.5 uV after 1 s of power-down (signoff sim, wake and sleep benches). The wake rows hold: wake 34.9 uV and wake_drift 34.9 uV at fast. ``make logic`` passes with 133 checks, ``make flow`` routes with no violation and 0.091 ns of hold slack, and the recovery bench gives 22.8 uV at tt (signoff sim).
+     - Fixed. 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.7 uV and 40.6 uV after 1 s of power-down (signoff sim, wake and sleep benches). The wake rows hold: wake 34.9 uV and wake_drift 34.9 uV at fast. ``make logic`` passes with 133 checks, ``make flow`` routes with no violation and 0.091 ns of hold slack, and the recovery bench gives 22.8 uV at tt (signoff sim).
    * - R33
      - upper_corner is missed at four crossings outside CI: 6.00 kHz at ss 1.62 V 70 C, 6.29 kHz at ff 1.98 V 70 C with res and cap high, 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low, because the push-pull pair's gm follows kT/q at a current fixed by ibias.
      - low

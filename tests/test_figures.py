@@ -206,6 +206,11 @@ def test_electrode_reads_the_first_millisecond_against_the_level_before_release(
     assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_electrode_counts_the_edge_before_release():
+    time, interface = interface_wave([(-10e-6, 60e-6, 8e-6)])
+    assert figures.electrode_figures(time, interface, PARAMS)["electrode_uv"] == pytest.approx(60.0, rel=0.01)
+
+
 def test_electrode_needs_the_whole_millisecond():
     time, interface = interface_wave([])
     short = [t for t in time if t < 0.9e-3]
