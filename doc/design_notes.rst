@@ -257,7 +257,7 @@ Every row holds at every crossing but the project's own upper_corner row, which 
 Sequencer
 ---------
 
-logic/sequencer.sv is a state machine on levels with the states off, wake, record, blank and restore, in that order of precedence. Its first synchroniser flop on blank and pd_req feeds the state and output flops, which act as the second stage after a whole 10 us period, so every output moves one to two clock periods after its pin and rec falls 20 us to 30 us after blank rises. The self-checking bench runs it around the real-number model with its parameters at tt and gives no failure in 133 checks, and the reset test finds no unknown output (``make logic``). Through the model the output is -7.9 uV, -4.7 uV and -9.4 uV input-referred from its baseline 1.0 ms after one stimulus, after two stimuli 150 us apart and after a stimulus during the wake (same run), against -9.6 uV, -4.7 uV and -9.4 uV with the wake of the earlier RTL, which kept the electrode connected (``make logic`` on that commit). The wake's own sequence is described under "Electrode at wake" below.
+logic/sequencer.sv is a state machine on levels with the states off, wake, record, blank and restore, in that order of precedence. Its first synchroniser flop on blank and pd_req feeds the state and output flops, which act as the second stage after a whole 10 us period, so every output moves one to two clock periods after its pin and rec falls 20 us to 30 us after blank rises. The self-checking bench runs it around the real-number model with its parameters at tt and gives no failure in 133 checks, and the reset test finds no unknown output (``make logic``). Through the model the output is -8.0 uV, -4.7 uV and -9.4 uV input-referred from its baseline 1.0 ms after one stimulus, after two stimuli 150 us apart and after a stimulus during the wake (same run), against -9.6 uV, -4.7 uV and -9.4 uV with the wake of the earlier RTL, which kept the electrode connected (``make logic`` on that commit). The wake's own sequence is described under "Electrode at wake" below.
 
 Icarus 13 returns 1 from ``$isunknown`` on a concatenation of known signals once one of them has changed. The sequencer's benches test a continuously assigned vector instead. The model's first guard against unknown controls used the same form, so the model stopped stepping at the first control edge, and the sequencer bench still passed with residuals of -0.0 uV on a frozen output. The guard now reduces the controls with xor. A scratch bench that traced the model's states through one blank showed it, and the bench's residuals are now -1.3 uV, -0.4 uV and -0.3 uV without noise.
 
@@ -457,7 +457,7 @@ The wake now keeps the electrode off both blocks until they are biased. Power-do
 
 A first version reconnected SW_rec at 200 us from the power-down sample, without the second tracking phase. The hold buffer's sample, taken while it was unbiased, left buf 6.9 mV above the electrode at fast, because the pair's gate capacitance shares the sampled charge as the bias comes up. SW_rec then put 70 fC through C1 onto the electrode, the interface stepped by 105 uV and relaxed with its 0.2 s time constant, and wake_drift read 413 uV at fast (signoff sim, wake bench at fast with ain, buf, top, bottom, lout and inn written out). The electrode's rest level also depends on which switches touch it, because their junctions leak into the 200 MOhm leak of the electrode: with rec low and drive high for the whole of power-down the interface rested 1.1 mV from its recording level at fast (same run), so rec stays high in power-down.
 
-The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.7 uV and 40.6 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench), and a stimulus during the wake leaves 0.039 uV against the copy of the channel without it (signoff sim, recovery_wake bench at tt). At the six crossings outside the three corners the excursion is 33.8 uV to 47.6 uV, the largest at ss 1.98 V 0 C, with the wake row at most 28.6 uV and power-down current at most 4.03 nA (signoff sim of the wake and pd benches at each crossing; the crossings configuration now holds the row wake_electrode). A blank before the wake's slot 5 finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake.
+The interface's largest excursion from its level 20 us before release, one slot before the wake's first edge, to 1 ms after release is now 38.6 uV at tt, 34.6 uV at slow and 40.6 uV at fast, and 38.7 uV, 34.7 uV and 40.6 uV after 1 s of power-down (signoff sim, wake and sleep benches, rows wake_electrode and wake_electrode_after_sleep). What is left is the charge of SW_rec's opening (-35 uV at slow, -40 uV at fast), of its closing (+52 uV and +64 uV) and of the second tracking phase (+13 uV and +15 uV), read from the wake bench at slow and fast with the nodes written out. The wake row reads 27.1 uV, 16.7 uV and 34.9 uV against 25.2 uV, 17.0 uV and 34.3 uV before, and wake_drift 27.3 uV, 14.9 uV and 34.9 uV against 25.1 uV, 16.3 uV and 34.2 uV (signoff sim, wake bench, and the sign-off run before). The recovery bench, which wakes the channel through the sequencer before its stimulus, gives a residual of 22.8 uV, 15.3 uV and 34.1 uV and a test spike within 0.0009 dB of the one before the stimulus (signoff sim, recovery bench), and a stimulus during the wake leaves 0.039 uV against the copy of the channel without it (signoff sim, recovery_wake bench at tt). At the six crossings outside the three corners the excursion is 33.8 uV to 47.6 uV, the largest at ss 1.98 V 0 C, with the wake row at most 28.6 uV and power-down current at most 4.03 nA (signoff sim of the wake and pd benches at each crossing; the crossings configuration now holds the row wake_electrode). A blank before the wake's slot 5 finds no auto-zeroed sample, so its discharge is skipped, as for a blank already high at wake. The model's wake deck (model/decks.py) drives the same sequence. Its regenerated parameters at tt and 37 C give a wake dip of -55.5 mV against -110.6 mV and a release step of -2.45 mV against -2.37 mV before, model_lower_corner reads 1.59 % and model_trimmed_corner 1.014 Hz (``make model-params``), and the sequencer bench on them gives the residuals above.
 
 Start-up of the always-on reference
 -----------------------------------

@@ -220,19 +220,23 @@ save v(elec) v(counter) v(xelec.interface) v(xdut.xsh.buf)
 .end
 """)
 
-# Wake from power-down as the sequencer does it, with pd falling at twake and rst 300 us later
+# Wake from power-down as the sequencer does it: rec and track fall 10 us before pd falls at twake,
+# track rises at 40 us and samples at 180 us, drive rises at 190 us, rec reconnects at 200 us and rst
+# falls at 300 us
 WAKE = ("model extraction: wake\n" + INCLUDES + """\
 .include @ROOT@/circuits/fusrec.spice
 .param asleep=0 twake=50u trelease={twake+300u} tr=5n
+.param tdetach={twake-10u} ttrack={twake+40u} tsample={twake+180u} tdrive={twake+190u} treconnect={twake+200u}
 vdd vdd 0 {vdd}
 vcounter counter 0 {vdd/2}
 xibias vdd ibias bias_source
 xelec elec counter electrode
 vpd pd_s 0 pwl(0 {vdd*asleep} {twake} {vdd*asleep} {twake+tr} 0)
 vrst rst_s 0 pwl(0 {vdd*asleep} {trelease} {vdd*asleep} {trelease+tr} 0)
-vtrack track_s 0 {vdd}
-vrec rec_s 0 {vdd}
-vdrive drive_s 0 0
+vtrack track_s 0 pwl(0 {vdd} {tdetach} {vdd} {tdetach+tr} {vdd*(1-asleep)} {ttrack} {vdd*(1-asleep)} {ttrack+tr} {vdd}
++ {tsample} {vdd} {tsample+tr} {vdd*(1-asleep)} {treconnect} {vdd*(1-asleep)} {treconnect+tr} {vdd})
+vrec rec_s 0 pwl(0 {vdd} {tdetach} {vdd} {tdetach+tr} {vdd*(1-asleep)} {treconnect} {vdd*(1-asleep)} {treconnect+tr} {vdd})
+vdrive drive_s 0 pwl(0 0 {tdrive} 0 {tdrive+tr} {vdd*asleep} {treconnect} {vdd*asleep} {treconnect+tr} 0)
 vdischarge discharge_s 0 0
 rpd pd_s pd 1k
 rrst rst_s rst 1k
