@@ -38,11 +38,12 @@ rrec rec_s rec 1k
 rdrive drive_s drive 1k
 rdis dis_s discharge 1k
 
-* Trim code 7
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channel loaded by the ADC, and a copy whose ADC switch never closes
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -51,6 +52,7 @@ xdut_open elec_open counter out_open ibias_open t0 t1 t2 t3 pd track rec drive d
 xadc_open out_open 0 adc sampling=0 period={adc_period} start={adc_start} acquire={adc_acquire}
 
 .control
+echo "trim_code = $&trim_code"
 save v(xadc.hold) v(out) v(out_open) v(xdut.lout) v(xdut.xlna.inn)
 op
 let op_out = v(out)

@@ -11,6 +11,7 @@ fusrec amplifier core gain
 * from the electrode, bias and vpr from their own blocks, and lout loaded
 * by the output stage.
 .control
+echo "trim_code = $&trim_code"
 save v(xdut.ain) v(xdut.lout) v(xdut.xlna.inn)
 op
 let op_inn = v(xdut.xlna.inn)

@@ -49,11 +49,12 @@ rdis dis_s discharge 1k
 rrst rst_s rst 1k
 rpd pd_s pd 1k
 
-* Trim code 7
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -63,6 +64,7 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 xadc out 0 adc sampling=0
 
 .control
+echo "trim_code = $&trim_code"
 save v(out) v(elec) v(counter) v(vdd) v(xelec.interface) v(xdut.xsh.top) v(xdut.xsh.buf) v(xdut.lout) v(xdut.xlna.inn)
 save v(xdut.xsh.zero_t) v(xdut.xsh.late_t)
 

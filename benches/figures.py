@@ -25,6 +25,19 @@ class FigureError(Exception):
     pass
 
 
+class DeckParams(dict):
+    """Parameter values by name, where one that could not be evaluated fails only when it is read."""
+
+    def __init__(self):
+        super().__init__()
+        self.errors = {}
+
+    def __getitem__(self, key):
+        if key in self.errors:
+            raise FigureError(self.errors[key])
+        return super().__getitem__(key)
+
+
 def spice_number(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
     if not match:
@@ -34,13 +47,22 @@ def spice_number(text):
 
 def deck_params(path):
     """Evaluate the .param lines of a deck, in order."""
-    values = {}
+    values = DeckParams()
     with open(path) as deck:
         for line in deck:
             if not line.lower().startswith(".param"):
                 continue
             for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
-                values[name.lower()] = evaluate(expression.strip("{}"), values)
+                key = name.lower()
+                # Keep going past a function or a condition, which only the deck itself needs
+                try:
+                    value = evaluate(expression.strip("{}"), values)
+                except FigureError as error:
+                    values.pop(key, None)
+                    values.errors[key] = f"parameter {key!r}: {error}"
+                    continue
+                values.errors.pop(key, None)
+                values[key] = value
     return values
 
 
@@ -115,18 +137,76 @@ def spike_amplitude(time, values, start, window=SPIKE_WINDOW_S):
 
 
 def channel_figures(time, out, params):
+    """Recovery against the level before blank, over the window from 1.0 ms after the stimulus to the run's end."""
     before = spike_amplitude(time, out, params["tspike1"])
     after = spike_amplitude(time, out, params["tspike2"])
     if before <= 0 or after <= 0:
         raise FigureError("a test spike gave no output")
     gain = before / SPIKE_PP_V
     baseline = value_at(time, out, params["tblank"] - 1e-6)
-    residual = value_at(time, out, params["tend"] + 1e-3) - baseline
+
+    # Read the window with the second spike taken out
+    start = params["tend"] + RESIDUAL_START_S
+    if time[-1] < start + RESIDUAL_SPAN_S:
+        raise FigureError(f"the run ends {time[-1]:g} s, before the residual window's end")
+    residual = window_error(time, without_second_spike(time, out, params), baseline, start, time[-1])
+    instant = value_at(time, out, start) - baseline
     return {
         "spike_gain_db": 20 * math.log10(gain),
         "spike_change_db": 20 * math.log10(after / before),
-        "residual_uv": abs(residual) / gain * 1e6,
+        "residual_uv": residual / gain * 1e6,
+        "residual_at_1ms_uv": abs(instant) / gain * 1e6,
     }
+
+
+def train_figures(time, out, params):
+    """Each stimulus's worst distance from the level before its own blank, from 1.0 ms after it to the next blank."""
+    gain = spike_amplitude(time, out, params["tspike1"]) / SPIKE_PP_V
+    if gain <= 0:
+        raise FigureError("the test spike gave no output")
+    period = params["period"]
+    if period <= 0:
+        raise FigureError("the train has no period")
+    delay = params["tend"] - params["tblank"] + RESIDUAL_START_S
+
+    # Step the stimuli whose window starts before the run ends
+    residuals = []
+    blank = params["tblank"]
+    while blank + delay < time[-1]:
+        baseline = value_at(time, out, blank - 1e-6)
+        stop = min(blank + period - 1e-6, time[-1])
+        residuals.append(window_error(time, out, baseline, blank + delay, stop) / gain * 1e6)
+        blank += period
+    if len(residuals) < 2:
+        raise FigureError(f"the run ends {time[-1]:g} s, before a second stimulus's window")
+
+    figures = {"spike_gain_db": 20 * math.log10(gain)}
+    for number, residual in enumerate(residuals, 1):
+        figures[f"residual_stimulus{number}_uv"] = residual
+    figures["residual_last_uv"] = residuals[-1]
+    figures["residual_worst_uv"] = max(residuals)
+    return figures
+
+
+def window_error(time, values, reference, start, stop):
+    """Worst distance of a waveform from a reference level from start to stop."""
+    error = [abs(v - reference) for t, v in zip(time, values) if start <= t <= stop]
+    if len(error) < 10:
+        raise FigureError(f"too few points from {start:g} s to {stop:g} s")
+    return max(error)
+
+
+def without_second_spike(time, out, params):
+    """out with the second test spike taken out by the first one's response, which runs until blank."""
+    span = params["tblank"] - params["tspike1"]
+    offsets, change = spike_response(time, out, params["tspike1"], span)
+    cleaned = []
+    for t, v in zip(time, out):
+        offset = t - params["tspike2"]
+        if 0 <= offset <= span:
+            v -= value_at(offsets, change, offset)
+        cleaned.append(v)
+    return cleaned
 
 
 def spike_response(time, out, start, span):
@@ -168,18 +248,7 @@ def recovery_figures(time, out, lout, rst, params, recording_level):
     start = params["tend"] + RESIDUAL_START_S
     if time[-1] < start + RESIDUAL_SPAN_S:
         raise FigureError(f"the run ends {time[-1]:g} s, before the residual window's end")
-    span = params["tblank"] - params["tspike1"]
-    offsets, change = spike_response(time, out, params["tspike1"], span)
-    residual = []
-    for t, v in zip(time, out):
-        if t < start:
-            continue
-        offset = t - params["tspike2"]
-        if 0 <= offset <= span:
-            v -= value_at(offsets, change, offset)
-        residual.append(abs(v - recording_level))
-    if len(residual) < 10:
-        raise FigureError("too few points in the residual window")
+    residual = window_error(time, without_second_spike(time, out, params), recording_level, start, time[-1])
 
     # Measure the reset release of the restore
     release = release_instant(time, rst, params["tfall"])
@@ -187,7 +256,7 @@ def recovery_figures(time, out, lout, rst, params, recording_level):
     return {
         "spike_gain_db": 20 * math.log10(gain),
         "spike_change_db": 20 * math.log10(after / before),
-        "residual_uv": max(residual) / gain * 1e6,
+        "residual_uv": residual / gain * 1e6,
         "release_step_mv": step * 1e3,
         "release_step_uv": step / lna_gain * 1e6,
     }
@@ -205,10 +274,12 @@ def drift_figures(time, out, params, recording_level, start=DRIFT_START_S, stop=
 
 
 def quiet_copy_figures(time, out, quiet, params):
-    """Distance of the stimulated channel from its unstimulated copy 1.0 ms after the stimulus."""
-    instant = params["tend"] + 1e-3
-    difference = value_at(time, out, instant) - value_at(time, quiet, instant)
-    return {"residual_uv": abs(difference) / NOMINAL_GAIN * 1e6}
+    """Worst distance of the stimulated channel from its unstimulated copy, from 1.0 ms after the stimulus to the run's end."""
+    start = params["tend"] + RESIDUAL_START_S
+    if time[-1] < start + RESIDUAL_SPAN_S:
+        raise FigureError(f"the run ends {time[-1]:g} s, before the residual window's end")
+    difference = [v - q for v, q in zip(out, quiet)]
+    return {"residual_uv": window_error(time, difference, 0.0, start, time[-1]) / NOMINAL_GAIN * 1e6}
 
 
 def wake_figures(time, out, params, recording_level):
@@ -226,6 +297,12 @@ def vpr_figures(time, vpr, params, recording_vpr):
     if len(error) < 10:
         raise FigureError("too few vpr points from 500 us to 1 ms after release")
     return {"vpr_error_mv": max(error) * 1e3}
+
+
+def vpl_figures(time, vpl_lout, params, recording_vpl_lout):
+    """Worst distance of vpl - lout from its recording level, 500 us to 1 ms after release."""
+    release = params["twake"]
+    return {"vpl_error_mv": window_error(time, vpl_lout, recording_vpl_lout, release + 500e-6, release + 1e-3) * 1e3}
 
 
 def startup_figures(time, iref, params, steady_level, band=1e-3, wait=10e-3):
@@ -276,7 +353,8 @@ def recording_level_from_log(path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "recovery", "recovery_wake", "wake", "sleep", "startup", "trim_sweep"])
+    parser.add_argument("bench", choices=["channel", "train", "recovery", "recovery_wake", "wake", "sleep", "startup",
+                                          "trim_sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -290,6 +368,9 @@ def main(argv=None):
         if args.bench == "channel":
             time, (out,) = read_wrdata(os.path.join(args.dir, "channel.txt"), 1)
             figures = channel_figures(time, out, params)
+        elif args.bench == "train":
+            time, (out,) = read_wrdata(os.path.join(args.dir, "train.txt"), 1)
+            figures = train_figures(time, out, params)
         elif args.bench == "recovery":
             time, columns = read_wrdata(os.path.join(args.dir, "recovery.txt"), RECOVERY_COLUMNS)
             out, rst, lout = columns[0], columns[8], columns[9]
@@ -309,6 +390,8 @@ def main(argv=None):
             figures = wake_figures(time, out, params, level)
             figures |= drift_figures(time, out, params, level)
             figures |= vpr_figures(time, vpr, params, recording_level_from_log(log, "recording_vpr"))
+            time, (vpl_lout,) = read_wrdata(os.path.join(args.dir, f"{args.bench}_vpl.txt"), 1)
+            figures |= vpl_figures(time, vpl_lout, params, recording_level_from_log(log, "recording_vpl_lout"))
     except (OSError, FigureError, KeyError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ fusrec gain and band edges
 .include recording.spice
 
 .control
+echo "trim_code = $&trim_code"
 save v(out) v(elec) v(xdut.ain) v(xdut.lout) v(xdut.xlna.inn) v(xdut.vpr)
 op
 let op_inn = v(xdut.xlna.inn)

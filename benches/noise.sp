@@ -5,6 +5,7 @@ fusrec input-referred noise
 
 * KLU breaks .noise, so keep the default sparse solver.
 .control
+echo "trim_code = $&trim_code"
 op
 noise v(out) vspike dec 50 100 10k 1
 setplot noise2

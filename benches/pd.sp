@@ -21,10 +21,13 @@ rtrack track_s track 1k
 rrec rec_s rec 1k
 rdrive drive_s drive 1k
 rdis dis_s discharge 1k
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -34,6 +37,7 @@ xadc out 0 adc
 * Take the supply current from a transient, because a failed operating point
 * would silently become a transient one anyway.
 .control
+echo "trim_code = $&trim_code"
 save i(vdd) v(vdd)
 tran 1u 200u
 meas tran supply_a avg i(vdd) from=100u to=200u

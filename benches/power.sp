@@ -6,6 +6,7 @@ fusrec active power in recording
 * Take the supply current from a transient, because a failed operating point
 * would silently become a transient one anyway.
 .control
+echo "trim_code = $&trim_code"
 save i(vdd) v(vdd)
 tran 1u 200u
 meas tran supply_a avg i(vdd) from=100u to=200u

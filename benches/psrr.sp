@@ -6,6 +6,7 @@ fusrec supply rejection
 * ref comes from the counter electrode's own source, as from a system
 * reference, so only the channel's supply carries the ripple.
 .control
+echo "trim_code = $&trim_code"
 save v(out) v(elec) v(vdd)
 op
 

@@ -23,12 +23,12 @@ rrec rec_s rec 1k
 rdrive drive_s drive 1k
 rdis dis_s discharge 1k
 
-* Trim code, 7 unless a search alters it
-.param trim_code=7
-vt0 t0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-vt1 t1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vt2 t2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vt3 t3 0 {vdd*floor(trim_code/8)}
+* Trim code of the corner, unless a search alters trim_code
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec

@@ -6,7 +6,8 @@ fusrec recovery from a stimulus during wake-up, with the sequencer
 * The sequencer leaves reset at treset with pd_req low, and the stimulator
 * raises blank at tblank, before the wake's 30 slots have run out. A second
 * channel on the same controls gets no stimulus, so the difference of the two
-* outputs is what the stimulus leaves.
+* outputs is what the stimulus leaves. The run ends 3 ms after the stimulus, so
+* the residual window lasts 2 ms.
 .param treset=20u tblank=100u
 .param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u}
 .param tr=5n
@@ -71,11 +72,12 @@ rdrive_quiet drive_s drive_quiet 1k
 rdis_quiet dis_s discharge_quiet 1k
 rrst_quiet rst_s rst_quiet 1k
 
-* Trim code 7
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channels and ADC sampling capacitors
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -86,9 +88,10 @@ xadc out 0 adc sampling=0
 xadc_quiet out_quiet 0 adc sampling=0
 
 .control
+echo "trim_code = $&trim_code"
 shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
 save v(out) v(out_quiet) v(elec) v(rst) v(rec)
-tran 0.5u 1.65m
+tran 0.5u 3.56m 0 2u
 wrdata recovery_wake.txt v(out) v(out_quiet)
 .endc
 .end

@@ -38,11 +38,12 @@ rdis dis_s discharge 1k
 vguide guide 0 pulse(0 1 {tguide} 4u 4u 4u 16u {floor(tfine/16u)+1})
 rguide guide 0 1meg
 
-* Trim code 7
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -52,13 +53,18 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 xadc out 0 adc sampling=0
 
 .control
+echo "trim_code = $&trim_code"
 save v(out) v(xdut.vpr)
+save v(xdut.vpl) v(xdut.lout)
 op
 let recording_out = v(out)
 let recording_vpr = v(xdut.vpr)
+let recording_vpl_lout = v(xdut.vpl) - v(xdut.lout)
+print recording_vpl_lout
 print recording_out recording_vpr
 * Run to 250.2 ms after twake for the drift window
 tran 10u 1.25025 0 200u
 wrdata sleep.txt v(out) v(xdut.vpr)
+wrdata sleep_vpl.txt v(xdut.vpl)-v(xdut.lout)
 .endc
 .end

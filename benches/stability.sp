@@ -6,7 +6,14 @@ vdd vdd 0 {vdd}
 vcounter counter 0 {vdd/2}
 xibias vdd ibias bias_source
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac counter vpr lout vpl iref vdd vdd vdd 0 vdd 0 trim_dac
+xdac counter vpr lout vpl iref t0 t1 t2 t3 vdd 0 trim_dac
+
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * LNA with a test source on its own reference input
 * inn is driven only through the feedback network, so the loop gain is
@@ -49,6 +56,7 @@ vdrive drive 0 {vdd*driving}
 vdis discharge 0 {vdd*discharging}
 
 .control
+echo "trim_code = $&trim_code"
 save v(xlna.inn) v(refac) v(refhold) v(xsh.top) v(lout)
 
 * Print the operating point of inn and lout

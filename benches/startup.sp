@@ -29,11 +29,12 @@ rrec rec_s rec 1k
 rdrive drive_s drive 1k
 rdis dis_s discharge 1k
 
-* Trim code 7
-vt0 t0 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
-vt1 t1 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
-vt2 t2 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
-vt3 t3 0 0
+* Trim code of the corner, rising with the supply
+.include trim_code.spice
+vt0 t0 0 pwl(0 {vdd*trim_bit0*(1-ramp)} {trise} {vdd*trim_bit0})
+vt1 t1 0 pwl(0 {vdd*trim_bit1*(1-ramp)} {trise} {vdd*trim_bit1})
+vt2 t2 0 pwl(0 {vdd*trim_bit2*(1-ramp)} {trise} {vdd*trim_bit2})
+vt3 t3 0 pwl(0 {vdd*trim_bit3*(1-ramp)} {trise} {vdd*trim_bit3})
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -43,6 +44,7 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 xadc out 0 adc sampling=0
 
 .control
+echo "trim_code = $&trim_code"
 save v(xdut.iref)
 op
 let steady_iref = v(xdut.iref)

@@ -4,7 +4,9 @@ fusrec restore at the 100 Hz steady level
 
 * Timeline
 * Every 10 ms from tblank, with the blank, stimulus and restore slots of the
-* channel bench. Only the first test spike is applied, for the gain.
+* channel bench. Only the first test spike is applied, for the gain. Each
+* stimulus is judged from 1.0 ms after it to the next blank, and the last one
+* to the run's end.
 .param tspike1=0.5m tblank=2.5m period=10m
 .param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u}
 .param trestore={tfall+200u} trelease={tfall+220u}
@@ -52,11 +54,12 @@ rdis dis_s discharge 1k
 rrst rst_s rst 1k
 rpd pd_s pd 1k
 
-* Trim code 7
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+* Trim code of the corner
+.include trim_code.spice
+vt0 t0 0 {vdd*trim_bit0}
+vt1 t1 0 {vdd*trim_bit1}
+vt2 t2 0 {vdd*trim_bit2}
+vt3 t3 0 {vdd*trim_bit3}
 
 * Channel and ADC sampling capacitor
 xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 fusrec
@@ -66,6 +69,7 @@ xdut elec counter out ibias t0 t1 t2 t3 pd track rec drive discharge rst vdd 0 f
 xadc out 0 adc sampling=0
 
 .control
+echo "trim_code = $&trim_code"
 save v(out) v(elec) v(counter) v(xelec.interface) v(xdut.lout) v(xdut.xlna.inn)
 
 * Print the operating point of inn and lout
@@ -101,49 +105,26 @@ alterparam elec_error = $restore_error
 alterparam start_share = 1
 reset
 tran 0.5u 25.5m
+wrdata train.txt v(out)
 
-* Measure the gain on the detrended test spike
-meas tran spike_start find v(out) at=0.5m
-meas tran spike_stop find v(out) at=1.1m
-let spike_detrended = v(out) - spike_start - (spike_stop - spike_start)*(time - 0.5m)/0.6m
-meas tran spike_pp pp spike_detrended from=0.5m to=1.1m
-let gain = spike_pp/200u
-let gain_db = 20*log10(gain)
-print gain gain_db
-
-* Measure each stimulus
-* The first one understates the residual, because the LNA starts the train at rest.
+* Print the electrode's level and restore error at each stimulus
+* benches/figures.py reads each stimulus's residual from train.txt.
 let level = v(xelec.interface) - v(counter) - $rest_offset
 let stimuli = 3
-let residual_worst_uv = 0
 let index = 0
 while index < stimuli
   let tblank = 2.5m + index*10m
-  let tend = tblank + 455u
-  let trelease = tend + 225u
+  let trelease = tblank + 455u + 225u
   let tbefore = tblank - 1u
-  let tfirst = tend + 1m
-  let tsecond = tend + 2m
-  meas tran out_before find v(out) at=$&tbefore
-  meas tran out_first find v(out) at=$&tfirst
-  meas tran out_second find v(out) at=$&tsecond
   meas tran level_before find level at=$&tbefore
   meas tran level_release find level at=$&trelease
   let level_mv = 1e3*level_before
   let error_mv = 1e3*(level_release - level_before)
-  let residual_each_uv = 1e6*abs(out_first - out_before)/gain
-  let rate_each = 1e6*(out_second - out_first)/gain
   let number = index + 1
-  echo "stimulus $&number: level before blank $&level_mv mV, restore error $&error_mv mV, residual $&residual_each_uv uV, drift $&rate_each uV/ms"
-  if residual_each_uv > residual_worst_uv
-    let residual_worst_uv = residual_each_uv
-  end
+  echo "stimulus $&number: level before blank $&level_mv mV, restore error $&error_mv mV"
   let index = index + 1
 end
-
-* Summarise the train
 let level_last_mv = level_mv
-let residual_last_uv = residual_each_uv
-print level_last_mv residual_last_uv residual_worst_uv
+print level_last_mv
 .endc
 .end

@@ -22,13 +22,17 @@ def spike(t, start, amplitude):
     return 0.0
 
 
-def channel_wave(gain, after_gain, residual_v, baseline=1.4):
-    time = [index * 1e-6 for index in range(4700)]
+def channel_wave(gain, after_gain, residual_v, baseline=1.4, extra=(), end=6.0e-3):
+    """out of a channel run: spikes at two gains, a residual from tend and offsets over given spans."""
+    time = [index * 1e-6 for index in range(int(round(end / 1e-6)) + 1)]
     out = []
     for t in time:
         value = baseline + gain * spike(t, PARAMS["tspike1"], 100e-6)
         if t >= PARAMS["tend"]:
             value += residual_v + after_gain * spike(t, PARAMS["tspike2"], 100e-6)
+        for start, stop, offset in extra:
+            if start <= t < stop:
+                value += offset
         out.append(value)
     return time, out
 
@@ -56,6 +60,37 @@ def test_residual_divides_by_measured_gain():
 def test_residual_below_baseline_counts_the_same():
     time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=-9e-3)
     assert figures.channel_figures(time, out, PARAMS)["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_channel_takes_worst_in_window_in_both_orders():
+    early = (PARAMS["tend"] + 1.5e-3, PARAMS["tend"] + 1.6e-3, 9e-3)
+    late = (PARAMS["tend"] + 2.8e-3, PARAMS["tend"] + 2.9e-3, -18e-3)
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=0.0, extra=[early, late])
+    result = figures.channel_figures(time, out, PARAMS)
+    assert result["residual_uv"] == pytest.approx(200.0, rel=0.01)
+    assert result["residual_at_1ms_uv"] == pytest.approx(0.0, abs=0.01)
+    early = (early[0], early[1], -18e-3)
+    late = (late[0], late[1], 9e-3)
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=0.0, extra=[early, late])
+    assert figures.channel_figures(time, out, PARAMS)["residual_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_channel_reads_nothing_before_one_millisecond():
+    early = (PARAMS["tend"] + 0.2e-3, PARAMS["tend"] + 0.9e-3, 0.05)
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=9e-3, extra=[early])
+    assert figures.channel_figures(time, out, PARAMS)["residual_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_channel_keeps_a_residual_under_the_second_spike():
+    hidden = (PARAMS["tspike2"] + 100e-6, PARAMS["tspike2"] + 150e-6, 9e-3)
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=9e-3, extra=[hidden])
+    assert figures.channel_figures(time, out, PARAMS)["residual_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_channel_needs_two_milliseconds_of_window():
+    time, out = channel_wave(gain=90.0, after_gain=90.0, residual_v=9e-3, end=PARAMS["tend"] + 2.5e-3)
+    with pytest.raises(figures.FigureError):
+        figures.channel_figures(time, out, PARAMS)
 
 
 def test_wake_takes_worst_deviation_in_window():
@@ -107,23 +142,55 @@ def wake_times():
     return [index * 1e-6 for index in range(1200)] + [1.2e-3 + index * 100e-6 for index in range(2499)]
 
 
-def write_wake_run(folder, log, columns=2):
+WAKE_LOG = "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\nrecording_vpl_lout = -3.0000e-01\n"
+
+
+def write_wake_run(folder, log, columns=2, vpl=True, bench="wake"):
     (folder / "run.sp").write_text(".param asleep=0 twake=50u tr=5n\n")
     rows = []
     for t in wake_times():
         values = [1.2225, 0.5605][:columns]
         rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in values))
-    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    (folder / f"{bench}.txt").write_text("\n".join(rows) + "\n")
+    if vpl:
+        (folder / f"{bench}_vpl.txt").write_text("".join(f"{t:.6e} {-0.3025:.6e}\n" for t in wake_times()))
     (folder / "run.log").write_text(log)
 
 
-def test_wake_main_prints_both_figures(tmp_path, capsys):
-    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n")
-    assert figures.main(["wake", "--dir", str(tmp_path)]) == 0
+@pytest.mark.parametrize("bench", ["wake", "sleep"])
+def test_wake_main_prints_every_figure(tmp_path, capsys, bench):
+    write_wake_run(tmp_path, WAKE_LOG, bench=bench)
+    assert figures.main([bench, "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_uv"]) == pytest.approx(0.1e-3 / 89.1 * 1e6, rel=1e-3)
     assert float(printed["drift_uv"]) == pytest.approx(0.1e-3 / 89.1 * 1e6, rel=1e-3)
     assert float(printed["vpr_error_mv"]) == pytest.approx(5.5, rel=1e-3)
+    assert float(printed["vpl_error_mv"]) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_wake_main_fails_without_the_vpl_file(tmp_path):
+    write_wake_run(tmp_path, WAKE_LOG, vpl=False)
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_main_fails_without_recording_vpl(tmp_path):
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n")
+    assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_vpl_error_takes_worst_in_window_in_both_orders():
+    time, vpl = vpr_wave(-0.3, [(600e-6, 2e-3), (900e-6, -5e-3)])
+    assert figures.vpl_figures(time, vpl, PARAMS, -0.3)["vpl_error_mv"] == pytest.approx(5.0, rel=1e-6)
+    time, vpl = vpr_wave(-0.3, [(600e-6, 5e-3), (900e-6, -2e-3)])
+    assert figures.vpl_figures(time, vpl, PARAMS, -0.3)["vpl_error_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_vpl_error_reads_from_500_us_to_1_ms_after_release():
+    time, vpl = vpr_wave(-0.3, [(1.1e-3, 0.05)])
+    assert figures.vpl_figures(time, vpl, PARAMS, -0.3)["vpl_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    time = [index * 1e-6 for index in range(500)]
+    with pytest.raises(figures.FigureError):
+        figures.vpl_figures(time, [-0.3] * len(time), PARAMS, -0.3)
 
 
 def drift_wave(offsets, level=0.6):
@@ -158,17 +225,17 @@ def test_drift_needs_the_whole_window():
 
 
 def test_wake_main_fails_without_recording_vpr(tmp_path):
-    write_wake_run(tmp_path, "recording_out = 1.2226e+00\n")
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpl_lout = -3.0000e-01\n")
     assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
 
 
 def test_wake_main_fails_on_garbled_recording_vpr(tmp_path):
-    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = nan?\n")
+    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = nan?\nrecording_vpl_lout = -3.0000e-01\n")
     assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
 
 
 def test_wake_main_fails_without_the_vpr_column(tmp_path):
-    write_wake_run(tmp_path, "recording_out = 1.2226e+00\nrecording_vpr = 5.5500e-01\n", columns=1)
+    write_wake_run(tmp_path, WAKE_LOG, columns=1)
     assert figures.main(["wake", "--dir", str(tmp_path)]) == 1
 
 
@@ -214,6 +281,25 @@ def test_deck_params_evaluate_in_order(tmp_path):
     assert values["tend"] == pytest.approx(2.955e-3)
 
 
+def test_deck_params_fail_only_where_a_parameter_is_read(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param vdd=1.8\n.param trim_code={vdd < 1.71 ? 10 : 7}\n.param ratio={exp(-1)}\n"
+                    ".param half={ratio/2} tend=2.955m\n")
+    values = figures.deck_params(deck)
+    assert values["tend"] == pytest.approx(2.955e-3)
+    for name in ("trim_code", "ratio", "half"):
+        with pytest.raises(figures.FigureError):
+            values[name]
+
+
+def test_deck_params_take_the_last_definition(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param code={vdd < 1.71 ? 10 : 7}\n.param code=5\n.param late={exp(1)}\n.param late=2\n")
+    values = figures.deck_params(deck)
+    assert values["code"] == 5
+    assert values["late"] == 2
+
+
 def test_garbled_waveform_fails(tmp_path):
     data = tmp_path / "channel.txt"
     data.write_text("0 1.0\n1e-6 1.0\n2e-6 not-a-number\n")
@@ -237,21 +323,119 @@ def test_flat_output_fails():
 
 
 
+def quiet_wave(offsets, end=6.0e-3):
+    """out and its quiet copy at 0.6 V, with offsets on out over given spans."""
+    time = [index * 1e-6 for index in range(int(round(end / 1e-6)) + 1)]
+    out = [0.6 + sum(offset for start, stop, offset in offsets if start <= t < stop) for t in time]
+    return time, out, [0.6] * len(time)
+
+
 def test_quiet_copy_known_answer_in_both_orders():
-    time = [index * 1e-6 for index in range(4000)]
-    out = [0.6 + (1e-3 if t >= PARAMS["tend"] else 0.0) for t in time]
-    quiet = [0.6] * len(time)
+    time, out, quiet = quiet_wave([(PARAMS["tend"], 1.0, 1e-3)])
     above = figures.quiet_copy_figures(time, out, quiet, PARAMS)["residual_uv"]
     below = figures.quiet_copy_figures(time, quiet, out, PARAMS)["residual_uv"]
     assert above == pytest.approx(1e-3 / 89.1 * 1e6, rel=1e-3)
     assert below == pytest.approx(above)
 
 
-def test_quiet_copy_reads_one_millisecond_after_the_stimulus():
-    time = [index * 1e-6 for index in range(4500)]
-    late = PARAMS["tend"] + 1.2e-3
-    out = [0.6 + (1e-3 if t >= late else 0.0) for t in time]
-    assert figures.quiet_copy_figures(time, out, [0.6] * len(time), PARAMS)["residual_uv"] == 0
+def test_quiet_copy_takes_worst_in_window_in_both_orders():
+    early = (PARAMS["tend"] + 1.2e-3, PARAMS["tend"] + 1.3e-3, 0.5e-3)
+    late = (PARAMS["tend"] + 2.9e-3, PARAMS["tend"] + 3.0e-3, -1e-3)
+    time, out, quiet = quiet_wave([early, late])
+    assert figures.quiet_copy_figures(time, out, quiet, PARAMS)["residual_uv"] == pytest.approx(1e-3 / 89.1 * 1e6, rel=1e-3)
+    early, late = (early[0], early[1], -1e-3), (late[0], late[1], 0.5e-3)
+    time, out, quiet = quiet_wave([early, late])
+    assert figures.quiet_copy_figures(time, out, quiet, PARAMS)["residual_uv"] == pytest.approx(1e-3 / 89.1 * 1e6, rel=1e-3)
+
+
+def test_quiet_copy_reads_nothing_before_one_millisecond():
+    time, out, quiet = quiet_wave([(PARAMS["tend"], PARAMS["tend"] + 0.95e-3, 0.1)])
+    assert figures.quiet_copy_figures(time, out, quiet, PARAMS)["residual_uv"] == 0
+
+
+def test_quiet_copy_needs_two_milliseconds_of_window():
+    time, out, quiet = quiet_wave([], end=PARAMS["tend"] + 2.5e-3)
+    with pytest.raises(figures.FigureError):
+        figures.quiet_copy_figures(time, out, quiet, PARAMS)
+
+
+TRAIN_PARAMS = {"tspike1": 0.5e-3, "tblank": 2.5e-3, "tend": 2.955e-3, "period": 10e-3}
+
+
+def train_wave(levels, extra=(), end=25.5e-3, gain=90.0):
+    """out of a train run: a test spike, and a level that steps to levels[k] during each stimulus k."""
+    time = [index * 2e-6 for index in range(int(round(end / 2e-6)) + 1)]
+    out = []
+    for t in time:
+        value = 0.6 + gain * spike(t, TRAIN_PARAMS["tspike1"], 100e-6)
+        for index, level in enumerate(levels):
+            if t >= TRAIN_PARAMS["tblank"] + 0.1e-3 + index * TRAIN_PARAMS["period"]:
+                value = 0.6 + level
+        for start, stop, offset in extra:
+            if start <= t < stop:
+                value += offset
+        out.append(value)
+    return time, out
+
+
+def test_train_known_answer_against_each_own_level():
+    # A stimulus that leaves 9 mV sets the next one's level, which is not an error of the next
+    time, out = train_wave([9e-3, 9e-3, 13.5e-3])
+    result = figures.train_figures(time, out, TRAIN_PARAMS)
+    assert result["spike_gain_db"] == pytest.approx(20 * math.log10(90), abs=0.01)
+    assert result["residual_stimulus1_uv"] == pytest.approx(100.0, rel=0.01)
+    assert result["residual_stimulus2_uv"] == pytest.approx(0.0, abs=0.01)
+    assert result["residual_stimulus3_uv"] == pytest.approx(50.0, rel=0.01)
+    assert result["residual_last_uv"] == pytest.approx(50.0, rel=0.01)
+    assert result["residual_worst_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_train_takes_worst_in_each_window_in_both_orders():
+    early = (13.955e-3 + 0.1e-3, 13.955e-3 + 0.2e-3, 9e-3)
+    late = (22.0e-3, 22.1e-3, -18e-3)
+    time, out = train_wave([0, 0, 0], extra=[early, late])
+    result = figures.train_figures(time, out, TRAIN_PARAMS)
+    assert result["residual_stimulus2_uv"] == pytest.approx(200.0, rel=0.01)
+    assert result["residual_worst_uv"] == pytest.approx(200.0, rel=0.01)
+    early, late = (early[0], early[1], -18e-3), (late[0], late[1], 9e-3)
+    time, out = train_wave([0, 0, 0], extra=[early, late])
+    assert figures.train_figures(time, out, TRAIN_PARAMS)["residual_worst_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_train_window_runs_from_one_millisecond_to_the_next_blank():
+    blank_kick = (12.5e-3, 13.0e-3, 0.1)
+    recovering = (3.0e-3, 3.9e-3, 0.1)
+    time, out = train_wave([0, 0, 0], extra=[blank_kick, recovering])
+    assert figures.train_figures(time, out, TRAIN_PARAMS)["residual_stimulus1_uv"] == pytest.approx(0.0, abs=0.01)
+    time, out = train_wave([0, 0, 0], extra=[(12.3e-3, 12.4e-3, 9e-3)])
+    assert figures.train_figures(time, out, TRAIN_PARAMS)["residual_stimulus1_uv"] == pytest.approx(100.0, rel=0.01)
+
+
+def test_train_divides_by_the_spike_gain():
+    time, out = train_wave([9e-3, 9e-3, 9e-3], gain=45.0)
+    assert figures.train_figures(time, out, TRAIN_PARAMS)["residual_stimulus1_uv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_train_needs_two_windows():
+    time, out = train_wave([0], end=13.0e-3)
+    with pytest.raises(figures.FigureError):
+        figures.train_figures(time, out, TRAIN_PARAMS)
+
+
+def test_train_main_reads_the_waveform(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(".param tspike1=0.5m tblank=2.5m period=10m\n"
+                                     ".param tstim={tblank+50u} tend={tstim+405u}\n"
+                                     ".param ratio={exp(-(period-220u)/200m)}\n")
+    time, out = train_wave([9e-3, 9e-3, 9e-3])
+    (tmp_path / "train.txt").write_text("".join(f"{t:.7e} {v:.9e}\n" for t, v in zip(time, out)))
+    assert figures.main(["train", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_worst_uv"]) == pytest.approx(100.0, rel=0.01)
+
+
+def test_train_main_fails_without_the_waveform(tmp_path):
+    (tmp_path / "run.sp").write_text(".param tspike1=0.5m tblank=2.5m period=10m tend=2.955m\n")
+    assert figures.main(["train", "--dir", str(tmp_path)]) == 1
 
 
 RECOVERY_PARAMS = PARAMS | {"tfall": 2.96e-3}

@@ -3,6 +3,9 @@ fusrec operating point in recording
 .include ../../circuits/fusrec.spice
 .include ../recording.spice
 
+* Hold code 7 at every corner, because the rows below read the dac at that code
+.param trim_code=7
+
 .control
 save v(counter) v(xdut.lout) v(xdut.xlna.inn) v(xdut.vpr) @m.xdut.xdac.xreplica.msky130_fd_pr__pfet_01v8[id]
 op
