@@ -447,3 +447,128 @@ Model step run under the replica fault
 --------------------------------------
 
 The first sign-off run of the merged channel did not catch the planted fault replica_width_mistyped. With the replica ten times wider, the model's slowest codes at slow have corners near 0.01 Hz, whose step responses had not settled within the model's 60 s run, so the extraction stopped there and signoff counted the row as unmeasured, not as failed (sign-off run). The step run now lasts 200 s of model time, which settles a corner down to about 0.006 Hz. The faulted model then gives 0.176 Hz at slow (signoff sim of the model bench on a patched copy), and the unfaulted model's figures at tt are unchanged, 1.012 Hz and 1.51 % (signoff sim, model bench).
+
+Range stage repairs
+-------------------
+
+Recovery over windows
+~~~~~~~~~~~~~~~~~~~~~
+
+channel_residual, train_recovery and recovery_during_wake each read out at one instant, 1.0 ms after the stimulus, so a residual that grew later passed them. Each now takes the worst error over a window that starts 1.0 ms after the stimulus, as the recovery row does. The channel bench runs to 3 ms after the stimulus and takes its second test spike out with the first one's response. The train bench writes out and benches/figures.py judges each stimulus from 1.0 ms after it to 1 us before the next blank, where the next reference is read, and the last one to the end of the run. The wake-recovery bench runs to 3 ms after the stimulus against its quiet copy. The table gives the instant before and the window now, at code 7 before and at the corner's trim code now (signoff sim, channel, train and recovery_wake benches, the figures before from the same benches on the commit before this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt before
+     - tt now
+     - slow before
+     - slow now
+     - fast before
+     - fast now
+   * - channel_residual
+     - 23.82 uV
+     - 23.89 uV
+     - 16.35 uV
+     - 16.36 uV
+     - 32.94 uV
+     - 33.23 uV
+   * - train_recovery
+     - 28.68 uV
+     - 28.69 uV
+     - 19.69 uV
+     - 19.93 uV
+     - 73.10 uV
+     - 73.25 uV
+   * - recovery_during_wake
+     - 0.039 uV
+     - 0.142 uV
+     - 0.035 uV
+     - 0.126 uV
+     - 0.050 uV
+     - 0.187 uV
+
+At tt the code is the same, so the change there is the window's. The channel's and the train's residual is largest at 1.0 ms and decays after it, because the restore's release step relaxes with the lower corner's time constant while the electrode drifts back by about 3 uV/ms input-referred at tt (train bench before). The difference from the quiet copy grows to about four times its value at 1.0 ms by the end of the window, still under 0.2 uV.
+
+The channel bench had a 0.5 us max step from its tstep. A 2 us max step reads channel_residual 23.891 uV at tt against 23.833 uV on 0.5 us steps over the same window, and a 5 us max step 23.784 uV, while spike_change_db moves from 0.0011 dB to 0.0002 dB and 0.0030 dB (signoff sim, channel bench at tt). The bench runs on 2 us. The train bench was tried on a 2 us max step as well and the restore error of one stimulus went from 26.9 uV to 31.2 uV, train_recovery from 28.69 uV to 29.51 uV and the second stimulus from 25.46 uV to 29.30 uV (signoff sim, train bench at tt), because the restore's error is a few tens of microvolts out of a stimulus excursion of 0.4 V on the interface. The train bench therefore keeps its 0.5 us steps. The wake-recovery bench reads 0.1420 uV on a 2 us max step against 0.1426 uV on 0.5 us (signoff sim, recovery_wake bench at tt), and runs on 2 us. Its steps are set mostly by the edges of the 100 kHz clock.
+
+CPU time of one run, user plus system as /usr/bin/time reports around ``signoff sim`` of the one bench at one corner, on a machine shared with other runs (the same deck varied by up to 20 % from run to run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt before
+     - tt now
+     - slow before
+     - slow now
+     - fast before
+     - fast now
+   * - channel
+     - 45.3 s
+     - 25.9 s
+     - 46.4 s
+     - 32.8 s
+     - 49.3 s
+     - 28.7 s
+   * - train
+     - 189.5 s
+     - 179.3 s
+     - 186.4 s
+     - 185.4 s
+     - 179.5 s
+     - 187.0 s
+   * - recovery_wake
+     - 162.5 s
+     - 253.1 s
+     - 186.2 s
+     - 261.7 s
+     - 144.6 s
+     - 216.7 s
+
+CI runs the channel bench 27 times (8 mismatch samples and one nominal run at each corner), so the shorter steps save about 500 s of CPU. recovery_during_wake runs at tt alone, where the longer window costs about 90 s.
+
+Trim code at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel benches ran code 7 at every corner, while the production trim picks code 7 at tt, 10 at slow and 5 at fast (trim bench of the sign-off run). benches/trim_code.spice now chooses the code from the corner's vdd, because a deck is given the supply and the temperature but not the corner's name, and every bench that holds the channel at a fixed code includes it and prints trim_code. The trim, trim_sweep and model benches step the codes themselves and still override it with alterparam. The operating review bench holds code 7, because its rows read the dac at that code. A configuration whose corners pair a supply with another process, such as the crossings, sets trim_code in its corners' params, because signoff writes those after the deck and the last .param wins. Until that is done, the crossings take the code by their supply alone.
+
+The table gives the rows that moved by more than a few percent, and the mismatch run of channel_residual. The figures before are from the sign-off run at code 7, and those now from signoff sim at the trim's code without mismatch, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow, code 7
+     - slow, code 10
+     - fast, code 7
+     - fast, code 5
+   * - lfp_shift
+     - 0.98 uV
+     - 23.3 uV
+     - 1.96 uV
+     - 56.6 uV
+   * - lfp_thd
+     - 0.157 %
+     - 0.175 %
+     - 0.110 %
+     - 0.086 %
+   * - train_recovery
+     - 19.69 uV
+     - 19.93 uV
+     - 73.10 uV
+     - 73.25 uV
+   * - channel_residual, 8 mismatch samples
+     -
+     -
+     - 112.4 uV
+     - 134.8 uV
+
+The wake, wake drift, drift, noise, upper corner, supply rejection, phase margin, linearity, power-down current, reference start-up and adc_mux rows moved by less than 1 % or by less than 0.5 uV (signoff sim of each bench at slow and fast). wake_vpr rose from 0.020 mV to 0.025 mV at slow and from 0.021 mV to 0.032 mV at fast, against its 6 mV (signoff sim, wake bench). At fast the lower code raises the pseudo-resistor's resistance and with it lout - inn, which each reset clears, so the worst mismatch sample of channel_residual went from 112.4 uV (sign-off run, code 7, at the 1.0 ms instant) to 134.8 uV (signoff sim, channel bench with 8 samples at fast, code 5, over the window). Over the same 8 samples the window and the instant differ by at most 0.8 uV, so the rise is the code's.
+
+lfp_shift is not met at fast on the nominal design at the trimmed code: 56.6 uV against its 50 uV, where code 7 gave 1.96 uV. The dac's lower current at code 5 lowers the current at which each half of the pseudo-resistor saturates, and a 5 mVpp sine at 40 Hz swings lout by 0.25 V either side of ref, so the mean of lout moves by -5.6 mV and out's mean by -56.6 uV input-referred (signoff sim, lfp bench at fast). This is the cause that R29 names for the mismatch samples, now met on nominal devices at the code the trim picks. The row stands on the pending list with this figure. The fix is the pseudo-resistor's repair for field potentials (R29), which is being made apart from this change, so no attempt was made here.
+
+vpl after wake
+~~~~~~~~~~~~~~
+
+vpl is the gate of the pseudo-resistor's half on lout and is held to lout only through its replica's gate capacitance, so after power-down it is judged as vpl - lout against its value at the recording operating point. After wake vpl - lout stays within 0.366 mV of its recording value at tt, slow and fast from 500 us to 1 ms after release (signoff sim, wake bench), and within 0.359 mV after 1 s of power-down that follows recording (signoff sim, sleep bench). At the recording operating point vpl - lout is -0.315 V at tt, -0.423 V at slow and -0.072 V at fast (same runs).

@@ -260,3 +260,33 @@ The signed-off channel was read as netlists and waveforms with the uses of a sli
      - low
      - The psrr bench runs out over vdd and out over elec by .ac at every corner, and the datasheet tabulates both at 100 Hz, 1 kHz, 10 kHz and 100 kHz. ``make input-range`` runs the 40 Hz and 1 kHz sines at several amplitudes, and the datasheet gives the amplitude at 1 % THD. The recovery figures are the new row's.
      - Fixed. Figures in the datasheet, from the sign-off run and the input-range run.
+
+Review of the range stage
+-------------------------
+
+The signed-off channel was read again for its recovery figures, its bias after wake and the trim codes its benches run at. Each case below was run on a copy of its bench before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R30
+     - channel_residual, train_recovery and recovery_during_wake read one instant, 1.0 ms after a stimulus, while the recovery row reads a window. A residual that grows after 1.0 ms, such as a relaxation, a second release step or a kick from the next slot, passed them.
+     - medium
+     - Each row judges the worst error over a window. channel_residual runs from 1.0 ms after the stimulus to the end of the run, now 3 ms after it, against the level before blank, with the second test spike taken out by the first one's response. train_recovery runs from 1.0 ms after each stimulus to the next blank or the run's end, against the level before its own blank, in benches/figures.py from the waveform. recovery_during_wake runs from 1.0 ms after the stimulus to the end of the run, now 3 ms after it, against the quiet copy. The channel and wake-recovery benches run on a 2 us max step.
+     - Fixed. channel_residual reads 23.9 uV, 16.4 uV and 33.2 uV at tt, slow and fast, train_recovery 28.7 uV, 19.9 uV and 73.2 uV, and recovery_during_wake 0.14 uV, 0.13 uV and 0.19 uV (signoff sim, channel, train and recovery_wake benches). The design notes give the figures before and the CPU time.
+   * - R31
+     - Nothing measured vpl, the gate of the pseudo-resistor's half on lout, after power-down. wake_vpr and wake_vpr_after_sleep read vpr only, and vpl follows lout through a replica's gate capacitance alone.
+     - medium
+     - The wake and sleep benches write vpl - lout from 500 us to 1 ms after release, and the rows wake_vpl and wake_vpl_after_sleep hold it within 6 mV of its recording value at every corner.
+     - Fixed. wake_vpl reads 0.365 mV, 0.356 mV and 0.366 mV and wake_vpl_after_sleep 0.359 mV, 0.123 mV and 0.148 mV at tt, slow and fast (signoff sim, wake and sleep benches).
+   * - R35
+     - Every channel bench ran trim code 7 at every corner, while the production trim picks code 7 at tt, 10 at slow and 5 at fast. At fast the lower code raises the pseudo-resistor's resistance and with it lout - inn, which each reset clears, so the rows understated the trimmed channel's residual.
+     - medium
+     - benches/trim_code.spice picks the code from the corner's supply, and every bench that holds the channel at a fixed code includes it and prints trim_code. The trim, trim_sweep and model benches still step the codes themselves, and the operating review bench holds code 7 for its dac rows.
+     - Fixed, and it shows an open item. The benches print trim_code = 7, 10 and 5 at tt, slow and fast. The worst of 8 mismatch samples of channel_residual at fast rose from 112.4 uV at code 7 (sign-off run) to 134.8 uV at code 5 (signoff sim, channel bench with 8 samples at fast). lfp_shift is no longer met at fast on the nominal design, 56.6 uV against 50 uV at code 5 (signoff sim, lfp bench at fast), and stands on the pending list for the pseudo-resistor's repair under R29. The design notes list the figures that moved.

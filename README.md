@@ -115,7 +115,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | adc_mux | <= 20 uV | 4.678 | 2.3 | 3.881 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing with the present output stage, before the pseudo-resistor's halves were merged), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and one of the project's own rows, lfp_shift, and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing with the present output stage, before the pseudo-resistor's halves were merged), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) was met on the nominal design at every corner at code 7, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. At the trimmed codes it is missed on the nominal design at fast too, 56.6 uV at code 5 (signoff sim, lfp bench at fast), because the lower dac current lowers the current at which each half saturates. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 
