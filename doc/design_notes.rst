@@ -572,3 +572,8 @@ vpl after wake
 ~~~~~~~~~~~~~~
 
 vpl is the gate of the pseudo-resistor's half on lout and is held to lout only through its replica's gate capacitance, so after power-down it is judged as vpl - lout against its value at the recording operating point. After wake vpl - lout stays within 0.366 mV of its recording value at tt, slow and fast from 500 us to 1 ms after release (signoff sim, wake bench), and within 0.359 mV after 1 s of power-down that follows recording (signoff sim, sleep bench). At the recording operating point vpl - lout is -0.315 V at tt, -0.423 V at slow and -0.072 V at fast (same runs).
+
+Time-out of the adc bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The adc bench had 5 minutes and takes about 300 s of CPU at tt. On the shared machine the unchanged deck stopped at its time-out after 303 s, while the deck with the trim code finished in 299 s with adc_sampling at 1.57 uV (signoff sim, adc bench at tt, both decks run side by side), and all three corners stopped at the time-out inside a run of several benches on two cores. The bench now has 10 minutes. The deck is unchanged apart from the trim code, so its time is not the code's.
