@@ -576,4 +576,4 @@ vpl is the gate of the pseudo-resistor's half on lout and is held to lout only t
 Time-out of the adc bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The adc bench had 5 minutes and takes about 300 s of CPU at tt. On the shared machine the unchanged deck stopped at its time-out after 303 s, while the deck with the trim code finished in 299 s with adc_sampling at 1.57 uV (signoff sim, adc bench at tt, both decks run side by side), and all three corners stopped at the time-out inside a run of several benches on two cores. The bench now has 10 minutes. The deck is unchanged apart from the trim code, so its time is not the code's.
+The adc bench had 5 minutes and takes about 300 s of CPU at tt and 330 s at slow and fast. On the shared machine the unchanged deck stopped at its time-out after 303 s at tt, while the deck with the trim code finished in 299 s with adc_sampling at 1.57 uV (signoff sim, adc bench at tt, both decks run side by side), and all three corners stopped at the time-out inside a run of several benches on two cores. With 10 minutes adc_sampling reads 2.08 uV at slow and 2.04 uV at fast (signoff sim, adc bench), against 2.08 uV and 2.07 uV at code 7 (sign-off run). The bench now has 10 minutes. The deck is unchanged apart from the trim code, so its time is not the code's.
