@@ -8,7 +8,8 @@ fusrec field potential sine through the channel
 * lout's mean, and the run lasts 2 s, because the mean walks to its level with
 * the pseudo-resistor's large-signal time constant of about 0.4 s. The figures
 * judge the last 5 whole periods.
-.param fsig=40 amplitude=2.5m cycles=5 rise=5
+.param fsig=40 amplitude=2.5m cycles=5 rise=5 tstop=2
+.csparam tstop={tstop}
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -56,7 +57,7 @@ let op_vpr = v(xdut.vpr)
 let op_vpl_minus_lout = v(xdut.vpl) - v(xdut.lout)
 let op_vpr_minus_ref = v(xdut.vpr) - v(counter)
 print recording_out recording_lout op_lout_minus_inn_mv op_vpr op_vpl_minus_lout op_vpr_minus_ref
-tran 100u 2 0 100u
+tran 100u $&tstop 0 100u
 wrdata lfp.txt v(out) v(xdut.lout)
 .endc
 .end

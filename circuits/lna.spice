@@ -118,8 +118,11 @@ xc2 inn lout sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * gate on vpl, the same V_SG under lout, and its n-well on lout. Whichever half has its source at
 * its own terminal saturates, so the current is odd in lout - inn and limited to one half's
 * saturation current, about 2 U_T times the small-signal conductance, at either sign.
-xpr1 inn vpr pr_mid ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
-xpr2 pr_mid vpl lout lout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xpr1
+* A field potential of a few mV saturates both halves in turn, so lout's mean settles where their
+* saturation currents balance, and the halves' threshold mismatch moves it. L = 4 um quarters that
+* mismatch's variance against L = 1 um, and the dac's replicas have the same L.
+xpr1 inn vpr pr_mid ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W and L fixed by the trim dac replica
+xpr2 pr_mid vpl lout lout sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xpr1
 
 * reset driver
 xinv_rst_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage at ff 70 C

@@ -355,8 +355,8 @@ set channel_top($k) $y
 # pr1 and the reset switch share inn at the spine under the array. The inverters sit right of the reset switch, so rst_b
 # never crosses inn.
 set row0 {}
-lappend row0 [list pr2 $pfet 1 1 1 {gate {vpl up} left {lout down} right {pr_mid bridge} body {lout down}}]
-lappend row0 [list pr1 $pfet 1 1 1 {gate {vpr up} left {pr_mid bridge} right {inn bridge} body {ref down}}]
+lappend row0 [list pr2 $pfet 1 4 1 {gate {vpl up} left {lout down} right {pr_mid bridge} body {lout down}}]
+lappend row0 [list pr1 $pfet 1 4 1 {gate {vpr up} left {pr_mid bridge} right {inn bridge} body {ref down}}]
 lappend row0 [list rst $pfet 0.42 0.15 1 {gate {rst_b up} left {inn bridge} right {lout down} body {ref down}}]
 lappend row0 [list inv_rst_n $nfet 0.42 0.5 1 {gate {rst up} left {vss down} right {rst_b bridge} body {vss down}}]
 lappend row0 [list inv_rst_p $pfet 0.84 0.5 1 {gate {rst up} left {rst_b bridge} right {vdd down} body {vdd down}}]
