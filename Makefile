@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel bench unit layout signoff test pending results datasheet review crossings input-range clean
+.PHONY: all channel bench unit layout signoff test pending results datasheet review crossings input-range lfp-mismatch clean
 
 all: channel
 
@@ -54,6 +54,13 @@ input-range: layout
 	@mkdir -p build
 	signoff sim signoff/fusrec.toml lfp thd --corner tt,slow,fast --samples 0 --at amplitude=2.5m,3.5m,4.5m,6m \
 	  -j 8 --out build/input-range 2>&1 | tee build/fusrec-input-range.log
+
+# Run the field potential over 8 mismatch samples at every corner, long enough for lout's mean to settle, outside CI
+LFP_SECONDS ?= 6
+lfp-mismatch: layout
+	@mkdir -p build
+	signoff sim signoff/fusrec.toml lfp --corner tt,slow,fast --samples 8 --at tstop=$(LFP_SECONDS) \
+	  -j 3 --out build/lfp-mismatch 2>&1 | tee build/fusrec-lfp-mismatch.log
 
 # Print the README's results table from the last sign-off run
 results:

@@ -7,7 +7,8 @@ fusrec field potential sine through the channel
 * rises over the first 5 periods, so the 1 Hz high-pass starts no transient of
 * lout's mean, and the run lasts 2 s, because the mean walks to its level with
 * the pseudo-resistor's large-signal time constant of about 0.4 s. The figures
-* judge the last 5 whole periods.
+* judge the last 5 whole periods. With mismatch the halves' saturation currents
+* differ and the walk is longer, so make lfp-mismatch sets tstop.
 .param fsig=40 amplitude=2.5m cycles=5 rise=5 tstop=2
 .csparam tstop={tstop}
 
