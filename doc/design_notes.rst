@@ -447,3 +447,65 @@ Model step run under the replica fault
 --------------------------------------
 
 The first sign-off run of the merged channel did not catch the planted fault replica_width_mistyped. With the replica ten times wider, the model's slowest codes at slow have corners near 0.01 Hz, whose step responses had not settled within the model's 60 s run, so the extraction stopped there and signoff counted the row as unmeasured, not as failed (sign-off run). The step run now lasts 200 s of model time, which settles a corner down to about 0.006 Hz. The faulted model then gives 0.176 Hz at slow (signoff sim of the model bench on a patched copy), and the unfaulted model's figures at tt are unchanged, 1.012 Hz and 1.51 % (signoff sim, model bench).
+
+Pseudo-resistor under field potentials over mismatch
+----------------------------------------------------
+
+A 5 mVpp field potential swings lout by about 0.25 V either side of ref, far beyond the few U_T over which a half of the pseudo-resistor conducts linearly. The pseudo-resistor then acts as two current limits, the half on lout at positive swings and the half on inn at negative ones, and lout's mean settles where their charges balance over a period. For a relative difference epsilon between the two limits that is about (pi/4) a epsilon at lout for an amplitude a, or 1.96 mV input-referred for each unit of epsilon at a = 0.25 V, so lfp_shift's 50 uV allows epsilon up to 2.5 %. Three things set epsilon:
+
+- The halves' threshold mismatch against their replicas. The kit gives pfet_01v8 a threshold mismatch of 5.86 mV um over the square root of the gate area, so two W = 1 um, L = 1 um halves differ by about 8 mV (one sigma), about 25 % of a weak-inversion saturation current. The replicas are hundreds of times larger and add almost nothing.
+- inn's distance from ref. The half on inn has its source on inn and its gate a replica's V_SG under ref, so the OTA's offset and inn's own swing at 40 Hz enter its current as exp(v/U_T), 2 % for 0.5 mV.
+- The dac's two branches. vpr - ref and vpl - lout differ by 0.01 mV to 0.57 mV over the 8 samples (op print of the lfp bench at tt), 0.3 % to 1.7 %.
+
+Matching alone would need halves of several hundred um2, each with replicas at the same L, which rules it out as a full fix. On the signed-off channel the mean shift over 8 mismatch samples is 42.2 uV to 831.8 uV at tt, with the nominal design at 11.1 uV (signoff sim, lfp bench with 8 samples at tt, 2 s run), and lout's mean was still moving at the end of the run in the worst samples.
+
+Three structures were run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Attempt
+     - Mean shift at tt, input-referred
+     - Result
+   * - 1. Halves and replicas at L = 4 um, replicas still 1940 um wide
+     - 47.2 uV to 176.3 uV over 8 samples, signed sigma 127 uV against 410 uV before, nominal 8.9 uV (signoff sim, lfp bench with 8 samples at tt, 2 s run); nominal 8.93 uV in a 4 s run
+     - Kept, with the replicas widened to 2800 um, which puts 1 Hz back at code 7
+   * - 2. Halves and replicas at L = 16 um, replicas 1940 um wide
+     - 6.8 uV to 334.3 uV over 8 samples, nominal 194.0 uV (signoff sim on the schematic core, lfp bench with 8 samples at tt, 2 s run)
+     - Dropped. The spread is no narrower than at L = 4 um, the nominal design shifts, and each replica would take 31000 um2 of gate
+   * - 3. One W = 1 um, L = 1 um device between inn and lout with its n-well on ref, whose gate joins both replicas (the replica on lout with its n-well on ref too), so that it sits a V_SG under the higher of ref and lout and one device limits both signs
+     - 1927 uV without mismatch, THD 0.84 % (signoff sim on the schematic core, lfp bench at tt)
+     - Dropped. The joint gate carries both replicas' gate capacitance of several pF, and only the replica whose source rises charges it, so the gate lags lout by about 0.1 V on the way up and stays high after each peak
+
+A structure whose every element conducts oddly by its own symmetry, as in Djekic et al., needs a gate bias that follows each internal node, and a replica cannot sit on inn or on an internal node because its dac current would flow there. A balance trim would need a second code for each channel, a step in the production trim and a bench that trims each mismatch sample. Neither was built.
+
+The kept design has W = 1 um, L = 4 um halves, and 280-finger replicas of 10 um at L = 4 um, so each replica has 11200 um2 of gate against 1940 um2 before. The leakage compensator on vpr was first scaled with the replica's drain, from 26 um to 37.5 um, which left a mean shift of -47.6 uV at fast without mismatch (signoff sim, lfp bench at fast, 2 s run), just inside the 50 uV. The compensator on vpl hardly moves it there, -40.2 uV at 24 um and -37.8 uV at 30 um against 18 um, because the replica on lout already runs only 0.06 V to 0.10 V under lout at fast. The compensator on vpr does: -47.6 uV, +6.4 uV and +80.2 uV at 37.5 um, 45 um and 55 um (same bench, each on a copy with that width), so it is now 44 um. Widening the replicas lowers the halves' current at each code by about a third, and the nominal shift at tt rose with it from 8.9 uV to 28.1 uV (signoff sim, lfp bench at tt, 2 s run, before and after); the cause of that systematic part was not separated. The production trim picks codes 7, 9 and 5 at tt, slow and fast with 1.031 Hz, 0.968 Hz and 0.983 Hz, and with those codes the corner is 1.947 Hz, 1.624 Hz and 2.150 Hz at 0 C and 0.750 Hz, 0.693 Hz and 0.752 Hz at 70 C (signoff sim, trim bench at each corner). The spread over temperature is wider than at L = 1 um (1.52 Hz to 1.93 Hz at 0 C and 0.79 Hz to 0.82 Hz at 70 C, sign-off run), still inside the 0.3 Hz to 3 Hz of the stretch rows.
+
+With mismatch, lout's mean takes longer than 2 s to reach its level. The nominal design settles with a time constant of about 0.9 s, of the order of a / (8 U_T f_c) = 1.2 s for a current limit, and read 28.1 uV at 2 s and 31.3 uV at 6 s at tt with the 37.5 um compensator (signoff sim, lfp bench at tt with tstop = 2 s and 6 s). In three of the 8 samples at tt the mean instead walked at a steady 0.4 mV/s to 0.5 mV/s at lout for some seconds and then stopped, and in sample 8 it had not stopped at 6 s (lout's mean in 0.25 s blocks of the same run). The cause of this walk was not found. ``make lfp-mismatch`` runs the lfp bench with 8 samples at tt, slow and fast with tstop = 6 s (LFP_SECONDS), which gives on the kept design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without mismatch
+     - 8 mismatch samples
+     - THD over the samples
+   * - tt
+     - 32.7 uV
+     - 14.1 uV to 215.7 uV
+     - 0.130 % to 0.190 %
+   * - slow
+     - 12.0 uV
+     - 37.3 uV to 240.7 uV
+     - 0.138 % to 0.194 %
+   * - fast
+     - 14.8 uV
+     - 87.1 uV to 383.5 uV
+     - 0.091 % to 0.129 %
+
+Each figure is signoff sim of the lfp bench with 8 samples and tstop = 6 s at that corner. At fast every sample's mean moved by less than 0.1 mV at lout (1 uV input-referred) over the last second, but samples 7 and 8 at tt and samples 3 and 1 at slow were still walking at 0.4 mV/s, 0.8 mV/s, 0.84 mV/s and 0.2 mV/s at lout (lout's mean in 0.25 s blocks of the same runs), so their figures are not final and a run twice as long was not made. The spread at fast is the widest, which suggests that the junction leakage on pr_mid and on the replicas' drains adds its own mismatch to the halves'. That was not run apart.
+
+One lfp run of 2 s without mismatch took 95.2 s of CPU at tt, 120.6 s at slow and 112.7 s at fast on the kept design, and 71.6 s, 80.6 s and 75.3 s with the 37.5 um compensator (/usr/bin/time around signoff sim). The two sets were run at different loads of the machine by other runs, which accounts for their difference as far as could be seen, because the deck changed only in one junction's width. A 6 s run took 200 s to 270 s at tt and about 290 s at slow and fast. A run of 8 samples at every corner that settles would take about 2 CPU hours, which CI's 3 hour budget cannot hold beside its other benches, so lfp_shift in CI stays on nominal devices with the 2 s run. It reads 29.3 uV at tt, 11.0 uV at slow and 5.5 uV at fast on the kept design (signoff sim, lfp bench without mismatch), and lfp_shift_mismatch stays on the pending list with the figures above.
+
+The other rows on the kept design, each from signoff sim at tt, slow and fast without mismatch unless said: noise 5.96 uVrms, 5.86 uVrms and 6.17 uVrms; wake 24.9 uV, 17.8 uV and 34.1 uV; wake_drift 24.8 uV, 17.6 uV and 34.1 uV; recovery residual 22.5 uV, 16.1 uV and 34.1 uV; linearity_1khz 0.290 %, 0.375 % and 0.243 %; lfp_thd 0.173 %, 0.170 % and 0.107 %; trim_monotonic 0 at every corner (trim_sweep bench); gain 39.457 dB to 39.529 dB over 16 samples at tt (gain bench). lout - inn at the operating point is -0.149 mV, -0.109 mV and -0.176 mV at 37 C and -0.122 mV, -0.182 mV and -0.111 mV at 70 C (trim bench). The model bench at tt picks code 7 with 1.022 Hz against 0.999 Hz on the transistors, 2.25 %, and with the planted replica fault it gives 0.262 Hz at tt and 0.351 Hz at fast at code 15, so model_trimmed_corner still catches it (signoff sim of the model bench on a patched copy). ``signoff run signoff/lna.toml`` passes DRC, LVS and extraction on the redrawn core, catches its planted fault, and gives core_gain 39.91 dB to 40.00 dB over its 48 runs.

@@ -260,3 +260,23 @@ The signed-off channel was read as netlists and waveforms with the uses of a sli
      - low
      - The psrr bench runs out over vdd and out over elec by .ac at every corner, and the datasheet tabulates both at 100 Hz, 1 kHz, 10 kHz and 100 kHz. ``make input-range`` runs the 40 Hz and 1 kHz sines at several amplitudes, and the datasheet gives the amplitude at 1 % THD. The recovery figures are the new row's.
      - Fixed. Figures in the datasheet, from the sign-off run and the input-range run.
+
+Review of the range stage
+-------------------------
+
+The channel signed off after the range stage was read as netlists and waveforms, and each case below was shown by a run before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R29
+     - lfp_shift was met only on nominal devices. Over 8 mismatch samples at tt a 5 mVpp sine at 40 Hz moved out's mean by 42.2 uV to 831.8 uV input-referred, and lout's mean was still moving at the end of the 2 s run in the worst samples. The sine swings lout by 0.25 V, so each half of the pseudo-resistor is a current limit, and the threshold mismatch of the W = 1 um, L = 1 um halves, with inn's distance from ref and the dac's two branches, sets where lout's mean settles.
+     - high
+     - The halves and the dac's replicas are L = 4 um, and the replicas 2800 um wide for code 7 at tt. Two other structures were run and dropped (design notes, "Pseudo-resistor under field potentials over mismatch"). ``make lfp-mismatch`` runs the lfp bench with 8 samples at tt, slow and fast for 6 s, and CI's lfp_shift stays on nominal devices.
+     - Open. Over 8 mismatch samples with 6 s runs the shift is 14.1 uV to 215.7 uV at tt, 37.3 uV to 240.7 uV at slow and 87.1 uV to 383.5 uV at fast (signoff sim, lfp bench with 8 samples at each corner, tstop = 6 s), against 42.2 uV to 831.8 uV at tt before (same bench, 2 s). Without mismatch lfp_shift reads 29.3 uV, 11.0 uV and 5.5 uV (signoff sim, lfp bench, 2 s). lfp_shift_mismatch stays on the pending list.

@@ -29,8 +29,8 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 
 | Block | File | Contents |
 |---|---|---|
-| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
-| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected multi-finger PMOS replicas, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake |
+| lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image W = 1 um, L = 4 um PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with its start-up |
@@ -113,13 +113,13 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | adc_mux | <= 20 uV | 4.678 | 2.3 | 3.881 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing with the present output stage, before the pseudo-resistor's halves were merged), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 760 uV at tt and 424 uV at fast (review run, lfp bench), because the two pseudo-resistor halves are single W = 1 um, L = 1 um devices whose saturation currents differ by a few percent. You should expect a field potential of a few millivolts to move a channel's baseline by some hundreds of microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.84 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing with the present output stage, before the pseudo-resistor's halves were merged), because the push-pull pair's gm follows kT/q at a fixed bias current. The field potential's mean shift (lfp_shift) is met on the nominal design at every corner, but over 8 mismatch samples it reaches 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`), because the pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um (signoff sim, lfp bench with 8 samples at tt, 2 s runs), and the design notes give each attempt. You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 
 ## Drawn core
 
-The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, and `make layout` writes it to build/layout/lna.gds. The capacitor array is a common-centroid 10 x 10 block of C1 units inside a ring of dummy units, with C2 in the ring on the side facing the OTA. The input pair is four 28-finger instances a side in ABBA over BAAB with dummies, and every other matched pair of devices is split ABBA. signoff/lna.toml signs it off on its own: DRC in the kit's KLayout deck and in Magic, LVS, extraction and the row core_gain (lout over ain at 1 kHz with 16 mismatch samples on the extracted netlist), which gives 39.94 dB to 39.98 dB over its 48 runs (sign-off run of signoff/lna.toml in CI). Its area (lna.area_um2) is 26442 um2 (125.0 um x 211.6 um). The picture below is doc/lna_layout.png, written from the GDS by scripts/layout_png.py.
+The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, and `make layout` writes it to build/layout/lna.gds. The capacitor array is a common-centroid 10 x 10 block of C1 units inside a ring of dummy units, with C2 in the ring on the side facing the OTA. The input pair is four 28-finger instances a side in ABBA over BAAB with dummies, and every other matched pair of devices is split ABBA. signoff/lna.toml signs it off on its own: DRC in the kit's KLayout deck and in Magic, LVS, extraction and the row core_gain (lout over ain at 1 kHz with 16 mismatch samples on the extracted netlist), which gives 39.91 dB to 40.00 dB over its 48 runs with the L = 4 um pseudo-resistor (`signoff run signoff/lna.toml`). Its area (lna.area_um2) is 26442 um2 (125.0 um x 211.6 um). The picture below is doc/lna_layout.png, written from the GDS by scripts/layout_png.py.
 
 ![lna core](doc/lna_layout.png)
 
@@ -148,6 +148,7 @@ You need ngspice, Magic, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with Op
 | `make review` | runs the design-review decks in benches/review, outside CI |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges (benches/review/crossings.toml), outside CI |
 | `make input-range` | runs the 40 Hz and 1 kHz sines at 2.5 mV to 6 mV amplitude at every corner for the datasheet's input range, outside CI |
+| `make lfp-mismatch` | runs the field potential's sine over 8 mismatch samples at every corner for 6 s, long enough for lout's mean to settle in most samples, outside CI (LFP_SECONDS sets the length) |
 
 .ci/run installs what CI needs and calls `make test`, which draws the layout before `signoff run` on signoff/fusrec.toml and signoff/lna.toml. The recovery benches compile the sequencer into their own run folders for d_cosim, and the model bench compiles the model, so nothing else is built beforehand.
 
