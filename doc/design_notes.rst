@@ -506,6 +506,6 @@ With mismatch, lout's mean takes longer than 2 s to reach its level. The nominal
 
 Each figure is signoff sim of the lfp bench with 8 samples and tstop = 6 s at that corner. At fast every sample's mean moved by less than 0.1 mV at lout (1 uV input-referred) over the last second, but samples 7 and 8 at tt and samples 3 and 1 at slow were still walking at 0.4 mV/s, 0.8 mV/s, 0.84 mV/s and 0.2 mV/s at lout (lout's mean in 0.25 s blocks of the same runs), so their figures are not final and a run twice as long was not made. The spread at fast is the widest, which suggests that the junction leakage on pr_mid and on the replicas' drains adds its own mismatch to the halves'. That was not run apart.
 
-One lfp run of 2 s without mismatch took 95.2 s of CPU at tt, 120.6 s at slow and 112.7 s at fast on the kept design, and 71.6 s, 80.6 s and 75.3 s with the 37.5 um compensator (/usr/bin/time around signoff sim). The two sets were run at different loads of the machine by other runs, which accounts for their difference as far as could be seen, because the deck changed only in one junction's width. A 6 s run took 200 s to 270 s at tt and about 290 s at slow and fast. A run of 8 samples at every corner that settles would take about 2 CPU hours, which CI's 3 hour budget cannot hold beside its other benches, so lfp_shift in CI stays on nominal devices with the 2 s run. It reads 29.3 uV at tt, 11.0 uV at slow and 5.5 uV at fast on the kept design (signoff sim, lfp bench without mismatch), and lfp_shift_mismatch stays on the pending list with the figures above.
+One lfp run of 2 s without mismatch took 95.2 s of CPU at tt, 120.6 s at slow and 112.7 s at fast on the kept design, and 71.6 s, 80.6 s and 75.3 s with the 37.5 um compensator (/usr/bin/time around signoff sim). The two sets were run while the machine carried different loads from other runs. A 6 s run took 200 s to 270 s at tt and about 290 s at slow and fast. A run of 8 samples at every corner that settles would take about 2 CPU hours, which CI's 3 hour budget cannot hold beside its other benches, so lfp_shift in CI stays on nominal devices with the 2 s run. It reads 29.3 uV at tt, 11.0 uV at slow and 5.5 uV at fast on the kept design (signoff sim, lfp bench without mismatch), and lfp_shift_mismatch stays on the pending list with the figures above.
 
 The other rows on the kept design, each from signoff sim at tt, slow and fast without mismatch unless said: noise 5.96 uVrms, 5.86 uVrms and 6.17 uVrms; wake 24.9 uV, 17.8 uV and 34.1 uV; wake_drift 24.8 uV, 17.6 uV and 34.1 uV; recovery residual 22.5 uV, 16.1 uV and 34.1 uV; linearity_1khz 0.290 %, 0.375 % and 0.243 %; lfp_thd 0.173 %, 0.170 % and 0.107 %; trim_monotonic 0 at every corner (trim_sweep bench); gain 39.457 dB to 39.529 dB over 16 samples at tt (gain bench). lout - inn at the operating point is -0.149 mV, -0.109 mV and -0.176 mV at 37 C and -0.122 mV, -0.182 mV and -0.111 mV at 70 C (trim bench). The model bench at tt picks code 7 with 1.022 Hz against 0.999 Hz on the transistors, 2.25 %, and with the planted replica fault it gives 0.262 Hz at tt and 0.351 Hz at fast at code 15, so model_trimmed_corner still catches it (signoff sim of the model bench on a patched copy). ``signoff run signoff/lna.toml`` passes DRC, LVS and extraction on the redrawn core, catches its planted fault, and gives core_gain 39.91 dB to 40.00 dB over its 48 runs.
