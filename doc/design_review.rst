@@ -266,6 +266,7 @@ Review of the range stage
 
 The channel after the range stage was read as netlists and waveforms, and each case below was run on a copy of its bench before it was entered here.
 The signed-off channel was read again for its recovery figures, its bias after wake and the trim codes its benches run at. Each case below was run on a copy of its bench before it was entered here.
+The channel signed off after the range stage was read as netlists and waveforms, and each case below was shown by a run before it was entered here.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +308,8 @@ The signed-off channel was read again for its recovery figures, its bias after w
      - medium
      - benches/trim_code.spice picks the code from the corner's supply, and every bench that holds the channel at a fixed code includes it and prints trim_code. The trim, trim_sweep and model benches still step the codes themselves, and the operating review bench holds code 7 for its dac rows.
      - Fixed, and it shows an open item. The benches print trim_code = 7, 10 and 5 at tt, slow and fast. The worst of 8 mismatch samples of channel_residual at fast rose from 112.4 uV at code 7 (sign-off run) to 134.8 uV at code 5 (signoff sim, channel bench with 8 samples at fast). lfp_shift is no longer met at fast on the nominal design, 56.6 uV against 50 uV at code 5 (signoff sim, lfp bench at fast), and stands on the pending list for the pseudo-resistor's repair under R29. The design notes list the figures that moved.
+   * - R29
+     - lfp_shift was met only on nominal devices. Over 8 mismatch samples at tt a 5 mVpp sine at 40 Hz moved out's mean by 42.2 uV to 831.8 uV input-referred, and lout's mean was still moving at the end of the 2 s run in the worst samples. The sine swings lout by 0.25 V, so each half of the pseudo-resistor is a current limit, and the threshold mismatch of the W = 1 um, L = 1 um halves, with inn's distance from ref and the dac's two branches, sets where lout's mean settles.
+     - high
+     - The halves and the dac's replicas are L = 4 um, and the replicas 2800 um wide for code 7 at tt. Two other structures were run and dropped (design notes, "Pseudo-resistor under field potentials over mismatch"). ``make lfp-mismatch`` runs the lfp bench with 8 samples at tt, slow and fast for 6 s, and CI's lfp_shift stays on nominal devices.
+     - Open. Over 8 mismatch samples with 6 s runs the shift is 14.1 uV to 215.7 uV at tt, 37.3 uV to 240.7 uV at slow and 87.1 uV to 383.5 uV at fast (signoff sim, lfp bench with 8 samples at each corner, tstop = 6 s), against 42.2 uV to 831.8 uV at tt before (same bench, 2 s). Without mismatch lfp_shift reads 29.3 uV, 11.0 uV and 5.5 uV (signoff sim, lfp bench, 2 s). lfp_shift_mismatch stays on the pending list.
