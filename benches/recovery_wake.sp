@@ -23,26 +23,32 @@ xelec elec counter electrode
 xelec_quiet elec_quiet counter electrode
 xstim counter elec stimulator tstart={tstim}
 
-* Clock, reset, power-down request and blank through 1 kOhm
-vclk clk_s 0 pulse(0 {vdd} 5u {tr} {tr} {5u-tr} 10u)
+* Reset, power-down request and blank through 1 kOhm
 vreset reset_s 0 pwl(0 0 {treset} 0 {treset+tr} {vdd})
 vpd_req pd_req_s 0 0
 vblank blank_s 0 pwl(0 0 {tblank} 0 {tblank+tr} {vdd} {tfall} {vdd} {tfall+tr} 0)
-rclk clk_s clk_a 1k
 rreset reset_s reset_a 1k
 rpd_req pd_req_s pd_req_a 1k
 rblank blank_s blank_a 1k
-cclk clk_a 0 5f
 creset reset_a 0 5f
 cpd_req pd_req_a 0 5f
 cblank blank_a 0 5f
 
 * Sequencer in Icarus
 * The deck compiles the RTL into its own run folder before the transient.
-* The bridge has one threshold, because a band between two would pass each
-* rising clock edge as 0-X-1, which Verilog counts as two posedges.
-asample [clk_a reset_a pd_req_a blank_a] [clk rst_n pd_req blank] logic_in
+* The bridge has one threshold, because a band between two would pass an
+* edge as 0-X-1, which Verilog can count as two.
+asample [reset_a pd_req_a blank_a] [rst_n pd_req blank] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+* 100 kHz clock, rising at 5 us and every 10 us after
+* A digital oscillator with a breakpoint guide on its rising edges, as in the
+* recovery bench, where the reasons are given.
+vclock_control clock_control 0 1
+aclock clock_control clk clock
+vguide guide 0 pulse(0 1 5u 4.9u 4.9u 0.2u 10u)
+rguide guide 0 1meg
+.model clock d_osc(cntl_array=[0 2] freq_array=[100k 100k] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 asequencer [clk rst_n pd_req blank] [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 adrive [pd_bd track_bd rec_bd drive_d discharge_d rst_bd] [pd_b track_b rec_b drive_s dis_s rst_b] logic_out
@@ -91,8 +97,7 @@ xadc_quiet out_quiet 0 adc sampling=0
 echo "trim_code = $&trim_code"
 shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
 save v(out) v(out_quiet) v(elec) v(rst) v(rec)
-* Run on a 2 us max step. The clock's edges set most steps, and the figure is
-* within 0.001 uV of a run on 0.5 us steps at tt.
+* Run on a 2 us max step, within 0.001 uV of a run on 0.5 us steps at tt
 tran 0.5u 3.56m 0 2u
 wrdata recovery_wake.txt v(out) v(out_quiet)
 .endc
