@@ -604,6 +604,8 @@ Trim code at each corner
 
 The channel benches ran code 7 at every corner, while the production trim picks code 7 at tt, 10 at slow and 5 at fast (trim bench of the sign-off run). benches/trim_code.spice now chooses the code from the corner's vdd, because a deck is given the supply and the temperature but not the corner's name, and every bench that holds the channel at a fixed code includes it and prints trim_code. The trim, trim_sweep and model benches step the codes themselves and still override it with alterparam. The operating review bench holds code 7, because its rows read the dac at that code. A configuration whose corners pair a supply with another process, such as the crossings, sets trim_code in its corners' params, because signoff writes those after the deck and the last .param wins. Until that is done, the crossings take the code by their supply alone.
 
+On the L = 4 um pseudo-resistor the trim picks code 7 at tt, 9 at slow and 5 at fast (signoff sim, trim bench at each corner), so benches/trim_code.spice now sets code 9 at slow. The figures in the table below were run on the L = 1 um halves at code 10.
+
 The table gives the rows that moved by more than a few percent, and the mismatch run of channel_residual. The figures before are from the sign-off run at code 7, and those now from signoff sim at the trim's code without mismatch, unless the row says otherwise.
 
 .. list-table::
