@@ -672,3 +672,26 @@ Each figure is signoff sim of the lfp bench with 8 samples and tstop = 6 s at th
 One lfp run of 2 s without mismatch took 95.2 s of CPU at tt, 120.6 s at slow and 112.7 s at fast on the kept design, and 71.6 s, 80.6 s and 75.3 s with the 37.5 um compensator (/usr/bin/time around signoff sim). The two sets were run while the machine carried different loads from other runs. A 6 s run took 200 s to 270 s at tt and about 290 s at slow and fast. A run of 8 samples at every corner that settles would take about 2 CPU hours, which CI's 3 hour budget cannot hold beside its other benches, so lfp_shift in CI stays on nominal devices with the 2 s run. It reads 29.3 uV at tt, 11.0 uV at slow and 5.5 uV at fast on the kept design (signoff sim, lfp bench without mismatch), and lfp_shift_mismatch stays on the pending list with the figures above.
 
 The other rows on the kept design, each from signoff sim at tt, slow and fast without mismatch unless said: noise 5.96 uVrms, 5.86 uVrms and 6.17 uVrms; wake 24.9 uV, 17.8 uV and 34.1 uV; wake_drift 24.8 uV, 17.6 uV and 34.1 uV; recovery residual 22.5 uV, 16.1 uV and 34.1 uV; linearity_1khz 0.290 %, 0.375 % and 0.243 %; lfp_thd 0.173 %, 0.170 % and 0.107 %; trim_monotonic 0 at every corner (trim_sweep bench); gain 39.457 dB to 39.529 dB over 16 samples at tt (gain bench). lout - inn at the operating point is -0.149 mV, -0.109 mV and -0.176 mV at 37 C and -0.122 mV, -0.182 mV and -0.111 mV at 70 C (trim bench). The model bench at tt picks code 7 with 1.022 Hz against 0.999 Hz on the transistors, 2.25 %, and with the planted replica fault it gives 0.262 Hz at tt and 0.351 Hz at fast at code 15, so model_trimmed_corner still catches it (signoff sim of the model bench on a patched copy). ``signoff run signoff/lna.toml`` passes DRC, LVS and extraction on the redrawn core, catches its planted fault, and gives core_gain 39.91 dB to 40.00 dB over its 48 runs.
+
+Leakage compensator at the trimmed code
+---------------------------------------
+
+The vpr compensator was sized at code 7, while the trim picks code 5 at fast on the L = 4 um pseudo-resistor (code 7 at tt, 9 at slow). The junction leakage into vpr and vpl stays the same at every code while the dac's current scales with it, so the balance between the halves moves with the code at 70 C. With the 44 um compensator the lfp bench read -119.6 uV at fast at code 5, against -5.5 uV at code 7, and 28.9 uV at tt and -7.8 uV at slow at their codes (signoff sim, lfp bench, 2 s runs). A first run of this check gave 1142 uV at fast, because the run folder still held the lna layout drawn before the L = 4 um change, and it was discarded.
+
+The vpl compensator hardly moves the figure at code 5: -133.6 uV and -122.9 uV at 1 um and 6 um against -119.6 uV at 18 um (signoff sim, lfp bench at fast, each on a copy with that width). The vpr compensator does: -21.6 uV at 56 um and +49.3 uV at 64 um. It is now 58 um, which gives at fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 4
+     - 5 (trimmed)
+     - 6
+     - 7
+   * - lfp_shift
+     - -56.9 uV
+     - +0.4 uV
+     - +54.2 uV
+     - +116.8 uV
+
+(signoff sim, lfp bench at fast with trim_code = 4 to 7). The trim still picks codes 7, 9 and 5 at tt, slow and fast, with 1.037 Hz, 0.973 Hz and 0.996 Hz at 37 C, 0.89 Hz, 0.82 Hz and 0.93 Hz at 70 C and 1.95 Hz, 1.62 Hz and 2.16 Hz at 0 C (signoff sim, trim bench). At tt and slow the leakage is far below the dac's current, so the compensator does not move their figures. At ff and 70 C a channel whose mismatch makes the trim pick code 4 or 6 shifts by about 55 uV under a 5 mVpp field potential before its own mismatch is counted, so the compensation holds at one code only. The mismatch figures of ``make lfp-mismatch`` above were run at code 7 at every corner with the 44 um compensator, and were not run again at the trimmed codes.

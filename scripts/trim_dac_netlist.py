@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 nf_rep = int(sys.argv[1]) if len(sys.argv) > 1 else 280
-dummy_w = float(sys.argv[2]) if len(sys.argv) > 2 else 44
+dummy_w = float(sys.argv[2]) if len(sys.argv) > 2 else 58
 lout_leak_w = float(sys.argv[3]) if len(sys.argv) > 3 else 18
 wf = 10.0
 length = 4.0
@@ -41,7 +41,7 @@ a("")
 a("* cancel the replica drain leakage")
 a("* This p+ junction in its own n-well on vpr leaks out of vpr as the replica's p+ drain leaks in, with")
 a("* the same temperature law. Gate on the well keeps the channel off.")
-a(f"xleakage vss vpr vss vpr sky130_fd_pr__pfet_01v8 w={dummy_w:g} l=0.5 ad={dad:.4f} as={dad:.4f} pd={dpd:.4f} ps={dpd:.4f} $ sized on the mean shift of a 5 mVpp sine at ff and 70 C")
+a(f"xleakage vss vpr vss vpr sky130_fd_pr__pfet_01v8 w={dummy_w:g} l=0.5 ad={dad:.4f} as={dad:.4f} pd={dpd:.4f} ps={dpd:.4f} $ sized on the mean shift of a 5 mVpp sine at ff and 70 C at code 5, the code trimmed there")
 a("")
 a("* replica for the pseudo-resistor's half on lout")
 a("* A copy of the replica above with its source and n-well on lout holds vpl the same V_SG under lout")
