@@ -98,6 +98,6 @@ def test_trim_dac_matches_its_generator(tmp_path):
     (tmp_path / "scripts").mkdir()
     (tmp_path / "circuits").mkdir()
     shutil.copy(root / "scripts" / "trim_dac_netlist.py", tmp_path / "scripts")
-    subprocess.run([sys.executable, str(tmp_path / "scripts" / "trim_dac_netlist.py"), "280", "44", "18"],
+    subprocess.run([sys.executable, str(tmp_path / "scripts" / "trim_dac_netlist.py"), "280", "58", "18"],
                    check=True, capture_output=True)
     assert (tmp_path / "circuits" / "trim_dac.spice").read_text() == (CIRCUITS / "trim_dac.spice").read_text()
