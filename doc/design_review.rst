@@ -264,9 +264,7 @@ The signed-off channel was read as netlists and waveforms with the uses of a sli
 Review of the range stage
 -------------------------
 
-The channel after the range stage was read as netlists and waveforms, and each case below was run on a copy of its bench before it was entered here.
-The signed-off channel was read again for its recovery figures, its bias after wake and the trim codes its benches run at. Each case below was run on a copy of its bench before it was entered here.
-The channel signed off after the range stage was read as netlists and waveforms, and each case below was shown by a run before it was entered here.
+The channel signed off after the range stage was read as netlists and waveforms, for field potentials over mismatch, its recovery figures, its bias and its electrode after wake, the reference's start-up and the trim codes that its benches run at. Each case below was shown by a run on a copy of its bench before it was entered here.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +275,21 @@ The channel signed off after the range stage was read as netlists and waveforms,
      - Severity
      - Fix
      - Run and status
+   * - R29
+     - lfp_shift was met only on nominal devices. Over 8 mismatch samples at tt a 5 mVpp sine at 40 Hz moved out's mean by 42.2 uV to 831.8 uV input-referred, and lout's mean was still moving at the end of the 2 s run in the worst samples. The sine swings lout by 0.25 V, so each half of the pseudo-resistor is a current limit, and the threshold mismatch of the W = 1 um, L = 1 um halves, with inn's distance from ref and the dac's two branches, sets where lout's mean settles.
+     - high
+     - The halves and the dac's replicas are L = 4 um, and the replicas 2800 um wide for code 7 at tt. Two other structures were run and dropped (design notes, "Pseudo-resistor under field potentials over mismatch"). ``make lfp-mismatch`` runs the lfp bench with 8 samples at tt, slow and fast for 6 s, and CI's lfp_shift stays on nominal devices.
+     - Open. Over 8 mismatch samples with 6 s runs the shift is 14.1 uV to 215.7 uV at tt, 37.3 uV to 240.7 uV at slow and 87.1 uV to 383.5 uV at fast (signoff sim, lfp bench with 8 samples at each corner, tstop = 6 s), against 42.2 uV to 831.8 uV at tt before (same bench, 2 s). These mismatch runs were at code 7 at every corner with the 44 um vpr compensator and were not run again at the trimmed codes. Without mismatch at the trimmed codes lfp_shift reads 28.9 uV at tt and -7.8 uV at slow with the 44 um compensator and +0.4 uV at fast with the 58 um one (signoff sim, lfp bench, 2 s). lfp_shift_mismatch stays on the pending list.
+   * - R30
+     - channel_residual, train_recovery and recovery_during_wake read one instant, 1.0 ms after a stimulus, while the recovery row reads a window. A residual that grows after 1.0 ms, such as a relaxation, a second release step or a kick from the next slot, passed them.
+     - medium
+     - Each row judges the worst error over a window. channel_residual runs from 1.0 ms after the stimulus to the end of the run, now 3 ms after it, against the level before blank, with the second test spike taken out by the first one's response. train_recovery runs from 1.0 ms after each stimulus to the next blank or the run's end, against the level before its own blank, in benches/figures.py from the waveform. recovery_during_wake runs from 1.0 ms after the stimulus to the end of the run, now 3 ms after it, against the quiet copy. The channel and wake-recovery benches run on a 2 us max step.
+     - Fixed. channel_residual reads 23.9 uV, 16.4 uV and 33.2 uV at tt, slow and fast, train_recovery 28.7 uV, 19.9 uV and 73.2 uV, and recovery_during_wake 0.14 uV, 0.13 uV and 0.19 uV (signoff sim, channel, train and recovery_wake benches). The design notes give the figures before and the CPU time.
+   * - R31
+     - Nothing measured vpl, the gate of the pseudo-resistor's half on lout, after power-down. wake_vpr and wake_vpr_after_sleep read vpr only, and vpl follows lout through a replica's gate capacitance alone.
+     - medium
+     - The wake and sleep benches write vpl - lout from 500 us to 1 ms after release, and the rows wake_vpl and wake_vpl_after_sleep hold it within 6 mV of its recording value at every corner.
+     - Fixed. wake_vpl reads 0.365 mV, 0.356 mV and 0.366 mV and wake_vpl_after_sleep 0.359 mV, 0.123 mV and 0.148 mV at tt, slow and fast (signoff sim, wake and sleep benches).
    * - R32
      - At power-down release, with track and rec high, the electrode stayed on C1 and C_H while the OTA and the hold buffer came up. inn and lout swung by up to 170 mV and buf by 20 mV, and the electrode's interface moved by up to 571 uV at tt and 1558 uV at fast and came back.
      - low
@@ -292,24 +305,8 @@ The channel signed off after the range stage was read as netlists and waveforms,
      - medium
      - A copy of the reference's own current charges a MIM-held level, and until that level reaches vdd a PMOS on it feeds a diode whose two mirrors pull both gates of the loop low. Once the reference runs, only leakage flows. reference_startup judges ramps of 100 us, 1 ms, 10 ms and 100 ms at every corner, each run lasting 20 ms after its ramp.
      - Fixed. At most 6.75 ms (tt, 10 ms ramp) over the 12 runs, 3.96 ms to 6.75 ms for the three shorter ramps and 0 ms after a 100 ms ramp (signoff sim, startup bench). Power-down current is 3.05 nA at fast (signoff sim, pd bench). One run costs 11.8 s to 20.9 s of CPU at tt.
-
-   * - R30
-     - channel_residual, train_recovery and recovery_during_wake read one instant, 1.0 ms after a stimulus, while the recovery row reads a window. A residual that grows after 1.0 ms, such as a relaxation, a second release step or a kick from the next slot, passed them.
-     - medium
-     - Each row judges the worst error over a window. channel_residual runs from 1.0 ms after the stimulus to the end of the run, now 3 ms after it, against the level before blank, with the second test spike taken out by the first one's response. train_recovery runs from 1.0 ms after each stimulus to the next blank or the run's end, against the level before its own blank, in benches/figures.py from the waveform. recovery_during_wake runs from 1.0 ms after the stimulus to the end of the run, now 3 ms after it, against the quiet copy. The channel and wake-recovery benches run on a 2 us max step.
-     - Fixed. channel_residual reads 23.9 uV, 16.4 uV and 33.2 uV at tt, slow and fast, train_recovery 28.7 uV, 19.9 uV and 73.2 uV, and recovery_during_wake 0.14 uV, 0.13 uV and 0.19 uV (signoff sim, channel, train and recovery_wake benches). The design notes give the figures before and the CPU time.
-   * - R31
-     - Nothing measured vpl, the gate of the pseudo-resistor's half on lout, after power-down. wake_vpr and wake_vpr_after_sleep read vpr only, and vpl follows lout through a replica's gate capacitance alone.
-     - medium
-     - The wake and sleep benches write vpl - lout from 500 us to 1 ms after release, and the rows wake_vpl and wake_vpl_after_sleep hold it within 6 mV of its recording value at every corner.
-     - Fixed. wake_vpl reads 0.365 mV, 0.356 mV and 0.366 mV and wake_vpl_after_sleep 0.359 mV, 0.123 mV and 0.148 mV at tt, slow and fast (signoff sim, wake and sleep benches).
    * - R35
      - Every channel bench ran trim code 7 at every corner, while the production trim picks code 7 at tt, 10 at slow and 5 at fast. At fast the lower code raises the pseudo-resistor's resistance and with it lout - inn, which each reset clears, so the rows understated the trimmed channel's residual.
      - medium
      - benches/trim_code.spice picks the code from the corner's supply, and every bench that holds the channel at a fixed code includes it and prints trim_code. The trim, trim_sweep and model benches still step the codes themselves, and the operating review bench holds code 7 for its dac rows.
-     - Fixed, and it shows an open item. The benches print trim_code = 7, 10 and 5 at tt, slow and fast. The worst of 8 mismatch samples of channel_residual at fast rose from 112.4 uV at code 7 (sign-off run) to 134.8 uV at code 5 (signoff sim, channel bench with 8 samples at fast). lfp_shift is no longer met at fast on the nominal design, 56.6 uV against 50 uV at code 5 (signoff sim, lfp bench at fast), and stands on the pending list for the pseudo-resistor's repair under R29. The design notes list the figures that moved.
-   * - R29
-     - lfp_shift was met only on nominal devices. Over 8 mismatch samples at tt a 5 mVpp sine at 40 Hz moved out's mean by 42.2 uV to 831.8 uV input-referred, and lout's mean was still moving at the end of the 2 s run in the worst samples. The sine swings lout by 0.25 V, so each half of the pseudo-resistor is a current limit, and the threshold mismatch of the W = 1 um, L = 1 um halves, with inn's distance from ref and the dac's two branches, sets where lout's mean settles.
-     - high
-     - The halves and the dac's replicas are L = 4 um, and the replicas 2800 um wide for code 7 at tt. Two other structures were run and dropped (design notes, "Pseudo-resistor under field potentials over mismatch"). ``make lfp-mismatch`` runs the lfp bench with 8 samples at tt, slow and fast for 6 s, and CI's lfp_shift stays on nominal devices.
-     - Open. Over 8 mismatch samples with 6 s runs the shift is 14.1 uV to 215.7 uV at tt, 37.3 uV to 240.7 uV at slow and 87.1 uV to 383.5 uV at fast (signoff sim, lfp bench with 8 samples at each corner, tstop = 6 s), against 42.2 uV to 831.8 uV at tt before (same bench, 2 s). Without mismatch lfp_shift reads 29.3 uV, 11.0 uV and 5.5 uV (signoff sim, lfp bench, 2 s). lfp_shift_mismatch stays on the pending list.
+     - Fixed. On the L = 4 um pseudo-resistor of R29 the trim picks codes 7, 9 and 5 at tt, slow and fast (signoff sim, trim bench), and the benches print those codes. On the earlier L = 1 um halves at codes 7, 10 and 5 the worst of 8 mismatch samples of channel_residual at fast rose from 112.4 uV at code 7 (sign-off run) to 134.8 uV at code 5 (signoff sim, channel bench with 8 samples at fast), and lfp_shift at fast from 1.96 uV to 56.6 uV (signoff sim, lfp bench at fast). On the L = 4 um halves with the 44 um vpr compensator, lfp_shift read -119.6 uV at fast at code 5, so the compensator is now 58 um, sized at code 5, which reads +0.4 uV there and about 55 uV a code away (signoff sim, lfp bench at fast at codes 4 to 7). The design notes list the figures that moved.
