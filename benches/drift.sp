@@ -14,8 +14,10 @@ fusrec electrode drift after one restore
 * The corners of this isolated pulse train are breakpoints every 1 us from the
 * test spike to 1.5 ms after the stimulus. Against breakpoints every 0.5 us the
 * peak moved by 0.004 uV at tt (signoff sim) and the run took a third less time.
-* The slow drift after it runs on the 20 us maximum step of the tran line. A
-* zero pulse width sets no breakpoints in ngspice.
+* The slow drift after it runs on the 200 us maximum step of the tran line,
+* which reads the peak within 0.011 uV of a 20 us step at tt and fast (signoff
+* sim) in two thirds of the time. A zero pulse width sets no breakpoints in
+* ngspice.
 .param tpace=0.4m npace={(tend+1.5m-tpace)/4u}
 vpace pace 0 pulse(0 1 {tpace} 1u 1u 1u 4u {npace})
 rpace pace 0 1meg
@@ -75,7 +77,7 @@ let op_lout = v(xdut.lout)
 let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
 print op_inn op_lout op_lout_minus_inn_mv
 
-tran 20u 253.5m
+tran 20u 253.5m 0 200u
 
 * Copy the deck's timeline
 let tblank = 2.5m
