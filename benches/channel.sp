@@ -6,7 +6,7 @@ fusrec channel recovery, blanking from the bench
 * blank rises at tblank, the stimulus starts 50 us later and lasts 405 us,
 * blank falls 5 us after it ends, and the sequence below follows in 10 us slots.
 * The run ends 3 ms after the stimulus, so the residual window lasts 2 ms.
-.param tspike1=0.5m tblank=2.5m
+.param tspike1=0.5m tblank=1.5m
 .param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u}
 .param trestore={tfall+200u} trelease={tfall+220u} tspike2={tend+1m}
 .param tr=5n
@@ -61,7 +61,7 @@ let op_lout_minus_inn_mv = 1e3*(v(xdut.lout) - v(xdut.xlna.inn))
 print op_inn op_lout op_lout_minus_inn_mv
 * Run on a 2 us max step, which moves the residual by 0.06 uV from a run on
 * 0.5 us steps at tt and costs 40 % of its CPU time
-tran 0.5u 5.96m 0 2u
+tran 0.5u 4.96m 0 2u
 wrdata channel.txt v(out)
 .endc
 .end

@@ -215,12 +215,16 @@ def spike_response(time, out, start, span):
     """A test spike's response as (offsets, change), less the straight line between the span's ends."""
     first = value_at(time, out, start)
     last = value_at(time, out, start + span)
-    offsets, change = [], []
+    # Pin both ends, where the detrended response is zero, because neither
+    # need fall on a time point
+    offsets, change = [0.0], [0.0]
     for t, v in zip(time, out):
-        if start <= t <= start + span:
+        if start < t < start + span:
             offsets.append(t - start)
             change.append(v - (first + (last - first) * (t - start) / span))
-    if len(offsets) < 10:
+    offsets.append(span)
+    change.append(0.0)
+    if len(offsets) < 12:
         raise FigureError(f"too few points in the spike response at {start:g} s")
     return offsets, change
 

@@ -7,7 +7,8 @@ fusrec channel recovery with the sequencer
 * The stimulator raises blank at tblank, starts its pulse 50 us later and
 * drops blank 5 us after the pulse ends. The sequencer takes it from there.
 * The run ends 3 ms after the stimulus, so the residual window lasts 2 ms.
-.param treset=20u tspike1=1.5m tblank=2.5m
+* The first test spike comes 0.56 ms after the wake's reset release.
+.param treset=20u tspike1=0.9m tblank=1.9m
 .param tstim={tblank+50u} tend={tstim+405u} tfall={tend+5u} tspike2={tend+1m}
 .param tr=5n
 
@@ -106,7 +107,7 @@ xadc out 0 adc sampling=0
 echo "trim_code = $&trim_code"
 shell iverilog -g2012 -o sequencer.vvp $ROOT/logic/sequencer.sv $ROOT/benches/sequencer_cosim.sv
 save v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)
-tran 2u 6m
+tran 2u 5.4m
 let recording_out = v(out)[0]
 print recording_out
 wrdata recovery.txt v(out) v(elec) v(blank_s) v(pd) v(track) v(rec) v(drive) v(discharge) v(rst) v(xdut.lout)

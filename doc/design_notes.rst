@@ -695,3 +695,16 @@ The vpl compensator hardly moves the figure at code 5: -133.6 uV and -122.9 uV a
      - +116.8 uV
 
 (signoff sim, lfp bench at fast with trim_code = 4 to 7). The trim still picks codes 7, 9 and 5 at tt, slow and fast, with 1.037 Hz, 0.973 Hz and 0.996 Hz at 37 C, 0.89 Hz, 0.82 Hz and 0.93 Hz at 70 C and 1.95 Hz, 1.62 Hz and 2.16 Hz at 0 C (signoff sim, trim bench). At tt and slow the leakage is far below the dac's current, so the compensator does not move their figures. At ff and 70 C a channel whose mismatch makes the trim pick code 4 or 6 shifts by about 55 uV under a 5 mVpp field potential before its own mismatch is counted, so the compensation holds at one code only. The mismatch figures of ``make lfp-mismatch`` above were run at code 7 at every corner with the 44 um compensator, and were not run again at the trimmed codes.
+
+CI time after the range stage
+-----------------------------
+
+The first clean-clone CI run after the range stage's repairs was green (SIGNOFF PASS on both configurations) in 29.5 minutes on 8 cores, but took 11,095 s of CPU (user plus system, /usr/bin/time), 3.08 hours against the 3 hours that CI may use. Timed from their run folders in that run, the heaviest benches were recovery (2,177 s over 24 runs), drift (1,326 s over 9), adc (1,156 s over 3), adc_mux (843 s over 3), train (647 s over 3) and channel (596 s over 27). With eight runs at once every run is slower than alone: the adc bench took 385 s a corner there against 248 s alone.
+
+Three benches were made cheaper, each checked against the deck before it (signoff sim without mismatch):
+
+- The drift bench's slow tail runs on a 200 us maximum step instead of 20 us. The peak moves by 0.006 uV at tt and 0.011 uV at fast, and two runs take 214 s instead of 318 s.
+- The channel bench raises blank 1.5 ms after the start instead of 2.5 ms, still 1 ms after the first test spike, and runs 1 ms less. The residual reads 23.53 uV, 16.61 uV and 32.32 uV at tt, slow and fast against 23.59 uV, 16.36 uV and 32.32 uV.
+- The recovery bench puts its first test spike at 0.9 ms and blank at 1.9 ms instead of 1.5 ms and 2.5 ms, 0.56 ms after the wake's reset release, and runs 0.6 ms less. The residual reads 22.38 uV, 15.75 uV and 33.09 uV against 22.49 uV, 15.79 uV and 33.13 uV. The spike response that is subtracted from the window now has its two ends pinned at zero offset and at the span, because with the earlier spike the span's start no longer fell on a time point and the figure script stopped with "0 s is outside the waveform". On the old timeline the pinned ends leave every figure unchanged.
+
+Two other savings were tried and dropped. A 0.4 us maximum step in the adc and adc_mux benches moved the worst sample from 1.87 uV to 25.8 uV and from 4.73 uV to 5.64 uV at tt, so those benches keep 0.2 us. Breakpoint pacers around each stimulus of the train bench with a 20 us step between them kept its figures within 0.8 uV but took as long as 0.5 us steps throughout (451 s for tt and fast).

@@ -90,7 +90,7 @@ def plot_recovery(spec, path):
         3, 1, figsize=(7, 6.5), sharex=True, gridspec_kw={"height_ratios": [2, 1.2, 2]})
 
     # Show out from the wake onwards, input-referred about its recording level
-    start = next(index for index, t in enumerate(time) if t >= 1e-3)
+    start = next(index for index, t in enumerate(time) if t >= 0.5e-3)
     out_axis.plot(milliseconds[start:], [(v - baseline) / NOMINAL_GAIN * 1e6 for v in waves["out"][start:]])
     out_axis.set_ylabel("out, input-referred (uV)")
     out_axis.set_ylim(-250, 250)

@@ -663,3 +663,21 @@ def test_sweep_garbled_value_fails():
     text = sweep_log([1.0 + code for code in range(16)]).replace("f_low_0c_code0 = 1\n", "f_low_0c_code0 = nan?\n")
     with pytest.raises(figures.FigureError):
         figures.sweep_corners(text)
+
+
+def test_spike_response_starts_and_ends_off_the_time_grid():
+    # A span whose ends fall between time points must still cover offsets 0 and span
+    time = [index * 3e-6 for index in range(1000)]
+    start, span = 1.0005e-3, 1.0e-3
+    out = [0.5 + (2e-3 if start + 0.2e-3 <= t < start + 0.4e-3 else 0.0) for t in time]
+    offsets, change = figures.spike_response(time, out, start, span)
+    assert offsets[0] == 0.0 and offsets[-1] == pytest.approx(span)
+    assert change[0] == 0.0 and change[-1] == 0.0
+    assert figures.value_at(offsets, change, 0.3e-3) == pytest.approx(2e-3, rel=1e-9)
+    assert figures.value_at(offsets, change, 0.0) == 0.0
+
+
+def test_spike_response_needs_its_span():
+    time = [index * 1e-4 for index in range(30)]
+    with pytest.raises(figures.FigureError):
+        figures.spike_response(time, [0.5] * len(time), 1e-4, 5e-4)
