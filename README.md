@@ -75,14 +75,14 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | gain | 39 to 41 dB | 39.46 | 39.48 | 39.37 | lna extracted, rest schematic | met |
 | noise | <= 8 uVrms | 5.965 | 5.856 | 6.166 | lna extracted, rest schematic | met |
 | lower_corner | 0.5 to 2 Hz | 1.037 | 0.9726 | 0.9958 | lna extracted, rest schematic | met |
-| recovery | <= 200 uV | 23.76 | 16.12 | 156.6 | lna extracted, rest schematic | met |
+| recovery | <= 200 uV | 23.78 | 16.16 | 156.5 | lna extracted, rest schematic | met |
 | wake | <= 200 uV | 29.11 | 17.14 | 34.09 | lna extracted, rest schematic | met |
 | active_power | <= 60 uW | 40.64 | - | - | lna extracted, rest schematic | met |
 | pd_current | <= 100 nA | - | - | 3.054 | lna extracted, rest schematic | met |
 | lower_corner_0c | 0.3 to 3 Hz | 1.948 | 1.624 | 2.158 | lna extracted, rest schematic | met (stretch) |
 | lower_corner_70c | 0.3 to 3 Hz | 0.8928 | 0.8163 | 0.9288 | lna extracted, rest schematic | met (stretch) |
-| spike_after_stimulus_typical | -1 to 1 dB | 0.005553 | - | - | lna extracted, rest schematic | met |
-| spike_after_stimulus | -1 to 1 dB | 0.005553 | 0.001556 | 0.01485 | lna extracted, rest schematic | met |
+| spike_after_stimulus_typical | -1 to 1 dB | 0.005525 | - | - | lna extracted, rest schematic | met |
+| spike_after_stimulus | -1 to 1 dB | 0.005525 | 0.004116 | 0.00909 | lna extracted, rest schematic | met |
 | lna_phase_margin | >= 60 deg | 71.57 | 71.05 | 74.51 | lna extracted, rest schematic | met |
 | buffer_phase_margin | >= 60 deg | 84.02 | 83.62 | 83.71 | lna extracted, rest schematic | met |
 | model_lower_corner | <= 20 % | 2.775 | 2.379 | 2.984 | model against lna extracted, rest schematic | met |
@@ -93,13 +93,13 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | flow_hold_slack | >= 0 ns | 0.09136 | - | - | routed sequencer | met |
 | trim_monotonic | <= 0 | 0 | 0 | 0 | lna extracted, rest schematic | met |
 | supply_rejection_1khz | >= 40 dB | 67.32 | 61.18 | 68.32 | lna extracted, rest schematic | met (stretch) |
-| drift_after_restore | <= 200 uV | 23.45 | 16.39 | 31.68 | lna extracted, rest schematic | met |
-| channel_residual | <= 200 uV | 24.8 | 17.4 | 174.3 | lna extracted, rest schematic | met |
+| drift_after_restore | <= 200 uV | 23.46 | 16.39 | 31.69 | lna extracted, rest schematic | met |
+| channel_residual | <= 200 uV | 25.07 | 17.32 | 174.3 | lna extracted, rest schematic | met |
 | train_recovery | <= 200 uV | 28.51 | 19.97 | 73.07 | lna extracted, rest schematic | met |
 | adc_sampling | <= 20 uV | 1.87 | 2.073 | 2.062 | lna extracted, rest schematic | met |
 | upper_corner | 6400 to 8600 Hz | 7555 | 7072 | 7815 | lna extracted, rest schematic | met |
-| drift_offset_plus | <= 200 uV | 23.54 | 16.49 | 32.57 | lna extracted, rest schematic | met |
-| drift_offset_minus | <= 200 uV | 23.51 | 16.51 | 32.46 | lna extracted, rest schematic | met |
+| drift_offset_plus | <= 200 uV | 23.55 | 16.54 | 32.57 | lna extracted, rest schematic | met |
+| drift_offset_minus | <= 200 uV | 23.52 | 16.52 | 32.46 | lna extracted, rest schematic | met |
 | wake_drift | <= 200 uV | 29.36 | 16.37 | 33.78 | lna extracted, rest schematic | met |
 | wake_vpr | <= 6 mV | 0.0005502 | 0.005522 | 0.00867 | lna extracted, rest schematic | met |
 | wake_electrode | <= 200 uV | 38.61 | 34.6 | 40.54 | lna extracted, rest schematic | met |
@@ -110,7 +110,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | wake_electrode_after_sleep | <= 200 uV | 38.72 | 34.65 | 40.65 | lna extracted, rest schematic | met |
 | wake_vpl_after_sleep | <= 6 mV | 0.06754 | 0.2968 | 0.002433 | lna extracted, rest schematic | met |
 | wake_drift_after_sleep | <= 200 uV | 24.61 | 16.49 | 32.91 | lna extracted, rest schematic | met |
-| recovery_spike | -1 to 1 dB | 0.0156 | -0.009378 | -0.004743 | lna extracted, rest schematic | met |
+| recovery_spike | -1 to 1 dB | 0.009826 | -0.009858 | -0.008897 | lna extracted, rest schematic | met |
 | recovery_during_wake | <= 200 uV | 0.1433 | - | - | lna extracted, rest schematic | met |
 | model_trimmed_corner | 0.5 to 2 Hz | 1.033 | 1.026 | 1.069 | model | met |
 | lfp_thd | <= 1 % | 0.1732 | 0.1823 | 0.1054 | lna extracted, rest schematic | met |
@@ -119,7 +119,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | adc_mux | <= 20 uV | 4.734 | 2.281 | 3.902 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds two of the project's own open items and no row of the specification. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 31.5 uV, 8.0 uV and 0.4 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds three of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings and the field potential's shift over mismatch. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 31.5 uV, 8.0 uV and 0.4 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 
@@ -131,7 +131,7 @@ The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 26.5 minutes on 8 cores and 2.98 hours of CPU (user plus system, as /usr/bin/time reports). The CPU figure sits just under the 3 hours that a 2-core machine can give CI, so a longer bench needs a saving elsewhere.
+The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit ea46cb0) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 31.6 minutes on 8 cores and 11,994 s of CPU, 3.33 hours (user plus system, as /usr/bin/time reports). That is over the 3 hours that a 2-core machine can give CI: on 2 cores the run would take about 100 minutes. The run before it, on the commit before the last bench savings, took 11,095 s, and the same benches ran 10 % to 35 % slower in the second run, so the figure moves with the machine's load as well as with the benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
 
 ## Use
 

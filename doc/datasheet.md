@@ -89,14 +89,14 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 | gain | 39 to 41 | 39.37 | 39.48 | 39.53 | dB | lna extracted, rest schematic | 48 |
 | noise | <= 8 | 5.856 | 5.965 | 6.166 | uVrms | lna extracted, rest schematic | 3 |
 | lower_corner | 0.5 to 2 | 0.9726 | 1.037 | 1.037 | Hz | lna extracted, rest schematic | 3 |
-| recovery | <= 200 | 14.71 | 22.29 | 156.6 | uV | lna extracted, rest schematic | 24 |
+| recovery | <= 200 | 14.64 | 22.42 | 156.5 | uV | lna extracted, rest schematic | 24 |
 | wake | <= 200 | 17.14 | 29.11 | 34.09 | uV | lna extracted, rest schematic | 3 |
 | active_power | <= 60 | 40.64 | 40.64 | 40.64 | uW | lna extracted, rest schematic | 1 |
 | pd_current | <= 100 | 3.054 | - | 3.054 | nA | lna extracted, rest schematic | 1 |
 | lower_corner_0c | 0.3 to 3 | 1.624 | 1.948 | 2.158 | Hz | lna extracted, rest schematic | 3 |
 | lower_corner_70c | 0.3 to 3 | 0.8163 | 0.8928 | 0.9288 | Hz | lna extracted, rest schematic | 3 |
-| spike_after_stimulus_typical | -1 to 1 | 0.005553 | 0.005553 | 0.005553 | dB | lna extracted, rest schematic | 1 |
-| spike_after_stimulus | -1 to 1 | 0.001556 | 0.005553 | 0.01485 | dB | lna extracted, rest schematic | 3 |
+| spike_after_stimulus_typical | -1 to 1 | 0.005525 | 0.005525 | 0.005525 | dB | lna extracted, rest schematic | 1 |
+| spike_after_stimulus | -1 to 1 | 0.004116 | 0.005525 | 0.00909 | dB | lna extracted, rest schematic | 3 |
 | lna_phase_margin | >= 60 | 71.05 | 71.57 | 74.51 | deg | lna extracted, rest schematic | 3 |
 | buffer_phase_margin | >= 60 | 83.62 | 84.02 | 84.02 | deg | lna extracted, rest schematic | 3 |
 | model_lower_corner | <= 20 | 2.379 | 2.775 | 2.984 | % | model against transistors | 3 |
@@ -107,13 +107,13 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 | flow_hold_slack | >= 0 | 0.09136 | 0.09136 | 0.09136 | ns | routed sequencer | 1 |
 | trim_monotonic | <= 0 | 0 | 0 | 0 |  | lna extracted, rest schematic | 3 |
 | supply_rejection_1khz | >= 40 | 61.18 | 67.32 | 68.32 | dB | lna extracted, rest schematic | 3 |
-| drift_after_restore | <= 200 | 16.39 | 23.45 | 31.68 | uV | lna extracted, rest schematic | 3 |
-| channel_residual | <= 200 | 4.731 | 23.84 | 174.3 | uV | lna extracted, rest schematic | 24 |
+| drift_after_restore | <= 200 | 16.39 | 23.46 | 31.69 | uV | lna extracted, rest schematic | 3 |
+| channel_residual | <= 200 | 4.611 | 23.74 | 174.3 | uV | lna extracted, rest schematic | 24 |
 | train_recovery | <= 200 | 19.97 | 28.51 | 73.07 | uV | lna extracted, rest schematic | 3 |
 | adc_sampling | <= 20 | 1.87 | 1.87 | 2.073 | uV | lna extracted, rest schematic | 3 |
 | upper_corner | 6400 to 8600 | 7072 | 7555 | 7815 | Hz | lna extracted, rest schematic | 3 |
-| drift_offset_plus | <= 200 | 16.49 | 23.54 | 32.57 | uV | lna extracted, rest schematic | 3 |
-| drift_offset_minus | <= 200 | 16.51 | 23.51 | 32.46 | uV | lna extracted, rest schematic | 3 |
+| drift_offset_plus | <= 200 | 16.54 | 23.55 | 32.57 | uV | lna extracted, rest schematic | 3 |
+| drift_offset_minus | <= 200 | 16.52 | 23.52 | 32.46 | uV | lna extracted, rest schematic | 3 |
 | wake_drift | <= 200 | 16.37 | 29.36 | 33.78 | uV | lna extracted, rest schematic | 3 |
 | wake_vpr | <= 6 | 0.0005502 | 0.0005502 | 0.00867 | mV | lna extracted, rest schematic | 3 |
 | wake_electrode | <= 200 | 34.6 | 38.61 | 40.54 | uV | lna extracted, rest schematic | 3 |
@@ -124,7 +124,7 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 | wake_electrode_after_sleep | <= 200 | 34.65 | 38.72 | 40.65 | uV | lna extracted, rest schematic | 3 |
 | wake_vpl_after_sleep | <= 6 | 0.002433 | 0.06754 | 0.2968 | mV | lna extracted, rest schematic | 3 |
 | wake_drift_after_sleep | <= 200 | 16.49 | 24.61 | 32.91 | uV | lna extracted, rest schematic | 3 |
-| recovery_spike | -1 to 1 | -0.009378 | 0.006227 | 0.0156 | dB | lna extracted, rest schematic | 24 |
+| recovery_spike | -1 to 1 | -0.009858 | 0.005265 | 0.009826 | dB | lna extracted, rest schematic | 24 |
 | recovery_during_wake | <= 200 | 0.1433 | 0.1433 | 0.1433 | uV | lna extracted, rest schematic | 1 |
 | model_trimmed_corner | 0.5 to 2 | 1.026 | 1.033 | 1.069 | Hz | model | 3 |
 | lfp_thd | <= 1 | 0.1054 | 0.1732 | 0.1823 | % | lna extracted, rest schematic | 3 |
@@ -185,10 +185,10 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Input range, 1 % THD at 1 kHz | about 4.7 mV amplitude | about 3.7 mV (slow) to 4.9 mV | same run |
 | THD and mean shift of a 5 mVpp field potential at 40 Hz | 0.17 %, 31.5 uV | 0.11 % to 0.18 %, at most 31.5 uV | nominal devices at the trimmed codes; over 8 mismatch samples the shift reached 384 uV at fast (make lfp-mismatch, see open items) |
 | THD of a 5 mVpp sine at 1 kHz | 0.29 % | 0.24 % to 0.38 % | |
-| Recovery, worst from 1.0 ms to 3 ms after the second phase ends, against the recording level | 22.3 uV | 14.7 uV to 156.6 uV | whole channel with the sequencer, 8 mismatch samples a corner |
+| Recovery, worst from 1.0 ms to 3 ms after the second phase ends, against the recording level | 22.4 uV | 14.6 uV to 156.5 uV | whole channel with the sequencer, 8 mismatch samples a corner |
 | Reset-release step of the restore | -23.6 uV | -15.8 uV to -35.2 uV | input-referred, same runs |
-| Test spike change 1.0 ms after the stimulus | 0.006 dB | -0.009 dB to 0.016 dB | same runs |
-| Residual with blanking from sources, worst from 1.0 ms to 3 ms after the stimulus | 23.8 uV | 4.7 uV to 174.3 uV | channel bench, 8 mismatch samples a corner |
+| Test spike change 1.0 ms after the stimulus | 0.005 dB | -0.010 dB to 0.010 dB | same runs |
+| Residual with blanking from sources, worst from 1.0 ms to 3 ms after the stimulus | 23.7 uV | 4.6 uV to 174.3 uV | channel bench, 8 mismatch samples a corner |
 | Wake, 500 us to 1 ms after pd falls | 29.1 uV | 17.1 uV to 34.1 uV | from the power-down operating point |
 | Wake drift, 1 ms to 250 ms after pd falls | 29.4 uV | 16.4 uV to 33.8 uV | from the power-down operating point and after 1 s of power-down |
 | Lower corner's bias after wake, vpr and vpl - lout | 0.0006 mV and 0.084 mV off | at most 0.009 mV and 0.30 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling |
@@ -207,11 +207,12 @@ Input-referred figures divide by the gain measured in the same run where it has 
 
 ## Open items
 
-The sign-off run of this datasheet's figures ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds two of the project's own items, and no row of the specification:
+The sign-off run of this datasheet's figures ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds three of the project's own items, and no row of the specification:
 
 | Item | Status |
 |---|---|
 | upper_corner_crossings | The project's own upper-corner row (6.4 kHz to 8.6 kHz) is missed at four crossings of the specification's ranges outside CI: 6.00 kHz at ss 1.62 V 70 C, 6.29 kHz at ff 1.98 V 70 C with res and cap high, 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low (signoff sim of the gain bench at each crossing). The push-pull pair's gm follows kT/q at a fixed bias current, and three attempts to bias it from the always-on reference failed, because that current does not rise with temperature. |
 | lfp_shift_mismatch | The field potential's mean shift is at most 31.5 uV on nominal devices at the trimmed codes, but over 8 mismatch samples with 6 s runs it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast, input-referred (make lfp-mismatch, at code 7 at every corner before the vpr leakage compensator was resized for code 5 at fast, not run again since). The two halves of the pseudo-resistor act as current limits under a large swing, and their mismatch moves lout's mean. At ff and 70 C a channel trimmed one code away from code 5 shifts by about 55 uV more on nominal devices. Expect a baseline shift of up to a few hundred microvolts during a large field potential until this is mended. |
+| ci_cpu_budget | The project's CI took 3.33 hours of CPU on 8 cores in its last run (3.08 hours in the run before), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
 
 Only the lna core is drawn. The trim DAC, the sample-and-hold, the output stage and the bias are simulated from their schematics with estimated wire loads, and their layout, the macro's floorplan and its area are not done yet.
