@@ -96,12 +96,12 @@ xref_out1 iref ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 * on, however slowly it rises. The kick fades as start_level reaches vdd, and once the reference
 * runs nothing but leakage flows.
 xstart_copy start_level ref_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xstart_hold start_level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xstart_hold start_level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, so the copy lifts start_level over about 0.2 ms at 0.4 nA
 * Without this leakage path a loop with no current and start_level at vdd is also a DC solution,
 * and the operating point at slow does not converge.
 xstart_leak start_level vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
 xstart_source ref_kick start_level vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ below 1 uA at full vdd
-xstart_diode ref_kick ref_kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstart_diode ref_kick ref_kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so both minimum pulls copy a small share of the kick current
 xstart_g ref_g ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xstart_h ref_h ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the string's gate is slow alone
 
