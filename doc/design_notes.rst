@@ -708,3 +708,8 @@ Three benches were made cheaper, each checked against the deck before it (signof
 - The recovery bench puts its first test spike at 0.9 ms and blank at 1.9 ms instead of 1.5 ms and 2.5 ms, 0.56 ms after the wake's reset release, and runs 0.6 ms less. The residual reads 22.38 uV, 15.75 uV and 33.09 uV against 22.49 uV, 15.79 uV and 33.13 uV. The spike response that is subtracted from the window now has its two ends pinned at zero offset and at the span, because with the earlier spike the span's start no longer fell on a time point and the figure script stopped with "0 s is outside the waveform". On the old timeline the pinned ends leave every figure unchanged.
 
 Two other savings were tried and dropped. A 0.4 us maximum step in the adc and adc_mux benches moved the worst sample from 1.87 uV to 25.8 uV and from 4.73 uV to 5.64 uV at tt, so those benches keep 0.2 us. Breakpoint pacers around each stimulus of the train bench with a 20 us step between them kept its figures within 0.8 uV but took as long as 0.5 us steps throughout (451 s for tt and fast).
+
+Wake over mismatch at the trimmed codes
+---------------------------------------
+
+CI judges the wake rows on nominal devices. Run once outside CI on the final netlist (signoff sim, wake bench with 8 mismatch samples at tt, slow and fast, codes 7, 9 and 5), the wake row reads at most 29.6 uV, 17.7 uV and 178.7 uV, wake_drift 29.8 uV, 17.1 uV and 178.0 uV, wake_electrode 38.7 uV, 34.8 uV and 41.5 uV, wake_vpr at most 0.011 mV and wake_vpl at most 1.31 mV (slow). Every sample holds its limit, but at fast the worst sample comes within 22 uV of the 200 uV of the wake row. As with recovery at fast, the wake's reset clears the offset between lout and inn that the OTA's offset drives through the junctions on inn, and code 5 raises the pseudo-resistor's resistance and with it that offset. The sleep bench was not run with mismatch.
