@@ -323,6 +323,24 @@ def vpl_figures(time, vpl_lout, params, recording_vpl_lout):
     return {"vpl_error_mv": window_error(time, vpl_lout, recording_vpl_lout, release + 500e-6, release + 1e-3) * 1e3}
 
 
+def powerup_figures(time, out, params, recording_level, span=2.0):
+    """Worst distance of out from its recording level from 500 us after a release soon after power-up, input-referred."""
+    release = params["twake"]
+    if time[-1] < release + span:
+        raise FigureError(f"the run ends {time[-1]:g} s, before {span:g} s after release")
+    error = window_error(time, out, recording_level, release + 500e-6, time[-1])
+    late = [t for t, v in zip(time, out) if t >= release + 500e-6 and abs(v - recording_level) > 200e-6 * NOMINAL_GAIN]
+    return {"settle_uv": error / NOMINAL_GAIN * 1e6,
+            "outside_until_ms": ((late[-1] - release) * 1e3) if late else 0.0}
+
+
+def release_errors(time, vpr, vpl_lout, params, recording_vpr, recording_vpl_lout):
+    """Distance of vpr and of vpl - lout from their recording levels at power-down release."""
+    release = params["twake"]
+    return {"vpr_release_mv": abs(value_at(time, vpr, release) - recording_vpr) * 1e3,
+            "vpl_release_mv": abs(value_at(time, vpl_lout, release) - recording_vpl_lout) * 1e3}
+
+
 def startup_figures(time, iref, params, steady_level, band=1e-3, wait=10e-3):
     """Distance of the dac reference from its steady level after the supply ramp, and its settling time."""
     ramp_end = params["trise"]
@@ -372,7 +390,7 @@ def recording_level_from_log(path, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["channel", "train", "recovery", "recovery_wake", "wake", "sleep", "startup",
-                                          "trim_sweep"])
+                                          "powerup", "trim_sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -401,6 +419,15 @@ def main(argv=None):
             time, (iref,) = read_wrdata(os.path.join(args.dir, "startup.txt"), 1)
             level = recording_level_from_log(os.path.join(args.dir, "run.log"), "steady_iref")
             figures = startup_figures(time, iref, params, level)
+        elif args.bench == "powerup":
+            time, (out, vpr) = read_wrdata(os.path.join(args.dir, "powerup.txt"), 2)
+            log = os.path.join(args.dir, "run.log")
+            figures = powerup_figures(time, out, params, recording_level_from_log(log, "recording_out"))
+            vpl_time, (vpl_lout,) = read_wrdata(os.path.join(args.dir, "powerup_vpl.txt"), 1)
+            if vpl_time != time:
+                raise FigureError("powerup_vpl.txt is not on powerup.txt's time points")
+            figures |= release_errors(time, vpr, vpl_lout, params, recording_level_from_log(log, "recording_vpr"),
+                                      recording_level_from_log(log, "recording_vpl_lout"))
         else:
             time, (out, vpr) = read_wrdata(os.path.join(args.dir, f"{args.bench}.txt"), 2)
             log = os.path.join(args.dir, "run.log")

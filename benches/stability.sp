@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vcounter counter 0 {vdd/2}
 xibias vdd ibias bias_source
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac counter vpr lout vpl iref t0 t1 t2 t3 vdd 0 trim_dac
+xdac counter vpr lout vpl iref t0 t1 t2 t3 pd vdd 0 trim_dac
 
 * Trim code of the corner
 .include trim_code.spice

@@ -125,6 +125,13 @@ xdrive_p ain drive_b buf vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6
 xdischarge_n elec discharge_t buf vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xdischarge_p elec discharge_b buf vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
+* electrode leakage balance
+* The n+ diffusions of the switches on elec and ain leak 1.56 times as much as their p+ ones at
+* every temperature, so at 70 C the channel drew 13.9 pA from the electrode and polarized it by
+* 2.8 mV through its 200 MOhm. After power-up that polarization builds with the electrode's own
+* 0.2 s, which the output follows. These p+ diffusions in an n-well on vdd return the difference.
+xelectrode_balance elec vdd elec vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ channel off, both p+ diffusions on elec
+
 * power-down hold of buf at ref
 * pd cuts vbn, and the unbiased buffer would let buf and, through S_zero, top
 * drift towards vss. At wake the buffer then lifts top back to ref, and C_H

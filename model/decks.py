@@ -82,7 +82,7 @@ rt2 t2_s t2 1k
 rt3 t3_s t3 1k
 vsense ref ref_dac 0
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac ref_dac vpr lout vpl iref t0 t1 t2 t3 vdd 0 trim_dac
+xdac ref_dac vpr lout vpl iref t0 t1 t2 t3 pd vdd 0 trim_dac
 xlna ref ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 xadc out 0 adc sampling=0
@@ -121,7 +121,7 @@ vrefac ref_ac ref dc 0 ac 1
 vain ain_s ref dc 0
 rain ain_s ain 10k
 xbias ibias pd vbp vbpc vbn vbnc iref vdd 0 bias
-xdac ref vpr lout vpl iref t0 t1 t2 t3 vdd 0 trim_dac
+xdac ref vpr lout vpl iref t0 t1 t2 t3 pd vdd 0 trim_dac
 xlna ain ref_ac lout rst pd vpr vpl vbp vbpc vbn vbnc vdd 0 lna
 xout lout out vbp pd vdd 0 output_stage
 xadc out 0 adc sampling=0

@@ -681,3 +681,99 @@ def test_spike_response_needs_its_span():
     time = [index * 1e-4 for index in range(30)]
     with pytest.raises(figures.FigureError):
         figures.spike_response(time, [0.5] * len(time), 1e-4, 5e-4)
+
+
+POWERUP_PARAMS = {"twake": 20.1e-3}
+
+
+def powerup_wave(level=0.55, offsets=(), end=2.05):
+    """out at its level on 1 ms steps from the release, plus offsets at given times after release."""
+    release = POWERUP_PARAMS["twake"]
+    time = [release - 1e-3 + index * 1e-3 for index in range(int(round((end + 1e-3) / 1e-3)) + 1)]
+    out = []
+    for t in time:
+        value = level
+        for after, offset in offsets:
+            if abs(t - (release + after)) < 1e-9:
+                value += offset
+        out.append(value)
+    return time, out
+
+
+def test_powerup_known_answer():
+    time, out = powerup_wave(offsets=[(1.0, 8.91e-3)])
+    result = figures.powerup_figures(time, out, POWERUP_PARAMS, 0.55)
+    assert result["settle_uv"] == pytest.approx(100.0, rel=1e-3)
+    assert result["outside_until_ms"] == 0.0
+
+
+@pytest.mark.parametrize("order", [(8.91e-3, -17.82e-3), (-17.82e-3, 8.91e-3)])
+def test_powerup_takes_worst_in_both_orders(order):
+    time, out = powerup_wave(offsets=[(0.3, order[0]), (1.7, order[1])])
+    result = figures.powerup_figures(time, out, POWERUP_PARAMS, 0.55)
+    assert result["settle_uv"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_powerup_reads_from_500_us_after_release():
+    time, out = powerup_wave(offsets=[(0.0, 0.05)])
+    assert figures.powerup_figures(time, out, POWERUP_PARAMS, 0.55)["settle_uv"] == pytest.approx(0.0, abs=1e-9)
+    time, out = powerup_wave(offsets=[(1e-3, 4.455e-3)])
+    assert figures.powerup_figures(time, out, POWERUP_PARAMS, 0.55)["settle_uv"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_powerup_reports_the_last_time_beyond_the_limit():
+    time, out = powerup_wave(offsets=[(0.2, 30e-3), (0.8, -26.73e-3), (1.5, 8.91e-3)])
+    result = figures.powerup_figures(time, out, POWERUP_PARAMS, 0.55)
+    assert result["outside_until_ms"] == pytest.approx(800.0, rel=1e-6)
+
+
+def test_powerup_needs_two_seconds():
+    time, out = powerup_wave(end=1.5)
+    with pytest.raises(figures.FigureError):
+        figures.powerup_figures(time, out, POWERUP_PARAMS, 0.55)
+
+
+def test_release_errors_read_at_the_release_in_millivolts():
+    time = [index * 1e-3 for index in range(40)]
+    vpr = [0.555 if t < 20.1e-3 else 0.56 for t in time]
+    vpl = [-0.297 for _ in time]
+    # The release falls a tenth of the way from 20 ms to 21 ms
+    result = figures.release_errors(time, vpr, vpl, POWERUP_PARAMS, 0.56, -0.3)
+    assert result["vpr_release_mv"] == pytest.approx(4.5, rel=1e-6)
+    assert result["vpl_release_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+POWERUP_LOG = "recording_out = 5.5000e-01\nrecording_vpr = 7.5500e-01\nrecording_vpl_lout = -5.0000e-02\n"
+
+
+def write_powerup_run(folder, log=POWERUP_LOG, vpl=True, shift=0.0):
+    (folder / "run.sp").write_text(".param ramp=0 trise=100u twait=20m tr=5n\n.param twake={trise+twait}\n")
+    time, out = powerup_wave(offsets=[(0.6, 17.82e-3)])
+    (folder / "powerup.txt").write_text("".join(f"{t:.9e} {v:.9e} {t:.9e} {0.745:.9e}\n" for t, v in zip(time, out)))
+    if vpl:
+        (folder / "powerup_vpl.txt").write_text("".join(f"{t + shift:.9e} {-0.048:.9e}\n" for t in time))
+    (folder / "run.log").write_text(log)
+
+
+def test_powerup_main_prints_every_figure(tmp_path, capsys):
+    write_powerup_run(tmp_path)
+    assert figures.main(["powerup", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_uv"]) == pytest.approx(200.0, rel=1e-3)
+    assert float(printed["vpr_release_mv"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(printed["vpl_release_mv"]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_powerup_main_fails_without_the_vpl_file(tmp_path):
+    write_powerup_run(tmp_path, vpl=False)
+    assert figures.main(["powerup", "--dir", str(tmp_path)]) == 1
+
+
+def test_powerup_main_fails_on_other_time_points(tmp_path):
+    write_powerup_run(tmp_path, shift=1e-6)
+    assert figures.main(["powerup", "--dir", str(tmp_path)]) == 1
+
+
+def test_powerup_main_fails_without_recording_vpl(tmp_path):
+    write_powerup_run(tmp_path, log="recording_out = 5.5000e-01\nrecording_vpr = 7.5500e-01\n")
+    assert figures.main(["powerup", "--dir", str(tmp_path)]) == 1

@@ -10,7 +10,7 @@ KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_
 PORTS = {
     "ota": "inp inn out vbp vbpc vbn vbnc pd_b vdd vss",
     "lna": "ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss",
-    "trim_dac": "ref vpr lout vpl iref trim0 trim1 trim2 trim3 vdd vss",
+    "trim_dac": "ref vpr lout vpl iref trim0 trim1 trim2 trim3 pd vdd vss",
     "sample_hold": "elec ain ref track rec drive discharge pd vbn vdd vss",
     "output_stage": "lout out vbp pd vdd vss",
     "bias": "ibias pd vbp vbpc vbn vbnc iref vdd vss",
