@@ -713,3 +713,23 @@ Wake over mismatch at the trimmed codes
 ---------------------------------------
 
 CI judges the wake rows on nominal devices. Run once outside CI on the final netlist (signoff sim, wake bench with 8 mismatch samples at tt, slow and fast, codes 7, 9 and 5), the wake row reads at most 29.6 uV, 17.7 uV and 178.7 uV, wake_drift 29.8 uV, 17.1 uV and 178.0 uV, wake_electrode 38.7 uV, 34.8 uV and 41.5 uV, wake_vpr at most 0.011 mV and wake_vpl at most 1.31 mV (slow). Every sample holds its limit, but at fast the worst sample comes within 22 uV of the 200 uV of the wake row. As with recovery at fast, the wake's reset clears the offset between lout and inn that the OTA's offset drives through the junctions on inn, and code 5 raises the pseudo-resistor's resistance and with it that offset. The sleep bench was not run with mismatch.
+
+Wake soon after power-up
+------------------------
+
+Every wake row starts from an operating point, so none of them saw a channel released soon after its supply came up. The powerup bench ramps the supply from 0 V in 100 us with no initial condition, holds the pins in the sequencer's reset state, releases pd_req 20 ms after the ramp with the wake bench's sequence, and judges out from 500 us to 2 s after release against the recording level (row wake_after_powerup). On the netlist before this change it read 164.1 uV at tt, 176.9 uV at slow and 2076 uV at fast, and 1953 uV to 2233 uV at the five 70 C crossings of the crossings configuration (signoff sim, powerup bench). Two causes add up there.
+
+- vpr and vpl. Each replica's gate carries about 34 pF, and as a diode it moves on the dac's few pA, with a small-signal time constant of 0.1 s to 0.2 s near its level. Before that, the dac's own output mirror gate (48 units of 0.6 um x 20 um) charged from the 9.5 pA of one pgate copy and took 20 ms to 30 ms at tt. At release vpr was still 226 mV, 368 mV and 466 mV short of its level at fast, tt and slow, and the pseudo-resistor was off.
+- The electrode. The n+ diffusions of SW_rec, SW_dis, SW_drive and S_in leak 1.56 times as much as their p+ ones at every temperature and process (block run of one switch's junctions), so at 70 C the channel drew 13.9 pA from the electrode and rested it 2.78 mV off ref across its 200 MOhm. After the ramp that polarization builds with the electrode's own 0.2 s, and the channel records it. With both gates held at their recording levels by ideal switches until release (a run outside the project on a copy of the trim dac), the row still read 954 uV at fast.
+
+The electrode got a p+ balance: an off W = 100 um PMOS with both diffusions on elec in an n-well on vdd, which returns 14.0 pA at 70 C. With it and the gates held the row read 32.8 uV at fast (same kind of run).
+
+For the gates, three attempts were run on the channel at fast before the kept design.
+
+1. A PMOS on each gate, W = 10 um, L = 0.15 um, pulled both gates towards vss until a MIM timer charged from the reference. The gates were overdriven instead of short, and the row read 664 uV. Its diffusions in n-wells on the gates also moved vpl's operating point at fast from 50 mV to 69 mV under lout.
+2. The same pull on vpr alone gave 829 uV, with vpr 65 mV overdriven at release.
+3. A follower from each replica's drain to its gate while a timer ran, with a follower on the mirror's gate and a boost current on the drain. The boost's park was driven by the boost's own signal, so as that signal fell it pulled the drain up through the still-closed switch, vpr rang to 126 mV short and the row read 1257 uV. A boost leg of W = 0.42 um at L = 20 um also stopped the operating point at slow, as the dac's units did before they were made 0.6 um wide.
+
+The kept design takes each of those apart. A follower drives the mirror's gate from its units' drains, so the dac current is up within about 1 ms of the reference; the units' drains now sit near the outputs' V_DS instead of at V_GS, which lowers the dac current by about 4.5 %, and the trim picks code 10 at slow instead of 9 (signoff sim, trim bench; the sign-off run gives the corners). In power-down, until eight series pgate units have charged an 11 um x 11 um MIM capacitor (about 0.2 s from the reference's start), each replica's drain is cut from its gate and a five-transistor follower at about 0.1 uA drives the gate from the drain, so the dac current has only the drain's junction to move. For the first 4 ms a boost leg adds about an eighth of iref to each drain; its select switch opens before a PMOS parks it at vdd, two inverters later. The window also ends when pd falls, because the follower on vpl would hold vpl against lout while the channel records, and the runs of that version at slow and at ff 1.62 V 70 C had not ended after 14 minutes. Each diode then closes through an NMOS link.
+
+On the kept design the row reads 35.7 uV at tt, 24.0 uV at slow and 33.6 uV at fast, and 18.7 uV to 27.8 uV at the five 70 C crossings, whose trim code follows the supply (signoff sim, powerup bench in signoff/fusrec.toml and in benches/review/crossings.toml). vpr is within 6 mV of its recording level 9.2 ms to 13.9 ms after the ramp and within 1 mV 11.8 ms to 39.2 ms after it at every one of those eight runs, and at release it is within 0.77 mV. vpl follows it at tt and slow, within 6 mV by 12.2 ms and 10.7 ms and within 1 mV by 18.7 ms and 20.1 ms. At 70 C vpl's replica draws most of its dac current from its drain junctions, its channel carries little, and the boost overdrives vpl by 25 mV to 140 mV. Held in power-down the follower brings it within 6 mV in about 0.1 s (BLOCKRUN), but a release at 20 ms closes the diode first, and vpl then needs 0.96 s to 1.78 s to come within 6 mV, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C, where it is still 25 mV and 8 mV off 2 s after release (powerup bench). Before this change it came from the short side and was within 6 mV in about 0.75 s at fast. The row holds throughout, because at 70 C vpl moves out far less than vpr (the ideal-switch runs gave 954 uV with vpl held and 964 uV with vpl left 47 mV short). A junction that would take the boost of vpl away at 70 C was tried: its own capacitance, charged from the feed of four pgate units, delayed vpl's boost by about 4 ms at tt, vpl was 180 mV short at 20 ms there (block run), and it was dropped. The open item powerup_vpl_hot keeps this case.

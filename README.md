@@ -30,8 +30,8 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 | Block | File | Contents |
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image W = 1 um, L = 4 um PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
-| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake |
-| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC, whose mirror gate a follower drives, into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake. After a supply ramp, while pd is high and for about 0.2 s from the reference's start, each replica's gate is driven by a follower from its own drain, with a boost on the drain for the first 4 ms, and the diodes close when that window ends or pd falls |
+| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters, and p+ diffusions on elec that return what the switches' n+ diffusions leak from the electrode |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with a start-up that a copy of the reference's own current turns off |
 | fusrec | circuits/fusrec.spice | top level, connections only |
@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after wake.
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after wake.
 
 Every bench that holds the channel runs it at the code that the production trim picks at its corner: code 7 at tt, code 9 at slow and code 5 at fast (trim bench on the L = 4 um pseudo-resistor, signoff sim at each corner). benches/trim_code.spice makes that choice from the corner's supply, because a deck is given vdd and the temperature but not the corner's name, and each bench prints it as trim_code in its log. The trim, trim_sweep and model benches step the codes themselves. When the trim is run again on a changed pseudo-resistor, the three codes in that file are the ones to change.
 
