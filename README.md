@@ -61,9 +61,9 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after wake.
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 1 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there.
 
-Every bench that holds the channel runs it at the code that the production trim picks at its corner: code 7 at tt, code 9 at slow and code 5 at fast (trim bench on the L = 4 um pseudo-resistor, signoff sim at each corner). benches/trim_code.spice makes that choice from the corner's supply, because a deck is given vdd and the temperature but not the corner's name, and each bench prints it as trim_code in its log. The trim, trim_sweep and model benches step the codes themselves. When the trim is run again on a changed pseudo-resistor, the three codes in that file are the ones to change.
+Every bench that holds the channel runs it at the code that the production trim picks at its corner: code 7 at tt, code 10 at slow and code 5 at fast (trim bench with the dac's mirror helper, signoff sim at each corner). benches/trim_code.spice makes that choice from the corner's supply, because a deck is given vdd and the temperature but not the corner's name, and each bench prints it as trim_code in its log. The trim, trim_sweep and model benches step the codes themselves. When the trim is run again on a changed pseudo-resistor, the three codes in that file are the ones to change.
 
 The recovery row's figure is the worst distance of out from the same mismatch sample's level at its recording operating point, from 1.0 ms after the second phase ends to the end of the run about 3 ms after it, input-referred by the test spike's gain in the same run. The second test spike is taken out of that window by subtracting the first spike's response. The locked row's wording still names the 1.0 ms instant, and the window includes it. channel_residual, train_recovery and recovery_during_wake read windows in the same way. channel_residual takes the worst distance from the level just before blank from 1.0 ms after the stimulus to the end of the run 3 ms after it, with the second test spike taken out as in the recovery bench. train_recovery takes each stimulus's worst distance from the level before its own blank, from 1.0 ms after it to the next blank or the end of the run. recovery_during_wake takes the worst distance from the quiet copy from 1.0 ms after the stimulus to the end of the run 3 ms after it. The recovery bench also prints the restore's release step (lout's jump when rst falls, and input-referred), which is now most of the residual.
 
