@@ -310,3 +310,8 @@ The channel signed off after the range stage was read as netlists and waveforms,
      - medium
      - benches/trim_code.spice picks the code from the corner's supply, and every bench that holds the channel at a fixed code includes it and prints trim_code. The trim, trim_sweep and model benches still step the codes themselves, and the operating review bench holds code 7 for its dac rows.
      - Fixed. On the L = 4 um pseudo-resistor of R29 the trim picks codes 7, 9 and 5 at tt, slow and fast (signoff sim, trim bench), and the benches print those codes. On the earlier L = 1 um halves at codes 7, 10 and 5 the worst of 8 mismatch samples of channel_residual at fast rose from 112.4 uV at code 7 (sign-off run) to 134.8 uV at code 5 (signoff sim, channel bench with 8 samples at fast), and lfp_shift at fast from 1.96 uV to 56.6 uV (signoff sim, lfp bench at fast). On the L = 4 um halves with the 44 um vpr compensator, lfp_shift read -119.6 uV at fast at code 5, so the compensator is now 58 um, sized at code 5, which reads +0.4 uV there and about 55 uV a code away (signoff sim, lfp bench at fast at codes 4 to 7). The design notes list the figures that moved.
+   * - R36
+     - Released 20 ms after power-up, out missed the wake row (2076 uV at fast); vpr, vpl settled on pA.
+     - high
+     - Followers settle replica gates; electrode balance; row wake_after_powerup.
+     - Fixed: 23.8 to 36.0 uV (signoff sim); vpl at 70 C open.

@@ -23,7 +23,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 | Block | Function |
 |---|---|
 | lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of two mirror-image PMOS halves in series, PMOS reset switch; drawn in layout |
-| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down |
+| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down; for about 0.2 s after power-up, or until pd falls, followers drive each replica's gate from its drain so that vpr and vpl settle within milliseconds |
 | sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis; the buffer's output is held at ref in power-down, so the electrode is neither pulled nor kicked at wake |
 | output_stage | push-pull source-follower pair at about 4 nA at rest that sets the upper corner and slews far above its rest current, and a 4 uA NMOS follower that drives the ADC |
 | bias | cascode bias from ibias, cut in power-down, and a self-biased reference for the DAC |
@@ -191,7 +191,8 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Residual with blanking from sources, worst from 1.0 ms to 3 ms after the stimulus | 23.7 uV | 4.6 uV to 174.3 uV | channel bench, 8 mismatch samples a corner |
 | Wake, 500 us to 1 ms after pd falls | 29.1 uV | 17.1 uV to 34.1 uV | from the power-down operating point |
 | Wake drift, 1 ms to 250 ms after pd falls | 29.4 uV | 16.4 uV to 33.8 uV | from the power-down operating point and after 1 s of power-down |
-| Lower corner's bias after wake, vpr and vpl - lout | 0.0006 mV and 0.084 mV off | at most 0.009 mV and 0.30 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling |
+| Lower corner's bias after wake, vpr and vpl - lout | 0.0006 mV and 0.084 mV off | at most 0.009 mV and 0.30 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling once vpr and vpl have settled after power-up |
+| Wake 20 ms after a supply ramp from 0 V, 500 us to 2 s after pd falls | 36.0 uV | 23.8 uV to 36.0 uV | 100 us ramp with no initial condition, in power-down until release; vpr is within 6 mV of its level 9 ms to 14 ms after the ramp; at 70 C vpl needs 0.9 s to more than 2 s after such a release (open items), while out stays within 28.3 uV (crossings run) |
 | Electrode's interface at wake | 38.6 uV | 34.6 uV to 40.7 uV | largest excursion from 20 us before release to 1 ms after it, also after 1 s of power-down |
 | Start-up of the DAC's reference | 5.0 ms | 0 ms to 6.75 ms | after supply ramps of 100 us, 1 ms, 10 ms and 100 ms, in power-down, to within 1 mV |
 | Active power | 40.6 uW | | tt, ibias included |
@@ -207,12 +208,13 @@ Input-referred figures divide by the gain measured in the same run where it has 
 
 ## Open items
 
-The sign-off run of this datasheet's figures ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds three of the project's own items, and no row of the specification:
+The sign-off run of this datasheet's figures ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds four of the project's own items, and no row of the specification:
 
 | Item | Status |
 |---|---|
 | upper_corner_crossings | The project's own upper-corner row (6.4 kHz to 8.6 kHz) is missed at four crossings of the specification's ranges outside CI: 6.00 kHz at ss 1.62 V 70 C, 6.29 kHz at ff 1.98 V 70 C with res and cap high, 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low (signoff sim of the gain bench at each crossing). The push-pull pair's gm follows kT/q at a fixed bias current, and three attempts to bias it from the always-on reference failed, because that current does not rise with temperature. |
 | lfp_shift_mismatch | The field potential's mean shift is at most 31.5 uV on nominal devices at the trimmed codes, but over 8 mismatch samples with 6 s runs it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast, input-referred (make lfp-mismatch, at code 7 at every corner before the vpr leakage compensator was resized for code 5 at fast, not run again since). The two halves of the pseudo-resistor act as current limits under a large swing, and their mismatch moves lout's mean. At ff and 70 C a channel trimmed one code away from code 5 shifts by about 55 uV more on nominal devices. Expect a baseline shift of up to a few hundred microvolts during a large field potential until this is mended. |
+| powerup_vpl_hot | After a supply ramp, with pd falling 20 ms after it, vpl at 70 C is overdriven by 25 mV to 140 mV at release and needs 0.94 s to 1.77 s to come within 6 mV of its level, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C (signoff sim, powerup bench at fast and the 70 C crossings). Held in power-down it settles in about 0.1 s. The wake row after power-up holds at every corner and crossing run. |
 | ci_cpu_budget | The project's CI took 3.33 hours of CPU on 8 cores in its last run (3.08 hours in the run before), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
 
 Only the lna core is drawn. The trim DAC, the sample-and-hold, the output stage and the bias are simulated from their schematics with estimated wire loads, and their layout, the macro's floorplan and its area are not done yet.
