@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 1 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there.
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (the electrode's relaxation up to 250 ms after one stimulus, with the electrode at ref and 100 mV either side), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 0.9 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there, and also for a release 1 ms after a 1 us or a 10 ms ramp at fast (33.5 uV and 63.8 uV, signoff sim).
 
 Every bench that holds the channel runs it at the code that the production trim picks at its corner: code 7 at tt, code 10 at slow and code 5 at fast (trim bench with the dac's mirror helper, signoff sim at each corner). benches/trim_code.spice makes that choice from the corner's supply, because a deck is given vdd and the temperature but not the corner's name, and each bench prints it as trim_code in its log. The trim, trim_sweep and model benches step the codes themselves. When the trim is run again on a changed pseudo-resistor, the three codes in that file are the ones to change.
 
@@ -72,54 +72,55 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 <!-- generated by scripts/results_table.py -->
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gain | 39 to 41 dB | 39.46 | 39.48 | 39.37 | lna extracted, rest schematic | met |
-| noise | <= 8 uVrms | 5.965 | 5.856 | 6.166 | lna extracted, rest schematic | met |
-| lower_corner | 0.5 to 2 Hz | 1.037 | 0.9726 | 0.9958 | lna extracted, rest schematic | met |
-| recovery | <= 200 uV | 23.78 | 16.16 | 156.5 | lna extracted, rest schematic | met |
-| wake | <= 200 uV | 29.11 | 17.14 | 34.09 | lna extracted, rest schematic | met |
+| gain | 39 to 41 dB | 39.43 | 39.46 | 39.36 | lna extracted, rest schematic | met |
+| noise | <= 8 uVrms | 5.964 | 5.856 | 6.166 | lna extracted, rest schematic | met |
+| lower_corner | 0.5 to 2 Hz | 0.9958 | 0.9977 | 0.9488 | lna extracted, rest schematic | met |
+| recovery | <= 200 uV | 24.28 | 16.39 | 84.8 | lna extracted, rest schematic | met |
+| wake | <= 200 uV | 30.3 | 17.58 | 34.21 | lna extracted, rest schematic | met |
 | active_power | <= 60 uW | 40.64 | - | - | lna extracted, rest schematic | met |
-| pd_current | <= 100 nA | - | - | 3.054 | lna extracted, rest schematic | met |
-| lower_corner_0c | 0.3 to 3 Hz | 1.948 | 1.624 | 2.158 | lna extracted, rest schematic | met (stretch) |
-| lower_corner_70c | 0.3 to 3 Hz | 0.8928 | 0.8163 | 0.9288 | lna extracted, rest schematic | met (stretch) |
-| spike_after_stimulus_typical | -1 to 1 dB | 0.005525 | - | - | lna extracted, rest schematic | met |
-| spike_after_stimulus | -1 to 1 dB | 0.005525 | 0.004116 | 0.00909 | lna extracted, rest schematic | met |
-| lna_phase_margin | >= 60 deg | 71.57 | 71.05 | 74.51 | lna extracted, rest schematic | met |
-| buffer_phase_margin | >= 60 deg | 84.02 | 83.62 | 83.71 | lna extracted, rest schematic | met |
-| model_lower_corner | <= 20 % | 2.775 | 2.379 | 2.984 | model against lna extracted, rest schematic | met |
+| pd_current | <= 100 nA | - | - | 4.101 | lna extracted, rest schematic | met |
+| lower_corner_0c | 0.3 to 3 Hz | 1.852 | 1.689 | 2.048 | lna extracted, rest schematic | met (stretch) |
+| lower_corner_70c | 0.3 to 3 Hz | 0.8908 | 0.8598 | 0.9214 | lna extracted, rest schematic | met (stretch) |
+| spike_after_stimulus_typical | -1 to 1 dB | 0.007101 | - | - | lna extracted, rest schematic | met |
+| spike_after_stimulus | -1 to 1 dB | 0.007101 | 0.004805 | 0.008643 | lna extracted, rest schematic | met |
+| lna_phase_margin | >= 60 deg | 71.33 | 70.26 | 74.23 | lna extracted, rest schematic | met |
+| buffer_phase_margin | >= 60 deg | 84.02 | 83.63 | 83.71 | lna extracted, rest schematic | met |
+| model_lower_corner | <= 20 % | 3.54 | 2.847 | 4.315 | model against lna extracted, rest schematic | met |
 | sequencer_bench | <= 0 | 0 | - | - | RTL in Icarus | met |
 | sequencer_reset | <= 0 | 0 | - | - | RTL in Icarus | met |
 | flow_routed | <= 0 | 0 | - | - | routed sequencer | met |
 | flow_setup_slack | >= 0 ns | 7997 | - | - | routed sequencer | met |
 | flow_hold_slack | >= 0 ns | 0.09136 | - | - | routed sequencer | met |
 | trim_monotonic | <= 0 | 0 | 0 | 0 | lna extracted, rest schematic | met |
-| supply_rejection_1khz | >= 40 dB | 67.32 | 61.18 | 68.32 | lna extracted, rest schematic | met (stretch) |
-| drift_after_restore | <= 200 uV | 23.46 | 16.39 | 31.69 | lna extracted, rest schematic | met |
-| channel_residual | <= 200 uV | 25.07 | 17.32 | 174.3 | lna extracted, rest schematic | met |
-| train_recovery | <= 200 uV | 28.51 | 19.97 | 73.07 | lna extracted, rest schematic | met |
-| adc_sampling | <= 20 uV | 1.87 | 2.073 | 2.062 | lna extracted, rest schematic | met |
-| upper_corner | 6400 to 8600 Hz | 7555 | 7072 | 7815 | lna extracted, rest schematic | met |
-| drift_offset_plus | <= 200 uV | 23.55 | 16.54 | 32.57 | lna extracted, rest schematic | met |
-| drift_offset_minus | <= 200 uV | 23.52 | 16.52 | 32.46 | lna extracted, rest schematic | met |
-| wake_drift | <= 200 uV | 29.36 | 16.37 | 33.78 | lna extracted, rest schematic | met |
-| wake_vpr | <= 6 mV | 0.0005502 | 0.005522 | 0.00867 | lna extracted, rest schematic | met |
-| wake_electrode | <= 200 uV | 38.61 | 34.6 | 40.54 | lna extracted, rest schematic | met |
-| wake_vpl | <= 6 mV | 0.08371 | 0.1762 | 0.08589 | lna extracted, rest schematic | met |
-| reference_startup | <= 10 ms | 6.75 | 5.35 | 5.03 | lna extracted, rest schematic | met |
-| wake_after_sleep | <= 200 uV | 24.87 | 17.18 | 33.3 | lna extracted, rest schematic | met |
-| wake_vpr_after_sleep | <= 6 mV | 0.000463 | 0.003971 | 0.007723 | lna extracted, rest schematic | met |
-| wake_electrode_after_sleep | <= 200 uV | 38.72 | 34.65 | 40.65 | lna extracted, rest schematic | met |
-| wake_vpl_after_sleep | <= 6 mV | 0.06754 | 0.2968 | 0.002433 | lna extracted, rest schematic | met |
-| wake_drift_after_sleep | <= 200 uV | 24.61 | 16.49 | 32.91 | lna extracted, rest schematic | met |
-| recovery_spike | -1 to 1 dB | 0.009826 | -0.009858 | -0.008897 | lna extracted, rest schematic | met |
-| recovery_during_wake | <= 200 uV | 0.1433 | - | - | lna extracted, rest schematic | met |
-| model_trimmed_corner | 0.5 to 2 Hz | 1.033 | 1.026 | 1.069 | model | met |
-| lfp_thd | <= 1 % | 0.1732 | 0.1823 | 0.1054 | lna extracted, rest schematic | met |
-| lfp_shift | <= 50 uV | 31.53 | 8.038 | 0.4092 | lna extracted, rest schematic | met |
-| linearity_1khz | <= 1 % | 0.2901 | 0.3755 | 0.2432 | lna extracted, rest schematic | met |
-| adc_mux | <= 20 uV | 4.734 | 2.281 | 3.902 | lna extracted, rest schematic | met |
+| supply_rejection_1khz | >= 40 dB | 65.66 | 60.28 | 66.61 | lna extracted, rest schematic | met (stretch) |
+| drift_after_restore | <= 200 uV | 24.65 | 16.9 | 31.86 | lna extracted, rest schematic | met |
+| channel_residual | <= 200 uV | 25.77 | 17.57 | 103.1 | lna extracted, rest schematic | met |
+| train_recovery | <= 200 uV | 29.76 | 20.34 | 72.97 | lna extracted, rest schematic | met |
+| adc_sampling | <= 20 uV | 2.77 | 2.071 | 2.05 | lna extracted, rest schematic | met |
+| upper_corner | 6400 to 8600 Hz | 7554 | 7072 | 7815 | lna extracted, rest schematic | met |
+| drift_offset_plus | <= 200 uV | 24.65 | 16.89 | 31.88 | lna extracted, rest schematic | met |
+| drift_offset_minus | <= 200 uV | 24.47 | 16.86 | 32.51 | lna extracted, rest schematic | met |
+| wake_drift | <= 200 uV | 30.59 | 16.8 | 33.91 | lna extracted, rest schematic | met |
+| wake_vpr | <= 6 mV | 0.006558 | 0.00549 | 0.005924 | lna extracted, rest schematic | met |
+| wake_electrode | <= 200 uV | 37.92 | 34.1 | 40.16 | lna extracted, rest schematic | met |
+| wake_vpl | <= 6 mV | 0.08222 | 0.1592 | 0.009849 | lna extracted, rest schematic | met |
+| reference_startup | <= 10 ms | 6.821 | 6.986 | 5.07 | lna extracted, rest schematic | met |
+| wake_after_powerup | <= 200 uV | 35.97 | 23.83 | 33.06 | lna extracted, rest schematic | met |
+| wake_after_sleep | <= 200 uV | 26 | 17.61 | 33.44 | lna extracted, rest schematic | met |
+| wake_vpr_after_sleep | <= 6 mV | 0.0008234 | 0.002005 | 0.001447 | lna extracted, rest schematic | met |
+| wake_electrode_after_sleep | <= 200 uV | 37.96 | 34.14 | 40.14 | lna extracted, rest schematic | met |
+| wake_vpl_after_sleep | <= 6 mV | 0.06959 | 0.2644 | 0.005962 | lna extracted, rest schematic | met |
+| wake_drift_after_sleep | <= 200 uV | 25.91 | 16.91 | 33.14 | lna extracted, rest schematic | met |
+| recovery_spike | -1 to 1 dB | 0.02071 | -0.01126 | -0.009525 | lna extracted, rest schematic | met |
+| recovery_during_wake | <= 200 uV | 0.1402 | - | - | lna extracted, rest schematic | met |
+| model_trimmed_corner | 0.5 to 2 Hz | 0.9924 | 0.9866 | 1.027 | model | met |
+| lfp_thd | <= 1 % | 0.1696 | 0.1848 | 0.1041 | lna extracted, rest schematic | met |
+| lfp_shift | <= 50 uV | 32.71 | 15.79 | 10.72 | lna extracted, rest schematic | met |
+| linearity_1khz | <= 1 % | 0.2896 | 0.3755 | 0.2432 | lna extracted, rest schematic | met |
+| adc_mux | <= 20 uV | 4.69 | 2.095 | 3.884 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds three of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings and the field potential's shift over mismatch. The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 31.5 uV, 8.0 uV and 0.4 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds four of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings, the field potential's shift over mismatch, and vpl's settling at 70 C after an early release from power-down following power-up (powerup_vpl_hot, described with the project's rows above; the row wake_after_powerup holds there). The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 32.7 uV, 15.8 uV and 10.7 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 
@@ -131,7 +132,7 @@ The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit ea46cb0) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 31.6 minutes on 8 cores and 11,994 s of CPU, 3.33 hours (user plus system, as /usr/bin/time reports). That is over the 3 hours that a 2-core machine can give CI: on 2 cores the run would take about 100 minutes. The run before it, on the commit before the last bench savings, took 11,095 s, and the same benches ran 10 % to 35 % slower in the second run, so the figure moves with the machine's load as well as with the benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
+The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit eb13194) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 92.8 minutes on 8 cores and 37,248 s of CPU, 10.3 hours (user plus system, as /usr/bin/time reports), with two other simulations running beside it for its first 15 minutes. That is far over the 45 minutes and the 3 hours that CI should take. On the same machine the run before it took 76.8 minutes and 30,745 s, and the train bench's deck from before the trim DAC's power-down window took 482 s alone, where an earlier CI run timed it at 215 s a corner; the window itself adds about 15 % to a transient and 6.5 s to each channel's operating point. Every sign-off time-out is tripled (patience = 3) so that slower machines do not stop benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
 
 ## Use
 
