@@ -732,6 +732,6 @@ For the gates, three attempts were run on the channel at fast before the kept de
 
 The kept design takes each of those apart. A follower drives the mirror's gate from its units' drains, so the dac current is up within about 1 ms of the reference; the units' drains now sit near the outputs' V_DS instead of at V_GS, which lowers the dac current by about 4.5 %, and the trim picks code 10 at slow instead of 9, and still 7 at tt and 5 at fast, with lower corners of 0.996 Hz, 0.998 Hz and 0.949 Hz (signoff sim, trim bench, on the final netlist). In power-down, until eight series pgate units have charged an 11 um x 11 um MIM capacitor (about 0.2 s from the reference's start), each replica's drain is cut from its gate and a five-transistor follower at about 0.1 uA drives the gate from the drain, so the dac current has only the drain's junction to move. For the first 4 ms a boost leg adds about an eighth of iref to each drain; its select switch opens before a PMOS parks it at vdd, two inverters later. The window also ends when pd falls, because the follower on vpl would hold vpl against lout while the channel records, and the runs of that version at slow and at ff 1.62 V 70 C had not ended after 14 minutes. Each diode then closes through an NMOS link.
 
-On the kept design the row reads 36.0 uV at tt, 23.8 uV at slow and 33.1 uV at fast, and 18.9 uV to 28.3 uV at the five 70 C crossings, whose trim code follows the supply (signoff sim, powerup bench in signoff/fusrec.toml and in benches/review/crossings.toml, on the netlist with the followers' outputs parked). vpr is within 6 mV of its recording level 9.1 ms to 13.9 ms after the ramp and within 1 mV 11.8 ms to 19.0 ms after it at every one of those eight runs, and at release it is within 0.78 mV. vpl follows it at tt and slow, within 6 mV by 12.2 ms and 10.7 ms and within 1 mV by 20.2 ms and 20.0 ms. At 70 C vpl's replica draws most of its dac current from its drain junctions, its channel carries little, and the boost overdrives vpl by 25 mV to 140 mV. Held in power-down the follower brings it within 6 mV in about 0.1 s (block run of the trim dac), but a release at 20 ms closes the diode first, and vpl then needs 0.94 s to 1.77 s to come within 6 mV, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C, where it is still 25.0 mV and 8.2 mV off 2 s after release (same runs). Before this change it came from the short side and was within 6 mV in about 0.75 s at fast. The row holds throughout, because at 70 C vpl moves out far less than vpr (the ideal-switch runs gave 954 uV with vpl held and 964 uV with vpl left 47 mV short). A junction that would take the boost of vpl away at 70 C was tried: its own capacitance, charged from the feed of four pgate units, delayed vpl's boost by about 4 ms at tt, vpl was 180 mV short at 20 ms there (block run), and it was dropped. Released 1 ms after the ramp, before the reference has started, at fast the row reads 33.5 uV after a 1 us ramp and 63.8 uV after a 10 ms ramp, against 2.22 mV and 1.90 mV before this change, with vpr still 91 mV and 65 mV off at release (signoff sim, powerup bench at fast with --at trise and twait; the figures were taken from the runs' waveforms by the bench's own powerup_figures with the release time given, because the post evaluates the deck's own .param line for trise and twait, while ngspice kept the values that --at writes before it). The open item powerup_vpl_hot keeps this case. The powerup bench divides by the nominal 89.1, as the wake bench does, and was run on nominal devices only, not over mismatch.
+On the kept design the row reads 36.0 uV at tt, 23.8 uV at slow and 33.1 uV at fast, and 18.9 uV to 28.3 uV at the five 70 C crossings, whose trim code follows the supply (signoff sim, powerup bench in signoff/fusrec.toml and in benches/review/crossings.toml, on the netlist with the followers' outputs parked). vpr is within 6 mV of its recording level 9.1 ms to 13.9 ms after the ramp and within 1 mV 11.8 ms to 19.0 ms after it at every one of those eight runs, and at release it is within 0.78 mV. vpl follows it at tt and slow, within 6 mV by 12.2 ms and 10.7 ms and within 1 mV by 20.2 ms and 20.0 ms. At 70 C vpl's replica draws most of its dac current from its drain junctions, its channel carries little, and the boost overdrives vpl by 25 mV to 140 mV. Held in power-down the follower brings it within 6 mV in about 0.1 s (block run of the trim dac), but a release at 20 ms closes the diode first, and vpl then needs 0.94 s to 1.77 s to come within 6 mV, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C, where it is still 25.0 mV and 8.2 mV off 2 s after release (same runs). Before this change it came from the short side and was within 6 mV in about 0.75 s at fast. The row holds throughout, because at 70 C vpl moves out far less than vpr (the ideal-switch runs gave 954 uV with vpl held and 964 uV with vpl left 47 mV short). A junction that would take the boost of vpl away at 70 C was tried: its own capacitance, charged from the feed of four pgate units, delayed vpl's boost by about 4 ms at tt, vpl was 180 mV short at 20 ms there (block run), and it was dropped. Released 1 ms after the ramp, before the reference has started, at fast the row reads 33.5 uV after a 1 us ramp and 63.8 uV after a 10 ms ramp, against 2.22 mV and 1.90 mV before this change, with vpr still 91 mV and 65 mV off at release (signoff sim, powerup bench at fast with --at trise and twait; the figures were taken from the runs' waveforms by the bench's own powerup_figures with the release time given, because the post evaluates the deck's own .param line for trise and twait, while ngspice kept the values that --at writes before it). The open item powerup_vpl_hot keeps this case. The powerup bench divides by the nominal 89.1, as the wake bench does, not by a gain measured in its own run. Over 4 mismatch samples a corner at the corner's trim code, not each sample's own, the row reads 33.2 uV to 43.7 uV at tt, 21.3 uV to 31.0 uV at slow and 18.3 uV to 94.3 uV at fast, and vpr is up to 6.96 mV off its level at release in one tt sample (signoff sim, powerup bench with --samples 4 --seed 1). CI runs the bench on nominal devices only.
 
 The window costs simulation time wherever the channel is simulated. A channel's operating point takes 11.5 s at tt instead of 5.0 s, because dynamic gmin stepping needs more steps and, with the electrode's balance, fails over to true gmin stepping, and the adc_mux bench's transient takes about 10 % longer (ngspice runs of the bench's own deck on both netlists, 0.6 ms of its 1.5 ms). The first CI run on this design stopped the adc_mux bench at its 5 minutes and the model command at its 10. The next, on the clean clone of this machine, stopped the train bench at its 10 minutes and took 30,745 s of CPU in 76.8 minutes (/usr/bin/time). On this machine the train bench's deck took 482 s alone on the netlist before the window and 552 s on this one (ngspice, both at once), where a CI run before the window timed it at 215 s a corner, so run times differ by more than two between machines. Every time-out is now tripled (patience = 3), and adc_mux, which simulates two channels as the adc bench does, gets its 10 minutes. With that, the clean-clone CI run of commit eb13194 was green (SIGNOFF PASS on both configurations) in 92.8 minutes and 37,248 s of CPU, with two powerup runs beside it for its first 15 minutes (/usr/bin/time). The model's parameters at tt and 37 C were extracted again (make model-params): the pseudo-resistor's table moved by under 5 %, the loop gain from 331.7 to 328.5, and the hold droop from -0.011 V/s to -0.111 V/s, 7.6 uV over the deck's 69 us hold window; the cause of that droop change was not traced.

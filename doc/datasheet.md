@@ -193,7 +193,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Wake, 500 us to 1 ms after pd falls | 30.3 uV | 17.6 uV to 34.2 uV | from the power-down operating point |
 | Wake drift, 1 ms to 250 ms after pd falls | 30.6 uV | 16.8 uV to 33.9 uV | from the power-down operating point and after 1 s of power-down |
 | Lower corner's bias after wake, vpr and vpl - lout | 0.007 mV and 0.082 mV off | at most 0.007 mV and 0.26 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling once vpr and vpl have settled after power-up |
-| Wake 20 ms after a supply ramp from 0 V, 500 us to 2 s after pd falls | 36.0 uV | 23.8 uV to 36.0 uV | 100 us ramp with no initial condition, in power-down until release; vpr is within 6 mV of its level 9 ms to 14 ms after the ramp; at 70 C vpl needs 0.9 s to more than 2 s after such a release (open items), while out stays within 28.3 uV (crossings run); released 1 ms after a 1 us or a 10 ms ramp at fast, 33.5 uV and 63.8 uV (signoff sim) |
+| Wake 20 ms after a supply ramp from 0 V, 500 us to 2 s after pd falls | 36.0 uV | 23.8 uV to 36.0 uV | 100 us ramp with no initial condition, in power-down until release; vpr is within 6 mV of its level 9 ms to 14 ms after the ramp; at 70 C vpl needs 0.9 s to more than 2 s after such a release (open items), while out stays within 28.3 uV (crossings run); released 1 ms after a 1 us or a 10 ms ramp at fast, 33.5 uV and 63.8 uV; over 4 mismatch samples a corner at the corner's code, up to 43.7 uV at tt and 94.3 uV at fast (signoff sim); divided by the nominal gain of 89.1 |
 | Electrode's interface at wake | 37.9 uV | 34.1 uV to 40.2 uV | largest excursion from 20 us before release to 1 ms after it, also after 1 s of power-down |
 | Start-up of the DAC's reference | 5.0 ms | 0 ms to 6.99 ms | after supply ramps of 100 us, 1 ms, 10 ms and 100 ms, in power-down, to within 1 mV |
 | Active power | 40.6 uW | | tt, ibias included |
