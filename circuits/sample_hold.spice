@@ -120,6 +120,22 @@ xrec_p ain rec_b elec vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=20
 xdrive_n ain drive_t buf vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdrive_p ain drive_b buf vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* ain tie to ref, closed while SW_rec and SW_drive are both open
+* That is the wake's slots 0 to 19, with the LNA biased and in reset from slot 1. With ain open,
+* C1 leaves the reset loop on inn's own capacitance, which crosses over near 2.7 MHz with no
+* margin at ss 1.62 V 0 C with low passives. Tied to ref through 11 kOhm to 23 kOhm, C1 loads
+* lout at low frequency and the resistance gives the phase back near crossover, so the loop
+* keeps at least 75 degrees at every corner and crossing (design notes, "LNA loop in the wake").
+* There 3 kOhm leaves 50 degrees and 50 kOhm 57 degrees. The two switches in series need no gate of
+* their own. The resistor sits on ain, so only tie_r's junctions leak into the electrode while
+* recording, and p+ 1.56 times the n+ there cancels their leakage, as in the electrode leakage
+* balance below.
+xtie_res ain tie_r vss sky130_fd_pr__res_high_po_0p69 l=25 $ 10.2 kOhm to 14.6 kOhm over the corners
+xtie_rec_n tie_r rec_b tie_m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with xtie_rec_p 0.3 kOhm to 6.4 kOhm at ref
+xtie_rec_p tie_r rec_t tie_m vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 1.56 times xtie_rec_n, for the leakage balance on tie_r
+xtie_drive_n tie_m drive_b ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xtie_rec_n
+xtie_drive_p tie_m drive_t ref vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ as xtie_rec_p
+
 * SW_dis, buf to elec
 * sized as SW_rec
 xdischarge_n elec discharge_t buf vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58

@@ -286,7 +286,7 @@ model/fusrec.sv is a fixed-step model of the channel (1 us by default, parameter
 
 - Electrode: (C_I + C1 rec) dv_I/dt = I_stim + i_dis - v_I/R_L - C1 rec dv_t/dt, and elec = v_t + v_I + R_S (I_stim + i_dis).
 - Restore: i_dis = (v_buf - v_t - v_I - R_S I_stim)/(R_buf + R_dis + R_S), limited to the buffer's largest current.
-- Hold: elec is sampled as track falls. In hold v_buf = a_h v_s + V_h + droop t. ain follows elec through SW_rec and buf through SW_drive, and keeps its level with both open.
+- Hold: elec is sampled as track falls. In hold v_buf = a_h v_s + V_h + droop t. ain follows elec through SW_rec and buf through SW_drive, and the tie holds it at ref with both open.
 - Amplifier: tau_L dlout/dt = -lout - K tau_L d(ain + v_n)/dt, with K = (C1/C2) abs(T_1k/(1 + T_1k)) and tau_L = C2 (1 + 1/T_0)/G(vpr(code)), G interpolated in log between the points of the conductance table. rst holds lout, and its release adds the measured step.
 - Output stage: tau_O dm/dt = g lout - m with the rise limited to the measured slew, out = V_out + m within the linear range. In power-down out sits at its power-down level, and at wake m starts from the measured dip.
 - Noise: v_n is seeded white noise through one pole at 10 kHz, sized so that 100 Hz to 10 kHz gives the .noise figure.
@@ -735,3 +735,16 @@ The kept design takes each of those apart. A follower drives the mirror's gate f
 On the kept design the row reads 36.0 uV at tt, 23.8 uV at slow and 33.1 uV at fast, and 18.9 uV to 28.3 uV at the five 70 C crossings, whose trim code follows the supply (signoff sim, powerup bench in signoff/fusrec.toml and in benches/review/crossings.toml, on the netlist with the followers' outputs parked). vpr is within 6 mV of its recording level 9.1 ms to 13.9 ms after the ramp and within 1 mV 11.8 ms to 19.0 ms after it at every one of those eight runs, and at release it is within 0.78 mV. vpl follows it at tt and slow, within 6 mV by 12.2 ms and 10.7 ms and within 1 mV by 20.2 ms and 20.0 ms. At 70 C vpl's replica draws most of its dac current from its drain junctions, its channel carries little, and the boost overdrives vpl by 25 mV to 140 mV. Held in power-down the follower brings it within 6 mV in about 0.1 s (block run of the trim dac), but a release at 20 ms closes the diode first, and vpl then needs 0.94 s to 1.77 s to come within 6 mV, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C, where it is still 25.0 mV and 8.2 mV off 2 s after release (same runs). Before this change it came from the short side and was within 6 mV in about 0.75 s at fast. The row holds throughout, because at 70 C vpl moves out far less than vpr (the ideal-switch runs gave 954 uV with vpl held and 964 uV with vpl left 47 mV short). A junction that would take the boost of vpl away at 70 C was tried: its own capacitance, charged from the feed of four pgate units, delayed vpl's boost by about 4 ms at tt, vpl was 180 mV short at 20 ms there (block run), and it was dropped. Released 1 ms after the ramp, before the reference has started, at fast the row reads 33.5 uV after a 1 us ramp and 63.8 uV after a 10 ms ramp, against 2.22 mV and 1.90 mV before this change, with vpr still 91 mV and 65 mV off at release (signoff sim, powerup bench at fast with --at trise and twait; the figures were taken from the runs' waveforms by the bench's own powerup_figures with the release time given, because the post evaluates the deck's own .param line for trise and twait, while ngspice kept the values that --at writes before it). The open item powerup_vpl_hot keeps this case. The powerup bench divides by the nominal 89.1, as the wake bench does, not by a gain measured in its own run. Over 4 mismatch samples a corner at the corner's trim code, not each sample's own, the row reads 33.2 uV to 43.7 uV at tt, 21.3 uV to 31.0 uV at slow and 18.3 uV to 94.3 uV at fast, and vpr is up to 6.96 mV off its level at release in one tt sample (signoff sim, powerup bench with --samples 4 --seed 1). CI runs the bench on nominal devices only.
 
 The window costs simulation time wherever the channel is simulated. A channel's operating point takes 11.5 s at tt instead of 5.0 s, because dynamic gmin stepping needs more steps and, with the electrode's balance, fails over to true gmin stepping, and the adc_mux bench's transient takes about 10 % longer (ngspice runs of the bench's own deck on both netlists, 0.6 ms of its 1.5 ms). The first CI run on this design stopped the adc_mux bench at its 5 minutes and the model command at its 10. The next, on the clean clone of this machine, stopped the train bench at its 10 minutes and took 30,745 s of CPU in 76.8 minutes (/usr/bin/time). On this machine the train bench's deck took 482 s alone on the netlist before the window and 552 s on this one (ngspice, both at once), where a CI run before the window timed it at 215 s a corner, so run times differ by more than two between machines. Every time-out is now tripled (patience = 3), and adc_mux, which simulates two channels as the adc bench does, gets its 10 minutes. With that, the clean-clone CI run of commit eb13194 was green (SIGNOFF PASS on both configurations) in 92.8 minutes and 37,248 s of CPU, with two powerup runs beside it for its first 15 minutes (/usr/bin/time). The model's parameters at tt and 37 C were extracted again (make model-params): the pseudo-resistor's table moved by under 5 %, the loop gain from 331.7 to 328.5, and the hold droop from -0.011 V/s to -0.111 V/s, 7.6 uV over the deck's 69 us hold window; the cause of that droop change was not traced.
+
+LNA loop in the wake
+--------------------
+
+In the wake's slots 1 to 19 the LNA is biased and in reset while SW_rec and SW_drive are both open. With ain floating, C1 no longer loads inn, and the reset loop through the minimum switch sees only inn's own capacitance. Since the 3.6 pF on lout went (section "Reset loop with ain on the electrode"), lout has no compensation of its own, and that loop crosses over at 2.7 MHz to 3.7 MHz. None of the project's benches had that state: the stability bench always drives ain, and it injects at the OTA's reference input, which leaves out the loading of the input pair's gates.
+
+The loop was broken at the gates of the OTA's input devices on inn by Middlebrook's double injection, on a copy of the extracted lna netlist with those 112 gates moved to a node of their own (block runs outside the project, with the other blocks as schematics and each corner's trim code). In the floating state it gave 7.7 degrees at tt, 4.0 degrees at slow and -0.4 degrees at ss 1.62 V 0 C with res and cap low, and 54.5 degrees at tt in the blank state. The crossings' wake_ripple row, lout's peak-to-peak in slots 5 to 14 on 10 ns steps, read 52.17 mV at ss 1.62 V 0 C with res and cap low: lout oscillated (signoff sim, crossings configuration).
+
+Keeping ain driven by the hold buffer was not open: the buffer tracks in slots 5 to 18, and drive while track is high is a fault that the logic tests refuse. A capacitor on lout would slow the LNA in recording, where the upper corner has no room at the crossings (open item upper_corner_crossings).
+
+The sample-and-hold now ties ain to ref while SW_rec and SW_drive are both open: 25 um of 0.69 um high-resistance poly on ain, then two transmission gates in series, one opened by rec and one by drive. C1 then loads lout at low frequency, and the resistance gives the phase back near crossover. With an ideal resistor in its place at ss 1.62 V 0 C with res and cap low, the margin was 44.9 degrees at 1 kOhm, 49.5 at 3 kOhm, 63.4 at 10 kOhm, 70.6 at 15 kOhm, 74.5 at 20 kOhm, 72.9 at 30 kOhm, 56.6 at 50 kOhm and 31.1 at 100 kOhm, so a switch alone, 0.3 kOhm to 6.4 kOhm over the corners at W = 8 um and 12.5 um, would not hold it. The poly is 10.2 kOhm to 14.6 kOhm over the corners (block runs). The kept tie gives 75.1 degrees at ss 1.62 V 0 C with res and cap low, 82.7 at slow, 93.3 at tt, 86.8 at fast, and 87.4 to 100.2 at the other crossings, and the blank state keeps 54.3 degrees at tt (block runs, double injection as above). Only the first gate's junctions hang on ain while recording, through the poly, and the PMOS is 1.56 times the NMOS so that they cancel: at 70 C the sample-and-hold draws 0.648 pA from the electrode against 0.633 pA before (block run at ff 1.98 V and 1.62 V 70 C).
+
+On the kept design wake_ripple reads 0.296 mV at ss 1.62 V 0 C with res and cap low and 0.095 mV to 0.149 mV at the other eight crossings (signoff sim, crossings configuration). The drift rows, whose restores end with drive falling as rec rises, read 31.88 uV, 32.03 uV and 31.83 uV at fast for the electrode at ref, 100 mV above and 100 mV below, against 31.86 uV, 31.88 uV and 32.51 uV in the last green CI run before (signoff sim, drift bench), and upper_corner at ss 1.62 V 70 C and ff 1.62 V 0 C still reads 6001 Hz and 8818 Hz (signoff sim of the gain bench, crossings configuration). At slow the wake row reads 17.79 uV, wake_electrode 33.48 uV and wake_vpl 0.083 mV, against 17.58 uV, 34.1 uV and 0.159 mV before (signoff sim, wake bench), recovery_during_wake 0.1427 uV at tt against 0.1402 uV (signoff sim, recovery_wake bench), and lna_phase_margin 70.44 degrees at tt and 70.31 at slow against 71.33 and 70.26 (signoff sim, stability bench). The model's parameters at tt and 37 C were extracted again (make model-params): out's lowest point in the wake's first 150 us, while rst is still high, is now 108.5 mV under its power-down level against 59.3 mV, because the OTA now comes up with C1 on lout; the hold droop moved from -0.111 V/s to +0.046 V/s, 3 uV over the deck's 69 us hold window, the hold offset from 29.9 uV to 18.3 uV, the release step from -2.61 mV to -2.47 mV, and the rest by under 0.3 %.

@@ -315,3 +315,9 @@ The channel signed off after the range stage was read as netlists and waveforms,
      - high
      - Followers settle replica gates; electrode balance; row wake_after_powerup.
      - Fixed: 23.8 to 36.0 uV (signoff sim); vpl at 70 C open.
+   * - R37
+     - ain floating in the wake's reset: LNA loop -0.4 degrees at ss 1.62 V 0 C, low passives; lout oscillated.
+     - medium
+     - Tie ain to ref through about 20 kOhm while rec and drive are low.
+     - wake_ripple, crossings
+     - Fixed: 52.17 to 0.296 mV (signoff sim).

@@ -283,10 +283,11 @@ module fusrec_model #(
     elec_v = tissue + interface_v + series_ohm * (stimulus + current_a);
     buffer_v = drive_v - buffer_ohm * current_a;
 
-    // Set ain from SW_rec and SW_drive, which keep its level when both are open
+    // Set ain from SW_rec and SW_drive, or from the tie that holds it at ref when both are open
     if (rec && drive) ain_v = (elec_v * drive_ohm + buffer_v * rec_ohm) / (rec_ohm + drive_ohm);
     else if (rec) ain_v = elec_v;
     else if (drive) ain_v = buffer_v;
+    else ain_v = 0.0;
 
     // Pass ain and the noise through the amplifier's high-pass
     // The update is exact for an input that ramps over the step. Reset holds lout at ref, and

@@ -6,7 +6,12 @@ import re
 import pytest
 
 CIRCUITS = pathlib.Path(__file__).resolve().parent.parent / "circuits"
-KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__res_high_po_0p69",
+}
 PORTS = {
     "ota": "inp inn out vbp vbpc vbn vbnc pd_b vdd vss",
     "lna": "ain ref lout rst pd vpr vpl vbp vbpc vbn vbnc vdd vss",

@@ -31,7 +31,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image W = 1 um, L = 4 um PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
 | trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC, whose mirror gate a follower drives, into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake. After a supply ramp, while pd is high and for about 0.2 s from the reference's start, each replica's gate is driven by a follower from its own drain, with a boost on the drain for the first 4 ms, and the diodes close when that window ends or pd falls |
-| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters, and p+ diffusions on elec that return what the switches' n+ diffusions leak from the electrode |
+| sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters, a tie of ain to ref through about 12 kOhm of poly and two switches in series, closed while SW_rec and SW_drive are both open, so that the LNA's reset loop keeps C1 as its load in the wake, and p+ diffusions on elec that return what the switches' n+ diffusions leak from the electrode |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with a start-up that a copy of the reference's own current turns off |
 | fusrec | circuits/fusrec.spice | top level, connections only |
@@ -153,7 +153,7 @@ You need ngspice, Magic, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with Op
 | `make results` | prints the results table above from the last sign-off run |
 | `make datasheet` | draws the datasheet's plots and fills its characteristics table from the last sign-off run |
 | `make review` | runs the design-review decks in benches/review, outside CI |
-| `make crossings` | runs the short benches at the crossings of the specification's ranges (benches/review/crossings.toml), outside CI |
+| `make crossings` | runs the short benches at the crossings of the specification's ranges (benches/review/crossings.toml), outside CI, with the project's row wake_ripple (lout at most 1 mV peak-to-peak in the wake's slots 5 to 14, with the LNA in reset and rec and drive low), 0.095 mV to 0.296 mV at the nine crossings (signoff sim) |
 | `make input-range` | runs the 40 Hz and 1 kHz sines at 2.5 mV to 6 mV amplitude at every corner for the datasheet's input range, outside CI |
 | `make lfp-mismatch` | runs the field potential's sine over 8 mismatch samples at every corner for 6 s, long enough for lout's mean to settle in most samples, outside CI (LFP_SECONDS sets the length) |
 

@@ -24,7 +24,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 |---|---|
 | lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of two mirror-image PMOS halves in series, PMOS reset switch; drawn in layout |
 | trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down; for about 0.2 s after power-up, or until pd falls, followers drive each replica's gate from its drain, so vpr settles within 14 ms of the supply ramp, and vpl too except at 70 C, where after a release 20 ms after the ramp it needs up to more than 2 s (open items) |
-| sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis; the buffer's output is held at ref in power-down, so the electrode is neither pulled nor kicked at wake |
+| sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis, and a tie of ain to ref while SW_rec and SW_drive are both open; the buffer's output is held at ref in power-down, so the electrode is neither pulled nor kicked at wake |
 | output_stage | push-pull source-follower pair at about 4 nA at rest that sets the upper corner and slews far above its rest current, and a 4 uA NMOS follower that drives the ADC |
 | bias | cascode bias from ibias, cut in power-down, and a self-biased reference for the DAC |
 | sequencer | SystemVerilog state machine (logic/sequencer.sv), 100 kHz |
@@ -75,7 +75,7 @@ In recording, track and rec are high and pd, drive, discharge and rst are low. I
             |<-50us->|<--- 405 us --->|<--- 20 slots --->|2|
 ```
 
-The outputs move one to two clock periods after their pin, so rec falls 20 us to 30 us after blank rises, within the stimulator's 50 us lead. The states are off, wake, record, blank and restore, in that order of precedence. The wake keeps the electrode off the amplifier and the hold buffer until both are biased. SW_rec and the hold buffer's input open one slot before pd falls, the buffer tracks the electrode again from slot 5 and samples it at slot 19, drive takes ain to that sample at slot 20, and SW_rec reconnects at slot 21 with ain at the electrode's level. A blank during the wake is handled as in recording with rst held, and rst falls at the later of 31 slots after pd_req falls and 22 slots after blank falls. A new blank during the restore returns to blank and keeps the earlier sample. If blank is high when power-down ends, or rises before the wake's slot 5, there is no sample of the electrode yet and the discharge is skipped. drive and discharge are only ever high while track is low.
+The outputs move one to two clock periods after their pin, so rec falls 20 us to 30 us after blank rises, within the stimulator's 50 us lead. The states are off, wake, record, blank and restore, in that order of precedence. The wake keeps the electrode off the amplifier and the hold buffer until both are biased. SW_rec and the hold buffer's input open one slot before pd falls, and the sample-and-hold ties ain to ref until drive takes it to the buffer's sample. The buffer tracks the electrode again from slot 5 and samples it at slot 19, drive takes ain to that sample at slot 20, and SW_rec reconnects at slot 21 with ain at the electrode's level. A blank during the wake is handled as in recording with rst held, and rst falls at the later of 31 slots after pd_req falls and 22 slots after blank falls. A new blank during the restore returns to blank and keeps the earlier sample. If blank is high when power-down ends, or rises before the wake's slot 5, there is no sample of the electrode yet and the discharge is skipped. drive and discharge are only ever high while track is low.
 
 The lower corner is trimmed once in production by scripts/trim.py. The tester changes the code, waits 0.2 s, pulses elec by 50 uV for 0.3 s, samples out every 10 ms, and fits the decay after each edge. A bisection from code 7 finds the code closest to 1 Hz in four codes, 3.2 s of tester time. It relies on a lower corner that rises with the code, which the row trim_monotonic holds at every corner at 0 C, 37 C and 70 C, and it measures all 16 codes if a record breaks that order.
 
