@@ -739,12 +739,12 @@ The window costs simulation time wherever the channel is simulated. A channel's 
 LNA loop in the wake
 --------------------
 
-In the wake's slots 1 to 19 the LNA is biased and in reset while SW_rec and SW_drive are both open. With ain floating, C1 no longer loads inn, and the reset loop through the minimum switch sees only inn's own capacitance. Since the 3.6 pF on lout went (section "Reset loop with ain on the electrode"), lout has no compensation of its own, and that loop crosses over at 2.7 MHz to 3.7 MHz. None of the project's benches had that state: the stability bench always drives ain, and it injects at the OTA's reference input, which leaves out the loading of the input pair's gates.
+In the wake's slots 1 to 19 the LNA is biased and in reset while SW_rec and SW_drive are both open. With ain floating, C1 no longer loads inn, and the reset loop through the minimum switch sees only inn's own capacitance. Since the 3.6 pF on lout went (section "Reset loop with ain on the electrode"), lout has no compensation of its own, and that loop crosses over at 3.7 MHz at tt and 2.7 MHz at slow and at ss 1.62 V 0 C with res and cap low. None of the project's benches had that state: the stability bench always drives ain, and it injects at the OTA's reference input, which leaves out the loading of the input pair's gates.
 
 The loop was broken at the gates of the OTA's input devices on inn by Middlebrook's double injection, on a copy of the extracted lna netlist with those 112 gates moved to a node of their own (block runs outside the project, with the other blocks as schematics and each corner's trim code). In the floating state it gave 7.7 degrees at tt, 4.0 degrees at slow and -0.4 degrees at ss 1.62 V 0 C with res and cap low, and 54.5 degrees at tt in the blank state. The crossings' wake_ripple row, lout's peak-to-peak in slots 5 to 14 on 10 ns steps, read 52.17 mV at ss 1.62 V 0 C with res and cap low: lout oscillated (signoff sim, crossings configuration).
 
 Keeping ain driven by the hold buffer was not open: the buffer tracks in slots 5 to 18, and drive while track is high is a fault that the logic tests refuse. A capacitor on lout would slow the LNA in recording, where the upper corner has no room at the crossings (open item upper_corner_crossings).
 
-The sample-and-hold now ties ain to ref while SW_rec and SW_drive are both open: 25 um of 0.69 um high-resistance poly on ain, then two transmission gates in series, one opened by rec and one by drive. C1 then loads lout at low frequency, and the resistance gives the phase back near crossover. With an ideal resistor in its place at ss 1.62 V 0 C with res and cap low, the margin was 44.9 degrees at 1 kOhm, 49.5 at 3 kOhm, 63.4 at 10 kOhm, 70.6 at 15 kOhm, 74.5 at 20 kOhm, 72.9 at 30 kOhm, 56.6 at 50 kOhm and 31.1 at 100 kOhm, so a switch alone, 0.3 kOhm to 6.4 kOhm over the corners at W = 8 um and 12.5 um, would not hold it. The poly is 10.2 kOhm to 14.6 kOhm over the corners (block runs). The kept tie gives 75.1 degrees at ss 1.62 V 0 C with res and cap low, 82.7 at slow, 93.3 at tt, 86.8 at fast, and 87.4 to 100.2 at the other crossings, and the blank state keeps 54.3 degrees at tt (block runs, double injection as above). Only the first gate's junctions hang on ain while recording, through the poly, and the PMOS is 1.56 times the NMOS so that they cancel: at 70 C the sample-and-hold draws 0.648 pA from the electrode against 0.633 pA before (block run at ff 1.98 V and 1.62 V 70 C).
+The sample-and-hold now ties ain to ref while SW_rec and SW_drive are both open: 25 um of 0.69 um high-resistance poly on ain, then two transmission gates in series, one opened by rec and one by drive. C1 then loads lout at low frequency, and the resistance gives the phase back near crossover. With an ideal resistor in its place at ss 1.62 V 0 C with res and cap low, the margin was 44.9 degrees at 1 kOhm, 49.5 at 3 kOhm, 63.4 at 10 kOhm, 70.6 at 15 kOhm, 74.5 at 20 kOhm, 72.9 at 30 kOhm, 56.6 at 50 kOhm and 31.1 at 100 kOhm, so the switches alone, 0.3 kOhm at fast to 6.4 kOhm at slow at W = 8 um and 12.5 um, would not hold the resistance in that range. The poly is 10.2 kOhm to 14.6 kOhm over the corners (block runs). The kept tie gives 75.1 degrees at ss 1.62 V 0 C with res and cap low, 82.7 at slow, 93.3 at tt, 86.8 at fast, and 87.4 to 100.2 at the other crossings, and the blank state keeps 54.3 degrees at tt (block runs, double injection as above). Only the first gate's junctions hang on ain while recording, through the poly, and the PMOS is 1.56 times the NMOS so that they cancel: at 70 C the sample-and-hold draws 0.648 pA from the electrode against 0.633 pA before (block run at ff 1.98 V and 1.62 V 70 C).
 
 On the kept design wake_ripple reads 0.296 mV at ss 1.62 V 0 C with res and cap low and 0.095 mV to 0.149 mV at the other eight crossings (signoff sim, crossings configuration). The drift rows, whose restores end with drive falling as rec rises, read 31.88 uV, 32.03 uV and 31.83 uV at fast for the electrode at ref, 100 mV above and 100 mV below, against 31.86 uV, 31.88 uV and 32.51 uV in the last green CI run before (signoff sim, drift bench), and upper_corner at ss 1.62 V 70 C and ff 1.62 V 0 C still reads 6001 Hz and 8818 Hz (signoff sim of the gain bench, crossings configuration). At slow the wake row reads 17.79 uV, wake_electrode 33.48 uV and wake_vpl 0.083 mV, against 17.58 uV, 34.1 uV and 0.159 mV before (signoff sim, wake bench), recovery_during_wake 0.1427 uV at tt against 0.1402 uV (signoff sim, recovery_wake bench), and lna_phase_margin 70.44 degrees at tt and 70.31 at slow against 71.33 and 70.26 (signoff sim, stability bench). The model's parameters at tt and 37 C were extracted again (make model-params): out's lowest point in the wake's first 150 us, while rst is still high, is now 108.5 mV under its power-down level against 59.3 mV, because the OTA now comes up with C1 on lout; the hold droop moved from -0.111 V/s to +0.046 V/s, 3 uV over the deck's 69 us hold window, the hold offset from 29.9 uV to 18.3 uV, the release step from -2.61 mV to -2.47 mV, and the rest by under 0.3 %.
