@@ -175,6 +175,8 @@ cwire_minus_source minus_source vss 2f
 cwire_vcp vcp vss 5f
 cwire_vcn vcn vss 5f
 cwire_pd_b pd_b vss 2f
+cwire_tie_r tie_r vss 2f
+cwire_tie_m tie_m vss 2f
 
 .ends sample_hold
 
