@@ -73,8 +73,9 @@ xpair_plus plus_drain ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.
 xpair_minus minus_drain top tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * hold buffer cascodes
-* They raise the gain to about 80 dB, so a restore leaves about 10 uV of the electrode's distance
-* from ref on the electrode. They also take buf off the pair's drain, whose gate-drain capacitance
+* They raise the gain to about 80 dB, so the buffer's finite gain leaves about 10 uV of the
+* electrode's distance from ref on the electrode after a restore; the switches' pedestal comes on
+* top of it (drift rows). They also take buf off the pair's drain, whose gate-drain capacitance
 * would otherwise add a part of that distance to the sample on top.
 xcascode_n_plus mirror vcn plus_drain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcascode_n_minus buf vcn minus_drain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

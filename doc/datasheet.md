@@ -36,7 +36,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 | vdd, vss | supply | 1.62 V to 1.98 V | one supply for the channel and the sequencer |
 | elec | analog | ref at rest, up to ref + 0.42 V during a 2 uA stimulus | electrode |
 | ref | analog input | vdd/2 | bath reference, the OTA's non-inverting input |
-| out | analog output | about 0.6 V at rest at tt, vss in power-down | drives the ADC's 2 pF sampling capacitor |
+| out | analog output | 0.486 V at rest at tt, 0.41 V at slow, 0.55 V at fast (recording_out, sign-off run), vss in power-down | drives the ADC's 2 pF sampling capacitor |
 | ibias | analog input | 1 uA sunk | bias current from the system, none flows in power-down |
 | trim0 to trim3 | digital input | 0 V / vdd, static | lower-corner code, trim0 the LSB |
 | pd, track, rec, drive, discharge, rst | digital input | 0 V / vdd | channel controls, driven by the sequencer |
@@ -190,6 +190,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Reset-release step of the restore | -24.0 uV | -16.0 uV to -35.8 uV | input-referred, same runs |
 | Test spike change 1.0 ms after the stimulus | -0.001 dB | -0.011 dB to 0.003 dB | same runs |
 | Residual with blanking from sources, worst from 1.0 ms to 3 ms after the stimulus | 24.8 uV | 16.5 uV to 96.1 uV | channel bench, 8 mismatch samples a corner |
+| Drift after a restore, input-referred, worst from 1.0 ms to 250 ms after the stimulus | 24.6 uV | 16.9 uV to 32.0 uV | electrode at ref and 100 mV either side (drift_after_restore, drift_offset_plus, drift_offset_minus); controls driven with edges of 5 ns through 1 kOhm, while the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode |
 | Wake, 500 us to 1 ms after pd falls | 26.1 uV | 17.8 uV to 34.1 uV | from the power-down operating point |
 | Wake drift, 1 ms to 250 ms after pd falls | 25.9 uV | 16.6 uV to 34.0 uV | from the power-down operating point and after 1 s of power-down |
 | Lower corner's bias after wake, vpr and vpl - lout | 0.007 mV and 0.086 mV off | at most 0.007 mV and 0.086 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling once vpr and vpl have settled after power-up |
@@ -201,7 +202,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | ADC load, dedicated ADC | 2 pF sampling capacitor | sample error at most 2.8 uV input-referred | 30 kS/s, 2 us acquisition, capacitor returned at vdd/2 |
 | ADC load behind the 16-channel multiplexer | 4.7 uV | 2.1 uV to 4.7 uV | 30 kS/s, 1 us acquisition, capacitor arriving at vss, vdd/2 and vdd - 0.4 V |
 | Slew rate of the corner-setting stage | 1.56 V/us rising, 1.43 V/us falling | 1.24 V/us to 1.75 V/us | block run of the output stage with the bias block, 0.5 V step on lout |
-| LNA and hold-buffer phase margin | 70.4 and 84.0 degrees | at least 70.3 and 83.6 degrees | worst of their reset and load states |
+| LNA and hold-buffer phase margin | 70.4 and 84.0 degrees | at least 70.3 and 83.6 degrees | injected at each amplifier's reference input (stability bench), worst of their reset and load states, which reads higher than a break at the inverting input in the reset and hold states: broken at its input devices' gates, the LNA's blank state gives 54.3 degrees at tt (design notes, "LNA loop in the wake") |
 | Area of the drawn lna core | 26442 um2 | | 125.0 um x 211.6 um; the other blocks are not drawn yet |
 | Sequencer | 202 cells, 1603 um2 of cells | die 4661 um2 | stock OpenROAD flow on sky130hd, hold slack 0.091 ns, setup slack 7997 ns |
 
