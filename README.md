@@ -74,16 +74,16 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 |---|---|---|---|---|---|---|
 | gain | 39 to 41 dB | 39.44 | 39.48 | 39.37 | lna extracted, rest schematic | met |
 | noise | <= 8 uVrms | 5.964 | 5.856 | 6.166 | lna extracted, rest schematic | met |
-| lower_corner | 0.5 to 2 Hz | 0.9959 | 0.9978 | 0.9489 | lna extracted, rest schematic | met |
-| recovery | <= 200 uV | 24.89 | 16.9 | 73.56 | lna extracted, rest schematic | met |
-| wake | <= 200 uV | 26.1 | 17.79 | 34.05 | lna extracted, rest schematic | met |
+| lower_corner | 0.5 to 2 Hz | 0.9959 | 0.9976 | 0.9487 | lna extracted, rest schematic | met |
+| recovery | <= 200 uV | 24.9 | 16.9 | 73.55 | lna extracted, rest schematic | met |
+| wake | <= 200 uV | 26.1 | 17.84 | 34.05 | lna extracted, rest schematic | met |
 | active_power | <= 60 uW | 40.64 | - | - | lna extracted, rest schematic | met |
 | pd_current | <= 100 nA | - | - | 4.105 | lna extracted, rest schematic | met |
-| lower_corner_0c | 0.3 to 3 Hz | 1.851 | 1.689 | 2.048 | lna extracted, rest schematic | met (stretch) |
-| lower_corner_70c | 0.3 to 3 Hz | 0.8909 | 0.8597 | 0.9214 | lna extracted, rest schematic | met (stretch) |
-| spike_after_stimulus_typical | -1 to 1 dB | 0.007556 | - | - | lna extracted, rest schematic | met |
-| spike_after_stimulus | -1 to 1 dB | 0.007556 | 0.0011 | 0.008076 | lna extracted, rest schematic | met |
-| lna_phase_margin | >= 60 deg | 70.44 | 70.31 | 73.36 | lna extracted, rest schematic | met |
+| lower_corner_0c | 0.3 to 3 Hz | 1.852 | 1.689 | 2.048 | lna extracted, rest schematic | met (stretch) |
+| lower_corner_70c | 0.3 to 3 Hz | 0.8909 | 0.8599 | 0.9212 | lna extracted, rest schematic | met (stretch) |
+| spike_after_stimulus_typical | -1 to 1 dB | 0.007614 | - | - | lna extracted, rest schematic | met |
+| spike_after_stimulus | -1 to 1 dB | 0.007614 | 0.001098 | 0.008089 | lna extracted, rest schematic | met |
+| lna_phase_margin | >= 60 deg | 70.38 | 70.3 | 73.3 | lna extracted, rest schematic | met |
 | buffer_phase_margin | >= 60 deg | 84.02 | 83.63 | 83.71 | lna extracted, rest schematic | met |
 | model_lower_corner | <= 20 % | 3.567 | 2.851 | 4.332 | model against lna extracted, rest schematic | met |
 | sequencer_bench | <= 0 | 0 | - | - | RTL in Icarus | met |
@@ -93,34 +93,34 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | flow_hold_slack | >= 0 ns | 0.09136 | - | - | routed sequencer | met |
 | trim_monotonic | <= 0 | 0 | 0 | 0 | lna extracted, rest schematic | met |
 | supply_rejection_1khz | >= 40 dB | 65.57 | 60.22 | 66.51 | lna extracted, rest schematic | met (stretch) |
-| drift_after_restore | <= 200 uV | 24.53 | 16.9 | 31.88 | lna extracted, rest schematic | met |
+| drift_after_restore | <= 200 uV | 24.53 | 16.92 | 31.88 | lna extracted, rest schematic | met |
 | channel_residual | <= 200 uV | 25.47 | 17.78 | 96.06 | lna extracted, rest schematic | met |
-| train_recovery | <= 200 uV | 29.78 | 20.94 | 74.46 | lna extracted, rest schematic | met |
-| adc_sampling | <= 20 uV | 2.788 | 2.067 | 2.064 | lna extracted, rest schematic | met |
+| train_recovery | <= 200 uV | 29.8 | 20.95 | 74.44 | lna extracted, rest schematic | met |
+| adc_sampling | <= 20 uV | 2.789 | 2.067 | 2.064 | lna extracted, rest schematic | met |
 | upper_corner | 6400 to 8600 Hz | 7554 | 7069 | 7815 | lna extracted, rest schematic | met |
-| drift_offset_plus | <= 200 uV | 24.6 | 16.95 | 32.03 | lna extracted, rest schematic | met |
+| drift_offset_plus | <= 200 uV | 24.52 | 16.93 | 32.03 | lna extracted, rest schematic | met |
 | drift_offset_minus | <= 200 uV | 24.55 | 16.89 | 31.83 | lna extracted, rest schematic | met |
-| wake_drift | <= 200 uV | 25.86 | 17.46 | 33.95 | lna extracted, rest schematic | met |
-| wake_vpr | <= 6 mV | 0.00672 | 0.002716 | 0.00441 | lna extracted, rest schematic | met |
-| wake_electrode | <= 200 uV | 37.33 | 33.48 | 40.05 | lna extracted, rest schematic | met |
-| wake_vpl | <= 6 mV | 0.08612 | 0.08301 | 0.06943 | lna extracted, rest schematic | met |
-| reference_startup | <= 10 ms | 6.759 | 6.971 | 5.09 | lna extracted, rest schematic | met |
-| wake_after_powerup | <= 200 uV | 33.38 | 24.21 | 33.6 | lna extracted, rest schematic | met |
-| wake_after_sleep | <= 200 uV | 26.07 | 17.49 | 34.25 | lna extracted, rest schematic | met |
-| wake_vpr_after_sleep | <= 6 mV | 0.0004777 | 0.000639 | 0.001033 | lna extracted, rest schematic | met |
-| wake_electrode_after_sleep | <= 200 uV | 37.35 | 33.57 | 39.29 | lna extracted, rest schematic | met |
-| wake_vpl_after_sleep | <= 6 mV | 0.07358 | 0.02766 | 0.002699 | lna extracted, rest schematic | met |
-| wake_drift_after_sleep | <= 200 uV | 25.77 | 16.58 | 34.04 | lna extracted, rest schematic | met |
-| recovery_spike | -1 to 1 dB | -0.005664 | -0.0106 | 0.001204 | lna extracted, rest schematic | met |
-| recovery_during_wake | <= 200 uV | 0.1427 | - | - | lna extracted, rest schematic | met |
+| wake_drift | <= 200 uV | 25.85 | 17.58 | 33.95 | lna extracted, rest schematic | met |
+| wake_vpr | <= 6 mV | 0.00672 | 0.002683 | 0.004409 | lna extracted, rest schematic | met |
+| wake_electrode | <= 200 uV | 37.36 | 33.49 | 39.33 | lna extracted, rest schematic | met |
+| wake_vpl | <= 6 mV | 0.08611 | 0.08358 | 0.06944 | lna extracted, rest schematic | met |
+| reference_startup | <= 10 ms | 6.908 | 6.975 | 5.05 | lna extracted, rest schematic | met |
+| wake_after_powerup | <= 200 uV | 33.86 | 24.57 | 33.6 | lna extracted, rest schematic | met |
+| wake_after_sleep | <= 200 uV | 26.09 | 17.44 | 34.25 | lna extracted, rest schematic | met |
+| wake_vpr_after_sleep | <= 6 mV | 0.0001797 | 0.0006003 | 0.001054 | lna extracted, rest schematic | met |
+| wake_electrode_after_sleep | <= 200 uV | 37.36 | 33.56 | 39.65 | lna extracted, rest schematic | met |
+| wake_vpl_after_sleep | <= 6 mV | 0.07401 | 0.02013 | 0.002677 | lna extracted, rest schematic | met |
+| wake_drift_after_sleep | <= 200 uV | 25.84 | 16.42 | 34.04 | lna extracted, rest schematic | met |
+| recovery_spike | -1 to 1 dB | -0.005051 | -0.0106 | 0.001344 | lna extracted, rest schematic | met |
+| recovery_during_wake | <= 200 uV | 0.09296 | - | - | lna extracted, rest schematic | met |
 | model_trimmed_corner | 0.5 to 2 Hz | 0.9924 | 0.9866 | 1.027 | model | met |
 | lfp_thd | <= 1 % | 0.1696 | 0.1848 | 0.1041 | lna extracted, rest schematic | met |
 | lfp_shift | <= 50 uV | 32.73 | 15.8 | 10.9 | lna extracted, rest schematic | met |
 | linearity_1khz | <= 1 % | 0.2896 | 0.3755 | 0.2432 | lna extracted, rest schematic | met |
-| adc_mux | <= 20 uV | 4.69 | 2.075 | 3.893 | lna extracted, rest schematic | met |
+| adc_mux | <= 20 uV | 4.689 | 2.071 | 3.893 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds four of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings, the field potential's shift over mismatch, and vpl's settling at 70 C after an early release from power-down following power-up (powerup_vpl_hot, described with the project's rows above; the row wake_after_powerup holds there). The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 32.7 uV, 15.8 uV and 10.7 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds four of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings, the field potential's shift over mismatch, and vpl's settling at 70 C after an early release from power-down following power-up (powerup_vpl_hot, described with the project's rows above; the row wake_after_powerup holds there). The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 32.7 uV, 15.8 uV and 10.9 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 
@@ -132,7 +132,7 @@ The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit 2915d78) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 86.1 minutes on 8 cores and 35,215 s of CPU, 9.8 hours (user plus system, as /usr/bin/time reports), with nothing else running beside it. The run of commit eb13194 before it took 92.8 minutes and 37,248 s with two other simulations beside it for its first 15 minutes. That is far over the 45 minutes and the 3 hours that CI should take. On the same machine the run before it took 76.8 minutes and 30,745 s, and the train bench's deck from before the trim DAC's power-down window took 482 s alone, where an earlier CI run timed it at 215 s a corner; the window itself adds about 15 % to a transient and 6.5 s to each channel's operating point. Every sign-off time-out is tripled (patience = 3) so that slower machines do not stop benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
+The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit 37f3415) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 101.3 minutes on 8 cores and 41,259 s of CPU, 11.5 hours (user plus system, as /usr/bin/time reports), with nothing else running beside it. The run of commit 42114c6, whose benches and netlists are the same, took 85.0 minutes and 34,807 s, also with nothing beside it, so this machine's own speed moves CI's time by a fifth. That is far over the 45 minutes and the 3 hours that CI should take. On the same machine the run before it took 76.8 minutes and 30,745 s, and the train bench's deck from before the trim DAC's power-down window took 482 s alone, where an earlier CI run timed it at 215 s a corner; the window itself adds about 15 % to a transient and 6.5 s to each channel's operating point. Every sign-off time-out is tripled (patience = 3) so that slower machines do not stop benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
 
 ## Use
 

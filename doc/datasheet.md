@@ -88,16 +88,16 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 |---|---|---|---|---|---|---|---|
 | gain | 39 to 41 | 39.37 | 39.52 | 39.56 | dB | lna extracted, rest schematic | 48 |
 | noise | <= 8 | 5.856 | 5.964 | 6.166 | uVrms | lna extracted, rest schematic | 3 |
-| lower_corner | 0.5 to 2 | 0.9489 | 0.9959 | 0.9978 | Hz | lna extracted, rest schematic | 3 |
-| recovery | <= 200 | 15.87 | 24.04 | 73.56 | uV | lna extracted, rest schematic | 24 |
-| wake | <= 200 | 17.79 | 26.1 | 34.05 | uV | lna extracted, rest schematic | 3 |
+| lower_corner | 0.5 to 2 | 0.9487 | 0.9959 | 0.9976 | Hz | lna extracted, rest schematic | 3 |
+| recovery | <= 200 | 15.87 | 24.04 | 73.55 | uV | lna extracted, rest schematic | 24 |
+| wake | <= 200 | 17.84 | 26.1 | 34.05 | uV | lna extracted, rest schematic | 3 |
 | active_power | <= 60 | 40.64 | 40.64 | 40.64 | uW | lna extracted, rest schematic | 1 |
 | pd_current | <= 100 | 4.105 | - | 4.105 | nA | lna extracted, rest schematic | 1 |
-| lower_corner_0c | 0.3 to 3 | 1.689 | 1.851 | 2.048 | Hz | lna extracted, rest schematic | 3 |
-| lower_corner_70c | 0.3 to 3 | 0.8597 | 0.8909 | 0.9214 | Hz | lna extracted, rest schematic | 3 |
-| spike_after_stimulus_typical | -1 to 1 | 0.007556 | 0.007556 | 0.007556 | dB | lna extracted, rest schematic | 1 |
-| spike_after_stimulus | -1 to 1 | 0.0011 | 0.007556 | 0.008076 | dB | lna extracted, rest schematic | 3 |
-| lna_phase_margin | >= 60 | 70.31 | 70.44 | 73.36 | deg | lna extracted, rest schematic | 3 |
+| lower_corner_0c | 0.3 to 3 | 1.689 | 1.852 | 2.048 | Hz | lna extracted, rest schematic | 3 |
+| lower_corner_70c | 0.3 to 3 | 0.8599 | 0.8909 | 0.9212 | Hz | lna extracted, rest schematic | 3 |
+| spike_after_stimulus_typical | -1 to 1 | 0.007614 | 0.007614 | 0.007614 | dB | lna extracted, rest schematic | 1 |
+| spike_after_stimulus | -1 to 1 | 0.001098 | 0.007614 | 0.008089 | dB | lna extracted, rest schematic | 3 |
+| lna_phase_margin | >= 60 | 70.3 | 70.38 | 73.3 | deg | lna extracted, rest schematic | 3 |
 | buffer_phase_margin | >= 60 | 83.63 | 84.02 | 84.02 | deg | lna extracted, rest schematic | 3 |
 | model_lower_corner | <= 20 | 2.851 | 3.567 | 4.332 | % | model against transistors | 3 |
 | sequencer_bench | <= 0 | 0 | 0 | 0 |  | RTL in Icarus | 1 |
@@ -107,31 +107,31 @@ Each row gives its limit and the minimum, typical and maximum over the corners a
 | flow_hold_slack | >= 0 | 0.09136 | 0.09136 | 0.09136 | ns | routed sequencer | 1 |
 | trim_monotonic | <= 0 | 0 | 0 | 0 |  | lna extracted, rest schematic | 3 |
 | supply_rejection_1khz | >= 40 | 60.22 | 65.57 | 66.51 | dB | lna extracted, rest schematic | 3 |
-| drift_after_restore | <= 200 | 16.9 | 24.53 | 31.88 | uV | lna extracted, rest schematic | 3 |
-| channel_residual | <= 200 | 16.46 | 24.87 | 96.06 | uV | lna extracted, rest schematic | 24 |
-| train_recovery | <= 200 | 20.94 | 29.78 | 74.46 | uV | lna extracted, rest schematic | 3 |
-| adc_sampling | <= 20 | 2.064 | 2.788 | 2.788 | uV | lna extracted, rest schematic | 3 |
+| drift_after_restore | <= 200 | 16.92 | 24.53 | 31.88 | uV | lna extracted, rest schematic | 3 |
+| channel_residual | <= 200 | 16.46 | 24.81 | 96.06 | uV | lna extracted, rest schematic | 24 |
+| train_recovery | <= 200 | 20.95 | 29.8 | 74.44 | uV | lna extracted, rest schematic | 3 |
+| adc_sampling | <= 20 | 2.064 | 2.789 | 2.789 | uV | lna extracted, rest schematic | 3 |
 | upper_corner | 6400 to 8600 | 7069 | 7554 | 7815 | Hz | lna extracted, rest schematic | 3 |
-| drift_offset_plus | <= 200 | 16.95 | 24.6 | 32.03 | uV | lna extracted, rest schematic | 3 |
+| drift_offset_plus | <= 200 | 16.93 | 24.52 | 32.03 | uV | lna extracted, rest schematic | 3 |
 | drift_offset_minus | <= 200 | 16.89 | 24.55 | 31.83 | uV | lna extracted, rest schematic | 3 |
-| wake_drift | <= 200 | 17.46 | 25.86 | 33.95 | uV | lna extracted, rest schematic | 3 |
-| wake_vpr | <= 6 | 0.002716 | 0.00672 | 0.00672 | mV | lna extracted, rest schematic | 3 |
-| wake_electrode | <= 200 | 33.48 | 37.33 | 40.05 | uV | lna extracted, rest schematic | 3 |
-| wake_vpl | <= 6 | 0.06943 | 0.08612 | 0.08612 | mV | lna extracted, rest schematic | 3 |
-| reference_startup | <= 10 | 0 | 5.01 | 6.971 | ms | lna extracted, rest schematic | 12 |
-| wake_after_powerup | <= 200 | 24.21 | 33.38 | 33.6 | uV | lna extracted, rest schematic | 3 |
-| wake_after_sleep | <= 200 | 17.49 | 26.07 | 34.25 | uV | lna extracted, rest schematic | 3 |
-| wake_vpr_after_sleep | <= 6 | 0.0004777 | 0.0004777 | 0.001033 | mV | lna extracted, rest schematic | 3 |
-| wake_electrode_after_sleep | <= 200 | 33.57 | 37.35 | 39.29 | uV | lna extracted, rest schematic | 3 |
-| wake_vpl_after_sleep | <= 6 | 0.002699 | 0.07358 | 0.07358 | mV | lna extracted, rest schematic | 3 |
-| wake_drift_after_sleep | <= 200 | 16.58 | 25.77 | 34.04 | uV | lna extracted, rest schematic | 3 |
-| recovery_spike | -1 to 1 | -0.0106 | 0.0007347 | 0.003096 | dB | lna extracted, rest schematic | 24 |
-| recovery_during_wake | <= 200 | 0.1427 | 0.1427 | 0.1427 | uV | lna extracted, rest schematic | 1 |
+| wake_drift | <= 200 | 17.58 | 25.85 | 33.95 | uV | lna extracted, rest schematic | 3 |
+| wake_vpr | <= 6 | 0.002683 | 0.00672 | 0.00672 | mV | lna extracted, rest schematic | 3 |
+| wake_electrode | <= 200 | 33.49 | 37.36 | 39.33 | uV | lna extracted, rest schematic | 3 |
+| wake_vpl | <= 6 | 0.06944 | 0.08611 | 0.08611 | mV | lna extracted, rest schematic | 3 |
+| reference_startup | <= 10 | 0 | 5.03 | 6.975 | ms | lna extracted, rest schematic | 12 |
+| wake_after_powerup | <= 200 | 24.57 | 33.86 | 33.86 | uV | lna extracted, rest schematic | 3 |
+| wake_after_sleep | <= 200 | 17.44 | 26.09 | 34.25 | uV | lna extracted, rest schematic | 3 |
+| wake_vpr_after_sleep | <= 6 | 0.0001797 | 0.0001797 | 0.001054 | mV | lna extracted, rest schematic | 3 |
+| wake_electrode_after_sleep | <= 200 | 33.56 | 37.36 | 39.65 | uV | lna extracted, rest schematic | 3 |
+| wake_vpl_after_sleep | <= 6 | 0.002677 | 0.07401 | 0.07401 | mV | lna extracted, rest schematic | 3 |
+| wake_drift_after_sleep | <= 200 | 16.42 | 25.84 | 34.04 | uV | lna extracted, rest schematic | 3 |
+| recovery_spike | -1 to 1 | -0.0106 | 0.0007443 | 0.003335 | dB | lna extracted, rest schematic | 24 |
+| recovery_during_wake | <= 200 | 0.09296 | 0.09296 | 0.09296 | uV | lna extracted, rest schematic | 1 |
 | model_trimmed_corner | 0.5 to 2 | 0.9866 | 0.9924 | 1.027 | Hz | model | 3 |
 | lfp_thd | <= 1 | 0.1041 | 0.1696 | 0.1848 | % | lna extracted, rest schematic | 3 |
 | lfp_shift | <= 50 | 10.9 | 32.73 | 32.73 | uV | lna extracted, rest schematic | 3 |
 | linearity_1khz | <= 1 | 0.2432 | 0.2896 | 0.3755 | % | lna extracted, rest schematic | 3 |
-| adc_mux | <= 20 | 2.075 | 4.69 | 4.69 | uV | lna extracted, rest schematic | 3 |
+| adc_mux | <= 20 | 2.071 | 4.689 | 4.689 | uV | lna extracted, rest schematic | 3 |
 <!-- end of generated table -->
 
 ## Supply rejection
@@ -187,16 +187,16 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | THD and mean shift of a 5 mVpp field potential at 40 Hz | 0.17 %, 32.7 uV | 0.10 % to 0.18 %, at most 32.7 uV | nominal devices at the trimmed codes; over 8 mismatch samples the shift reached 384 uV at fast (make lfp-mismatch, see open items) |
 | THD of a 5 mVpp sine at 1 kHz | 0.29 % | 0.24 % to 0.38 % | |
 | Recovery, worst from 1.0 ms to 3 ms after the second phase ends, against the recording level | 23.9 uV | 15.9 uV to 73.6 uV | whole channel with the sequencer, 8 mismatch samples a corner |
-| Reset-release step of the restore | -24.0 uV | -16.0 uV to -35.8 uV | input-referred, same runs |
-| Test spike change 1.0 ms after the stimulus | -0.001 dB | -0.011 dB to 0.003 dB | same runs |
+| Reset-release step of the restore | -23.9 uV | -16.0 uV to -35.8 uV | input-referred, same runs |
+| Test spike change 1.0 ms after the stimulus | 0.000 dB | -0.011 dB to 0.003 dB | same runs |
 | Residual with blanking from sources, worst from 1.0 ms to 3 ms after the stimulus | 24.8 uV | 16.5 uV to 96.1 uV | channel bench, 8 mismatch samples a corner |
 | Drift after a restore, input-referred, worst from 1.0 ms to 250 ms after the stimulus | 24.6 uV | 16.9 uV to 32.0 uV | electrode at ref and 100 mV either side (drift_after_restore, drift_offset_plus, drift_offset_minus); controls driven with edges of 5 ns through 1 kOhm, while the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode |
 | Wake, 500 us to 1 ms after pd falls | 26.1 uV | 17.8 uV to 34.1 uV | from the power-down operating point |
-| Wake drift, 1 ms to 250 ms after pd falls | 25.9 uV | 16.6 uV to 34.0 uV | from the power-down operating point and after 1 s of power-down |
+| Wake drift, 1 ms to 250 ms after pd falls | 25.9 uV | 16.4 uV to 34.0 uV | from the power-down operating point and after 1 s of power-down |
 | Lower corner's bias after wake, vpr and vpl - lout | 0.007 mV and 0.086 mV off | at most 0.007 mV and 0.086 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling once vpr and vpl have settled after power-up |
-| Wake 20 ms after a supply ramp from 0 V, 500 us to 2 s after pd falls | 33.4 uV | 24.2 uV to 33.6 uV | 100 us ramp with no initial condition, in power-down until release; vpr is within 6 mV of its level 9 ms to 14 ms after the ramp; at 70 C vpl needs 0.9 s to more than 2 s after such a release (open items), while out stays within 28.3 uV (crossings run); released 1 ms after a 1 us or a 10 ms ramp at fast, 33.5 uV and 63.8 uV; over 4 mismatch samples a corner at the corner's code, up to 43.7 uV at tt and 94.3 uV at fast (signoff sim); divided by the nominal gain of 89.1 |
-| Electrode's interface at wake | 37.3 uV | 33.5 uV to 40.1 uV | largest excursion from 20 us before release to 1 ms after it, also after 1 s of power-down |
-| Start-up of the DAC's reference | 5.0 ms | 0 ms to 6.97 ms | after supply ramps of 100 us, 1 ms, 10 ms and 100 ms, in power-down, to within 1 mV |
+| Wake 20 ms after a supply ramp from 0 V, 500 us to 2 s after pd falls | 33.9 uV | 24.6 uV to 33.9 uV | 100 us ramp with no initial condition, in power-down until release; vpr is within 6 mV of its level 9 ms to 14 ms after the ramp; at 70 C vpl needs 0.9 s to more than 2 s after such a release (open items), while out stays within 28.3 uV (crossings run); released 1 ms after a 1 us or a 10 ms ramp at fast, 33.5 uV and 63.8 uV; over 4 mismatch samples a corner at the corner's code, up to 43.7 uV at tt and 94.3 uV at fast (signoff sim); divided by the nominal gain of 89.1 |
+| Electrode's interface at wake | 37.4 uV | 33.5 uV to 39.7 uV | largest excursion from 20 us before release to 1 ms after it, also after 1 s of power-down |
+| Start-up of the DAC's reference | 5.0 ms | 0 ms to 6.98 ms | after supply ramps of 100 us, 1 ms, 10 ms and 100 ms, in power-down, to within 1 mV |
 | Active power | 40.6 uW | | tt, ibias included |
 | Power-down current | | 4.1 nA | fast (ff, 1.98 V, 70 C) |
 | ADC load, dedicated ADC | 2 pF sampling capacitor | sample error at most 2.8 uV input-referred | 30 kS/s, 2 us acquisition, capacitor returned at vdd/2 |
@@ -210,13 +210,13 @@ Input-referred figures divide by the gain measured in the same run where it has 
 
 ## Open items
 
-The sign-off run of this datasheet's figures ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds four of the project's own items, and no row of the specification:
+The sign-off run of this datasheet's figures (CI on commit 37f3415) ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds four of the project's own items, and no row of the specification:
 
 | Item | Status |
 |---|---|
 | upper_corner_crossings | The project's own upper-corner row (6.4 kHz to 8.6 kHz) is missed at four crossings of the specification's ranges outside CI: 6.00 kHz at ss 1.62 V 70 C, 6.29 kHz at ff 1.98 V 70 C with res and cap high, 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low (signoff sim of the gain bench at each crossing). The push-pull pair's gm follows kT/q at a fixed bias current, and three attempts to bias it from the always-on reference failed, because that current does not rise with temperature. |
 | lfp_shift_mismatch | The field potential's mean shift is at most 32.7 uV on nominal devices at the trimmed codes, but over 8 mismatch samples with 6 s runs it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast, input-referred (make lfp-mismatch, at code 7 at every corner before the vpr leakage compensator was resized for code 5 at fast, not run again since). The two halves of the pseudo-resistor act as current limits under a large swing, and their mismatch moves lout's mean. At ff and 70 C a channel trimmed one code away from code 5 shifts by about 55 uV more on nominal devices. Expect a baseline shift of up to a few hundred microvolts during a large field potential until this is mended. |
 | powerup_vpl_hot | After a supply ramp, with pd falling 20 ms after it, vpl at 70 C is overdriven by 25 mV to 140 mV at release and needs 0.94 s to 1.77 s to come within 6 mV of its level, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C (signoff sim, powerup bench at fast and the 70 C crossings). Held in power-down it settles in about 0.1 s. The wake row after power-up holds at every corner and crossing run. |
-| ci_cpu_budget | The project's CI took 9.8 hours of CPU and 86.1 minutes on 8 cores in its last run, on a machine that ran an unchanged bench 2.2 times as long as an earlier one (3.33 hours and 31.6 minutes before the trim DAC's power-down window), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
+| ci_cpu_budget | The project's CI took 11.5 hours of CPU and 101.3 minutes on 8 cores in its last run (85.0 minutes and 9.7 hours in the run before, with the same benches), on a machine that ran an unchanged bench 2.2 times as long as an earlier one (3.33 hours and 31.6 minutes before the trim DAC's power-down window), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
 
 Only the lna core is drawn. The trim DAC, the sample-and-hold, the output stage and the bias are simulated from their schematics with estimated wire loads, and their layout, the macro's floorplan and its area are not done yet.
