@@ -745,6 +745,6 @@ The loop was broken at the gates of the OTA's input devices on inn by Middlebroo
 
 Keeping ain driven by the hold buffer was not open: the buffer tracks in slots 5 to 18, and drive while track is high is a fault that the logic tests refuse. A capacitor on lout would slow the LNA in recording, where the upper corner has no room at the crossings (open item upper_corner_crossings).
 
-The sample-and-hold now ties ain to ref while SW_rec and SW_drive are both open: 25 um of 0.69 um high-resistance poly on ain, then two transmission gates in series, one opened by rec and one by drive, with an estimated 2 fF of wire on each of their two nodes. C1 then loads lout at low frequency, and the resistance gives the phase back near crossover. With an ideal resistor in its place at ss 1.62 V 0 C with res and cap low, the margin was 44.9 degrees at 1 kOhm, 49.5 at 3 kOhm, 63.4 at 10 kOhm, 70.6 at 15 kOhm, 74.5 at 20 kOhm, 72.9 at 30 kOhm, 56.6 at 50 kOhm and 31.1 at 100 kOhm, so the switches alone, 0.3 kOhm at fast to 6.4 kOhm at slow at W = 8 um and 12.5 um, would not hold the resistance in that range. The poly is 10.2 kOhm to 14.6 kOhm over the corners (block runs). The kept tie gives 75.1 degrees at ss 1.62 V 0 C with res and cap low, 82.7 at slow, 93.3 at tt, 86.8 at fast, and 87.4 to 100.2 at the other crossings, and the blank state keeps 54.3 degrees at tt (block runs, double injection as above). Only the first gate's junctions hang on ain while recording, through the poly, and the PMOS is 1.56 times the NMOS so that they cancel: at 70 C the sample-and-hold draws 0.648 pA from the electrode against 0.633 pA before (block run at ff 1.98 V and 1.62 V 70 C).
+The sample-and-hold now ties ain to ref while SW_rec and SW_drive are both open: 25 um of 0.69 um high-resistance poly on ain, then two transmission gates in series, one opened by rec and one by drive, with an estimated 2 fF of wire on each of their two nodes. C1 then loads lout at low frequency, and the resistance gives the phase back near crossover. With an ideal resistor in its place at ss 1.62 V 0 C with res and cap low, the margin was 44.9 degrees at 1 kOhm, 49.5 at 3 kOhm, 63.4 at 10 kOhm, 70.6 at 15 kOhm, 74.5 at 20 kOhm, 72.9 at 30 kOhm, 56.6 at 50 kOhm and 31.1 at 100 kOhm, so the switches alone, 0.3 kOhm at fast to 6.4 kOhm at slow at W = 8 um and 12.5 um, would not hold the resistance in that range. The poly is 10.2 kOhm to 14.6 kOhm over the corners (block runs). The kept tie gives 75.1 degrees at ss 1.62 V 0 C with res and cap low, 82.7 at slow, 93.3 at tt, 86.8 at fast, and 87.4 to 100.2 at the other crossings, and the blank state keeps 54.3 degrees at tt (block runs, double injection as above). By this method the blank state is under the specification's 60 degrees, while the stability bench, which signs off lna_phase_margin from the reference input, reads at least 70.3 degrees over every state; slow and fast were not broken at the gates in the blank state, and the pending list holds it as lna_margin_gate_break. Only the first gate's junctions hang on ain while recording, through the poly, and the PMOS is 1.56 times the NMOS so that they cancel: at 70 C the sample-and-hold draws 0.648 pA from the electrode against 0.633 pA before (block run at ff 1.98 V and 1.62 V 70 C).
 
 On the kept design wake_ripple reads 0.296 mV at ss 1.62 V 0 C with res and cap low and 0.095 mV to 0.149 mV at the other eight crossings (signoff sim, crossings configuration). The drift rows, whose restores end with drive falling as rec rises, read 31.88 uV, 32.03 uV and 31.83 uV at fast for the electrode at ref, 100 mV above and 100 mV below, against 31.86 uV, 31.88 uV and 32.51 uV in the last green CI run before (signoff sim, drift bench), and upper_corner at ss 1.62 V 70 C and ff 1.62 V 0 C still reads 6001 Hz and 8818 Hz (signoff sim of the gain bench, crossings configuration). At slow the wake row reads 17.79 uV, wake_electrode 33.48 uV and wake_vpl 0.083 mV, against 17.58 uV, 34.1 uV and 0.159 mV before (signoff sim, wake bench), recovery_during_wake 0.1427 uV at tt against 0.1402 uV (signoff sim, recovery_wake bench), and lna_phase_margin 70.44 degrees at tt and 70.31 at slow against 71.33 and 70.26 (signoff sim, stability bench). Over mismatch, outside CI, wake_ripple reads 0.235 mV to 0.427 mV over 4 samples at ss 1.62 V 0 C with res and cap low (signoff sim, crossings configuration, --samples 4 --seed 1), and at fast over 8 samples the wake row reads 1.2 uV to 165.8 uV, wake_drift 11.7 uV to 165.2 uV and wake_electrode 39.3 uV to 42.2 uV, against at most 178.7 uV, 178.0 uV and 41.5 uV in the run of section "Wake over mismatch at the trimmed codes" (signoff sim, wake bench with --samples 8 --seed 1, on the netlist with the tie's wire loads). The other corners and the sleep and powerup benches were not run over mismatch with the tie. The model's parameters at tt and 37 C were extracted again (make model-params): out's lowest point in the wake's first 150 us, while rst is still high, is now 108.5 mV under its power-down level against 59.3 mV, with C1 now on lout through the reset switch while the OTA comes up (the cause was not traced further); the hold droop moved from -0.111 V/s to +0.046 V/s, 3 uV over the deck's 69 us hold window, the hold offset from 29.9 uV to 18.3 uV, the release step from -2.61 mV to -2.47 mV, and the rest by under 0.3 %.

@@ -59,9 +59,9 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 ## Results
 
-Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. lna_phase_margin and buffer_phase_margin are injected at each amplifier's reference input (stability bench), worst of their reset and load states, which reads higher than a break at the inverting input in the reset and hold states: broken at its input devices' gates, the LNA's blank state gives 54.3 degrees at tt (design notes, "LNA loop in the wake"). The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
+Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. lna_phase_margin and buffer_phase_margin are injected at each amplifier's reference input (stability bench), worst of their reset and load states, which reads higher than a break at the inverting input in the LNA's reset state: broken at its input devices' gates, the LNA's blank state gives 54.3 degrees at tt, under the 60 degrees (block run, design notes, "LNA loop in the wake"; open item lna_margin_gate_break); the hold buffer was not broken at its gates. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (out from 1.0 ms to 250 ms after one stimulus while the electrode relaxes, with the electrode at ref and 100 mV either side; the drift bench drives the controls with edges of 5 ns through 1 kOhm, and the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 0.9 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there, and also for a release 1 ms after a 1 us or a 10 ms ramp at fast (33.5 uV and 63.8 uV, signoff sim).
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (out from 1.0 ms to 250 ms after one stimulus while the electrode relaxes, with the electrode at ref and 100 mV either side; the drift bench drives the controls with edges of 5 ns through 1 kOhm, and the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode: with 1 ns edges the three rows read 49.1 uV to 54.5 uV at fast and the electrode is left 0.17 mV to 0.19 mV off, against 31.8 uV to 32.0 uV and 0.08 mV to 0.09 mV with 5 ns edges, signoff sim of the drift bench at fast with only the edge time changed), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 0.9 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there, and also for a release 1 ms after a 1 us or a 10 ms ramp at fast (33.5 uV and 63.8 uV, signoff sim).
 
 Every bench that holds the channel runs it at the code that the production trim picks at its corner: code 7 at tt, code 10 at slow and code 5 at fast (trim bench with the dac's mirror helper, signoff sim at each corner). benches/trim_code.spice makes that choice from the corner's supply, because a deck is given vdd and the temperature but not the corner's name, and each bench prints it as trim_code in its log. The trim, trim_sweep and model benches step the codes themselves. When the trim is run again on a changed pseudo-resistor, the three codes in that file are the ones to change.
 
@@ -120,7 +120,7 @@ The figures come from `signoff run signoff/fusrec.toml`, the run that `make test
 | adc_mux | <= 20 uV | 4.689 | 2.071 | 3.893 | lna extracted, rest schematic | met |
 <!-- end of generated table -->
 
-The pending list (signoff/pending), which CI prints with each reason, holds four of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings, the field potential's shift over mismatch, and vpl's settling at 70 C after an early release from power-down following power-up (powerup_vpl_hot, described with the project's rows above; the row wake_after_powerup holds there). The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 32.7 uV, 15.8 uV and 10.9 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
+The pending list (signoff/pending), which CI prints with each reason, holds five of the project's own open items and no row of the specification: the CPU budget of CI (see Sign-off), the upper corner at the crossings, the field potential's shift over mismatch, the LNA's phase margin in the blank state with the loop broken at its input gates (lna_margin_gate_break, 54.3 degrees at tt against 60, described with the results above), and vpl's settling at 70 C after an early release from power-down following power-up (powerup_vpl_hot, described with the project's rows above; the row wake_after_powerup holds there). The upper corner is missed at four crossings of the specification's ranges outside CI (6.00 kHz to 8.83 kHz against 6.4 kHz to 8.6 kHz, signoff sim of the gain bench at each crossing), because the push-pull pair's gm follows kT/q at a fixed bias current. Three attempts to bias the pair from the always-on reference did not help, because that reference's current does not rise with temperature (design notes, "Upper corner at the crossings"). The field potential's mean shift (lfp_shift) is met on nominal devices at every corner at the trimmed codes, 32.7 uV, 15.8 uV and 10.9 uV at tt, slow and fast (sign-off run), but over 8 mismatch samples it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast with a 6 s run (`make lfp-mismatch`, run at code 7 at every corner before the vpr leakage compensator was resized, and not run again since). The pseudo-resistor's two halves are current limits under a field potential, and their threshold mismatch, the OTA's offset and the trim DAC's two branches each move the balance between them. The halves are now W = 1 um, L = 4 um, which cut the spread at tt by about three against L = 1 um, and the design notes give each attempt. At ff and 70 C the leakage compensator on vpr holds the balance at code 5, the code trimmed there, and a channel trimmed one code away shifts by about 55 uV before its mismatch is counted (signoff sim, lfp bench at fast at codes 4 to 7). You should expect a field potential of a few millivolts to move a channel's baseline by up to a few hundred microvolts input-referred until this is mended.
 
 In CI's clone signoff's lock check has no locked original beside the project to compare with, so it reports not applicable there. signoff/fusrec.limits.toml and signoff/lna.limits.toml are byte copies of the locked limits, and the lock check passes where the originals are present.
 

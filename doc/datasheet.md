@@ -190,7 +190,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | Reset-release step of the restore | -23.9 uV | -16.0 uV to -35.8 uV | input-referred, same runs |
 | Test spike change 1.0 ms after the stimulus | 0.000 dB | -0.011 dB to 0.003 dB | same runs |
 | Residual with blanking from sources, worst from 1.0 ms to 3 ms after the stimulus | 24.8 uV | 16.5 uV to 96.1 uV | channel bench, 8 mismatch samples a corner |
-| Drift after a restore, input-referred, worst from 1.0 ms to 250 ms after the stimulus | 24.6 uV | 16.9 uV to 32.0 uV | electrode at ref and 100 mV either side (drift_after_restore, drift_offset_plus, drift_offset_minus); controls driven with edges of 5 ns through 1 kOhm, while the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode |
+| Drift after a restore, input-referred, worst from 1.0 ms to 250 ms after the stimulus | 24.6 uV | 16.9 uV to 32.0 uV | electrode at ref and 100 mV either side (drift_after_restore, drift_offset_plus, drift_offset_minus); controls driven with edges of 5 ns through 1 kOhm; the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode, and with 1 ns edges the rows read 49.1 uV to 54.5 uV at fast against 31.8 uV to 32.0 uV (signoff sim of the drift bench at fast with only the edge time changed) |
 | Wake, 500 us to 1 ms after pd falls | 26.1 uV | 17.8 uV to 34.1 uV | from the power-down operating point |
 | Wake drift, 1 ms to 250 ms after pd falls | 25.9 uV | 16.4 uV to 34.0 uV | from the power-down operating point and after 1 s of power-down |
 | Lower corner's bias after wake, vpr and vpl - lout | 0.007 mV and 0.086 mV off | at most 0.007 mV and 0.086 mV, also after 1 s of power-down | 500 us to 1 ms after release; the DAC stays on in power-down, so the lower corner needs no settling once vpr and vpl have settled after power-up |
@@ -202,7 +202,7 @@ The typical figures are at tt and the ranges span the three corners and their mi
 | ADC load, dedicated ADC | 2 pF sampling capacitor | sample error at most 2.8 uV input-referred | 30 kS/s, 2 us acquisition, capacitor returned at vdd/2 |
 | ADC load behind the 16-channel multiplexer | 4.7 uV | 2.1 uV to 4.7 uV | 30 kS/s, 1 us acquisition, capacitor arriving at vss, vdd/2 and vdd - 0.4 V |
 | Slew rate of the corner-setting stage | 1.56 V/us rising, 1.43 V/us falling | 1.24 V/us to 1.75 V/us | block run of the output stage with the bias block, 0.5 V step on lout |
-| LNA and hold-buffer phase margin | 70.4 and 84.0 degrees | at least 70.3 and 83.6 degrees | injected at each amplifier's reference input (stability bench), worst of their reset and load states, which reads higher than a break at the inverting input in the reset and hold states: broken at its input devices' gates, the LNA's blank state gives 54.3 degrees at tt (design notes, "LNA loop in the wake") |
+| LNA and hold-buffer phase margin | 70.4 and 84.0 degrees | at least 70.3 and 83.6 degrees | injected at each amplifier's reference input (stability bench), worst of their reset and load states, which reads higher than a break at the inverting input in the LNA's reset state: broken at its input devices' gates, the LNA's blank state gives 54.3 degrees at tt, under the 60 degrees (block run, design notes, "LNA loop in the wake"; open items); the hold buffer was not broken at its gates |
 | Area of the drawn lna core | 26442 um2 | | 125.0 um x 211.6 um; the other blocks are not drawn yet |
 | Sequencer | 202 cells, 1603 um2 of cells | die 4661 um2 | stock OpenROAD flow on sky130hd, hold slack 0.091 ns, setup slack 7997 ns |
 
@@ -210,13 +210,14 @@ Input-referred figures divide by the gain measured in the same run where it has 
 
 ## Open items
 
-The sign-off run of this datasheet's figures (CI on commit 37f3415) ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds four of the project's own items, and no row of the specification:
+The sign-off run of this datasheet's figures (CI on commit 37f3415) ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds five of the project's own items, and no row of the specification:
 
 | Item | Status |
 |---|---|
 | upper_corner_crossings | The project's own upper-corner row (6.4 kHz to 8.6 kHz) is missed at four crossings of the specification's ranges outside CI: 6.00 kHz at ss 1.62 V 70 C, 6.29 kHz at ff 1.98 V 70 C with res and cap high, 8.83 kHz at ff 1.62 V 0 C and 8.80 kHz at ss 1.62 V 0 C with res and cap low (signoff sim of the gain bench at each crossing). The push-pull pair's gm follows kT/q at a fixed bias current, and three attempts to bias it from the always-on reference failed, because that current does not rise with temperature. |
 | lfp_shift_mismatch | The field potential's mean shift is at most 32.7 uV on nominal devices at the trimmed codes, but over 8 mismatch samples with 6 s runs it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast, input-referred (make lfp-mismatch, at code 7 at every corner before the vpr leakage compensator was resized for code 5 at fast, not run again since). The two halves of the pseudo-resistor act as current limits under a large swing, and their mismatch moves lout's mean. At ff and 70 C a channel trimmed one code away from code 5 shifts by about 55 uV more on nominal devices. Expect a baseline shift of up to a few hundred microvolts during a large field potential until this is mended. |
 | powerup_vpl_hot | After a supply ramp, with pd falling 20 ms after it, vpl at 70 C is overdriven by 25 mV to 140 mV at release and needs 0.94 s to 1.77 s to come within 6 mV of its level, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C (signoff sim, powerup bench at fast and the 70 C crossings). Held in power-down it settles in about 0.1 s. The wake row after power-up holds at every corner and crossing run. |
+| lna_margin_gate_break | With the loop broken at its input devices' gates by double injection, the LNA's blank state (reset closed, hold buffer driving ain) has 54.3 degrees of phase margin at tt, under the specification's 60 degrees (block runs outside the sign-off run, design notes, "LNA loop in the wake"). The stability bench, which injects at the OTA's reference input and signs off lna_phase_margin, reads at least 70.3 degrees. Slow, fast and the hold buffer were not broken at the gates. |
 | ci_cpu_budget | The project's CI took 11.5 hours of CPU and 101.3 minutes on 8 cores in its last run (85.0 minutes and 9.7 hours in the run before, with the same benches), on a machine that ran an unchanged bench 2.2 times as long as an earlier one (3.33 hours and 31.6 minutes before the trim DAC's power-down window), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
 
 Only the lna core is drawn. The trim DAC, the sample-and-hold, the output stage and the bias are simulated from their schematics with estimated wire loads, and their layout, the macro's floorplan and its area are not done yet.
