@@ -314,10 +314,14 @@ The channel signed off after the range stage was read as netlists and waveforms,
      - Released 20 ms after power-up, out missed the wake row (2076 uV at fast); vpr, vpl settled on pA.
      - high
      - Followers settle replica gates; electrode balance; row wake_after_powerup.
-     - Fixed: 23.8 to 36.0 uV (signoff sim); vpl at 70 C open.
+     - Fixed: 23.8 to 36.0 uV (signoff sim, powerup bench); vpl at 70 C open.
    * - R37
      - ain floating in the wake's reset: LNA loop -0.4 degrees at ss 1.62 V 0 C, low passives; lout oscillated.
      - medium
      - Tie ain to ref through about 20 kOhm while rec and drive are low.
-     - wake_ripple, crossings
-     - Fixed: 52.17 to 0.296 mV (signoff sim).
+     - Fixed: wake_ripple 52.17 to 0.296 mV (signoff sim, crossings).
+   * - R38
+     - Documents omitted the ain tie's res_high_po_0p69 and said vpr and vpl are set at every wake.
+     - low
+     - Device list names it; block tables say so after settling.
+     - Fixed in the documents; nothing run.

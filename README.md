@@ -1,6 +1,6 @@
 # fusrec
 
-fusrec is one recording channel for a multielectrode-array chip that stimulates and records cultured neurons and brain slices. It is a hard macro in SKY130, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 only, and it is meant to be placed 16 times in an array. The channel amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner, and it records spikes again 1.0 ms after a stimulus on the same electrode ends. A sine at the electrode stays under 1 % THD up to 3.7 mV amplitude at 1 kHz and 4.0 mV at 40 Hz at the slow corner, and up to about 4.7 mV and 5.0 mV at tt and fast (`make input-range`, interpolated between the amplitudes run), so evoked field potentials of a few millivolts pass with the spikes.
+fusrec is one recording channel for a multielectrode-array chip that stimulates and records cultured neurons and brain slices. It is a hard macro in SKY130, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1, with one res_high_po_0p69 poly resistor in the sample-and-hold's ain tie, and it is meant to be placed 16 times in an array. The channel amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner, and it records spikes again 1.0 ms after a stimulus on the same electrode ends. A sine at the electrode stays under 1 % THD up to 3.7 mV amplitude at 1 kHz and 4.0 mV at 40 Hz at the slow corner, and up to about 4.7 mV and 5.0 mV at tt and fast (`make input-range`, interpolated between the amplitudes run), so evoked field potentials of a few millivolts pass with the spikes.
 
 Recovery comes from fast stimulation reset. Before the stimulus the sample-and-hold stores the electrode's resting level on C_H. During the stimulus the amplifier input is taken off the electrode and driven by the hold buffer, with the amplifier held in reset. After the stimulus the same buffer drives the electrode back to the held level through a low-impedance switch, and the input switch reconnects with both of its sides at that level, so no step reaches C1. The reset is released last. The hold buffer is auto-zeroed: C_H is flipped around it for the hold, so its offset is not left on the electrode, and the electrode's slow relaxation after the restore stays inside the recovery limit long after the 1.0 ms instant. Its telescopic cascode restores an electrode that rests 100 mV from the bath close to its held level, and the drift rows bound what that leaves at out.
 
@@ -30,7 +30,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 | Block | File | Contents |
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image W = 1 um, L = 4 um PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
-| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC, whose mirror gate a follower drives, into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so vpr and vpl are at their recording levels at wake. After a supply ramp, while pd is high and for about 0.2 s from the reference's start, each replica's gate is driven by a follower from its own drain, with a boost on the drain for the first 4 ms, and the diodes close when that window ends or pd falls |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC, whose mirror gate a follower drives, into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so at a wake from power-down vpr and vpl are at their recording levels once they have settled after power-up. After a supply ramp, while pd is high and for about 0.2 s from the reference's start, each replica's gate is driven by a follower from its own drain, with a boost on the drain for the first 4 ms, and the diodes close when that window ends or pd falls. vpr settles within about 14 ms of the ramp only if pd stays high that long; a release before that leaves vpr short of its level until the replica, now a diode on the dac's current, settles. vpl at 70 C is the open item powerup_vpl_hot |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters, a tie of ain to ref through about 12 kOhm of poly and two switches in series, closed while SW_rec and SW_drive are both open, so that the LNA's reset loop keeps C1 as its load in the wake, and p+ diffusions on elec that return what the switches' n+ diffusions leak from the electrode |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with a start-up that a copy of the reference's own current turns off |
@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) gives the pins, the sequencer's timing and the 
 
 Every row of the specification, and the project's own rows, is listed below with its limit and the worst figure at each corner (tt: tt 1.8 V 27 C, slow: ss 1.62 V 0 C, fast: ff 1.98 V 70 C; the trim rows run at 37 C, 0 C and 70 C on each process and supply). A dash means the row is not judged at that corner. The lna core is simulated from its drawn and extracted layout in every bench, and the other blocks from their schematic netlists with junction areas and estimated wire loads; signoff labels such a figure "on the schematic" because not every block in the bench is drawn, and the table says which. The gain row takes the worst of 16 mismatch samples at each corner, and recovery, recovery_spike and channel_residual the worst of 8. lna_phase_margin and buffer_phase_margin are injected at each amplifier's reference input (stability bench), worst of their reset and load states, which reads higher than a break at the inverting input in the LNA's reset state: broken at its input devices' gates, the LNA's blank state gives 54.3 degrees at tt, under the 60 degrees (block run, design notes, "LNA loop in the wake"; open item lna_margin_gate_break); the hold buffer was not broken at its gates. The sequencer's rows come from its RTL in Icarus and from its routed netlist, model_lower_corner compares the real-number model with the transistors, and model_trimmed_corner is the model's own figure.
 
-The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (out from 1.0 ms to 250 ms after one stimulus while the electrode relaxes, with the electrode at ref and 100 mV either side; the drift bench drives the controls with edges of 5 ns through 1 kOhm, and the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode: with 1 ns edges the three rows read 49.1 uV to 54.5 uV at fast and the electrode is left 0.17 mV to 0.19 mV off, against 31.8 uV to 32.0 uV and 0.08 mV to 0.09 mV with 5 ns edges, signoff sim of the drift bench at fast with only the edge time changed), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 0.9 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there, and also for a release 1 ms after a 1 us or a 10 ms ramp at fast (33.5 uV and 63.8 uV, signoff sim).
+The project's own rows are: drift_after_restore, drift_offset_plus and drift_offset_minus (out from 1.0 ms to 250 ms after one stimulus while the electrode relaxes, with the electrode at ref and 100 mV either side; the drift bench drives the controls with edges of 5 ns through 1 kOhm, and the faster edges of the sequencer's standard cells leave a larger pedestal on the electrode: with 1 ns edges the three rows read 49.1 uV to 54.5 uV at fast and the electrode is left 0.17 mV to 0.19 mV off, against 31.8 uV to 32.0 uV and 0.08 mV to 0.09 mV with 5 ns edges, signoff sim of the drift bench at fast with only the edge time changed), channel_residual (the channel bench's residual over mismatch, with blanking from sources), train_recovery (a 100 Hz train), lfp_thd and lfp_shift (the THD of a 5 mVpp sine at 40 Hz, an evoked field potential's size, and the shift of out's mean that it causes), linearity_1khz (the THD of a 5 mVpp sine at 1 kHz), adc_sampling (every ADC sample against a copy that never samples), adc_mux (the same behind the 16-channel multiplexer, 1 us acquisitions with the capacitor arriving at vss, vdd/2 and vdd - 0.4 V), upper_corner, wake_drift and wake_drift_after_sleep (out from 1 ms to 250 ms after release, from the power-down operating point and after 1 s of power-down), wake_vpr, wake_vpl, wake_after_sleep, wake_vpr_after_sleep and wake_vpl_after_sleep (the lower corner's bias after wake and after 1 s of power-down, vpl read as vpl - lout because it follows lout), wake_electrode and wake_electrode_after_sleep (the electrode's interface within 1 ms of release), reference_startup (the trim DAC's always-on reference after supply ramps of 100 us to 100 ms), wake_after_powerup (out from 500 us to 2 s after a release 20 ms after a supply ramp from 0 V, with no initial condition), recovery_spike and recovery_during_wake (the test spike after the stimulus with the sequencer, and a stimulus during the wake against a copy of the channel without it), trim_monotonic (the order of the codes that the production trim's bisection relies on) and model_trimmed_corner (the model's own trimmed corner, which a slip in the DAC moves with the transistors). Because the DAC, vpr and vpl stay biased in power-down, the lower corner needs no settling time after a wake from power-down once they have settled after power-up. After a supply ramp, held in power-down, vpr comes within 6 mV of its level 9 ms to 14 ms after the ramp at every corner and 70 C crossing, and vpl does so at tt and slow, but at 70 C vpl is overdriven by up to 0.14 V when pd falls 20 ms after the ramp and takes 0.9 s to more than 2 s to come within 6 mV (powerup bench, design notes, "Wake soon after power-up"); the wake row after power-up holds there, and also for a release 1 ms after a 1 us or a 10 ms ramp at fast (33.5 uV and 63.8 uV, signoff sim).
 
 Every bench that holds the channel runs it at the code that the production trim picks at its corner: code 7 at tt, code 10 at slow and code 5 at fast (trim bench with the dac's mirror helper, signoff sim at each corner). benches/trim_code.spice makes that choice from the corner's supply, because a deck is given vdd and the temperature but not the corner's name, and each bench prints it as trim_code in its log. The trim, trim_sweep and model benches step the codes themselves. When the trim is run again on a changed pseudo-resistor, the three codes in that file are the ones to change.
 

@@ -1,6 +1,6 @@
 # fusrec datasheet
 
-fusrec is one recording channel of a multielectrode-array chip that stimulates and records cultured neurons and brain slices, delivered as a hard macro in SKY130 (nfet_01v8, pfet_01v8 and cap_mim_m3_1). It amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner and drives the sampling capacitor of an ADC. Its main figure is recovery: 1.0 ms after a stimulus on its own electrode ends, the output is back within 200 uV input-referred of its level before the stimulus, and it records spikes again.
+fusrec is one recording channel of a multielectrode-array chip that stimulates and records cultured neurons and brain slices, delivered as a hard macro in SKY130 (nfet_01v8, pfet_01v8 and cap_mim_m3_1, with one res_high_po_0p69 poly resistor in the sample-and-hold's ain tie). It amplifies its electrode by 40 dB between a trimmed 1 Hz lower corner and a 7.5 kHz upper corner and drives the sampling capacitor of an ADC. Its main figure is recovery: 1.0 ms after a stimulus on its own electrode ends, the output is back within 200 uV input-referred of its level before the stimulus, and it records spikes again.
 
 Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed sample-and-hold stores the electrode's resting level. During the pulse the amplifier's input is disconnected from the electrode and driven by the hold buffer, with the amplifier in reset. After the pulse the same buffer drives the electrode back to the held level, the input reconnects with the same level on both sides, and the reset is released last. A SystemVerilog sequencer at 100 kHz runs the wake-up, the blanking and the reset from two requests, blank and pd_req.
 
@@ -23,7 +23,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 | Block | Function |
 |---|---|
 | lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of two mirror-image PMOS halves in series, PMOS reset switch; drawn in layout |
-| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down; for about 0.2 s after power-up, or until pd falls, followers drive each replica's gate from its drain, so vpr settles within 14 ms of the supply ramp, and vpl too except at 70 C, where after a release 20 ms after the ramp it needs up to more than 2 s (open items) |
+| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down, so at a wake from power-down vpr and vpl are at their recording levels once they have settled after power-up; for about 0.2 s after power-up, or until pd falls, followers drive each replica's gate from its drain, so vpr settles within about 14 ms of the supply ramp if pd stays high that long, while a release before that leaves vpr short of its level until the replica, now a diode on the dac's current, settles; vpl at 70 C is the open item powerup_vpl_hot |
 | sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis, and a tie of ain to ref while SW_rec and SW_drive are both open; the buffer's output is held at ref in power-down, so the electrode is neither pulled nor kicked at wake |
 | output_stage | push-pull source-follower pair at about 4 nA at rest that sets the upper corner and slews far above its rest current, and a 4 uA NMOS follower that drives the ADC |
 | bias | cascode bias from ibias, cut in power-down, and a self-biased reference for the DAC |
