@@ -132,7 +132,7 @@ The lna core is drawn by layout/lna.tcl from the kit's Magic device generators, 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit 37f3415) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with every planted fault caught, in 101.3 minutes on 8 cores and 41,259 s of CPU, 11.5 hours (user plus system, as /usr/bin/time reports), with nothing else running beside it. The run of commit 42114c6, whose benches and netlists are the same, took 85.0 minutes and 34,807 s, also with nothing beside it, so this machine's own speed moves CI's time by a fifth. That is far over the 45 minutes and the 3 hours that CI should take. On the same machine the run before it took 76.8 minutes and 30,745 s, and the train bench's deck from before the trim DAC's power-down window took 482 s alone, where an earlier CI run timed it at 215 s a corner; the window itself adds about 15 % to a transient and 6.5 s to each channel's operating point. Every sign-off time-out is tripled (patience = 3) so that slower machines do not stop benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
+The project needs `signoff`, the machine's sign-off command (`signoff help` describes it). It judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification stand on the pending list, the run ends in SIGNOFF OPEN and the channel is not signed off. CI's last run on a clean clone with an empty HOME (commit 3fdbb45) ended in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml, with 43 of 43 rows met and every planted fault caught, in 67.6 minutes on 8 cores and 26,462 s of CPU, 7.4 hours (user plus system, as /usr/bin/time reports), with nothing else running beside it. The runs of commits 37f3415 and 42114c6, whose benches and netlists are the same, took 101.3 minutes and 41,259 s and 85.0 minutes and 34,807 s, also with nothing beside them, so this machine's own speed moves CI's time by up to a half. That is far over the 45 minutes and the 3 hours that CI should take. On the same machine the run before it took 76.8 minutes and 30,745 s, and the train bench's deck from before the trim DAC's power-down window took 482 s alone, where an earlier CI run timed it at 215 s a corner; the window itself adds about 15 % to a transient and 6.5 s to each channel's operating point. Every sign-off time-out is tripled (patience = 3) so that slower machines do not stop benches. The CPU budget stands on the pending list as ci_cpu_budget, and the design notes ("CI time after the range stage") list the heaviest benches.
 
 ## Use
 

@@ -210,7 +210,7 @@ Input-referred figures divide by the gain measured in the same run where it has 
 
 ## Open items
 
-The sign-off run of this datasheet's figures (CI on commit 37f3415) ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds five of the project's own items, and no row of the specification:
+The sign-off run of this datasheet's figures (CI on commit 37f3415; CI on commit 3fdbb45, with the same netlists and benches, regenerates the same tables and plots) ends in SIGNOFF PASS for signoff/fusrec.toml and signoff/lna.toml. The pending list (signoff/pending) holds five of the project's own items, and no row of the specification:
 
 | Item | Status |
 |---|---|
@@ -218,6 +218,6 @@ The sign-off run of this datasheet's figures (CI on commit 37f3415) ends in SIGN
 | lfp_shift_mismatch | The field potential's mean shift is at most 32.7 uV on nominal devices at the trimmed codes, but over 8 mismatch samples with 6 s runs it reached 215.7 uV at tt, 240.7 uV at slow and 383.5 uV at fast, input-referred (make lfp-mismatch, at code 7 at every corner before the vpr leakage compensator was resized for code 5 at fast, not run again since). The two halves of the pseudo-resistor act as current limits under a large swing, and their mismatch moves lout's mean. At ff and 70 C a channel trimmed one code away from code 5 shifts by about 55 uV more on nominal devices. Expect a baseline shift of up to a few hundred microvolts during a large field potential until this is mended. |
 | powerup_vpl_hot | After a supply ramp, with pd falling 20 ms after it, vpl at 70 C is overdriven by 25 mV to 140 mV at release and needs 0.94 s to 1.77 s to come within 6 mV of its level, and more than 2 s at ss 1.62 V 70 C and tt 1.62 V 70 C (signoff sim, powerup bench at fast and the 70 C crossings). Held in power-down it settles in about 0.1 s. The wake row after power-up holds at every corner and crossing run. |
 | lna_margin_gate_break | With the loop broken at its input devices' gates by double injection, the LNA's blank state (reset closed, hold buffer driving ain) has 54.3 degrees of phase margin at tt, under the specification's 60 degrees (block runs outside the sign-off run, design notes, "LNA loop in the wake"). The stability bench, which injects at the OTA's reference input and signs off lna_phase_margin, reads at least 70.3 degrees. Slow, fast and the hold buffer were not broken at the gates. |
-| ci_cpu_budget | The project's CI took 11.5 hours of CPU and 101.3 minutes on 8 cores in its last run (85.0 minutes and 9.7 hours in the run before, with the same benches), on a machine that ran an unchanged bench 2.2 times as long as an earlier one (3.33 hours and 31.6 minutes before the trim DAC's power-down window), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
+| ci_cpu_budget | The project's CI took 7.4 hours of CPU and 67.6 minutes on 8 cores in its last run (101.3 minutes and 11.5 hours, and 85.0 minutes and 9.7 hours, in the two runs before, with the same benches), on a machine that ran an unchanged bench 2.2 times as long as an earlier one (3.33 hours and 31.6 minutes before the trim DAC's power-down window), over the 3 hours that let it run on 2 cores. It does not bear on the channel's figures. |
 
 Only the lna core is drawn. The trim DAC, the sample-and-hold, the output stage and the bias are simulated from their schematics with estimated wire loads, and their layout, the macro's floorplan and its area are not done yet.
