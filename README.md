@@ -30,7 +30,7 @@ The sample-and-hold is auto-zeroed. While tracking, S_zero and S_in are closed; 
 | Block | File | Contents |
 |---|---|---|
 | lna | circuits/lna.spice, circuits/ota.spice | PMOS-input folded-cascode OTA whose input pair's drains are held by PMOS cascodes, C1 of 100 MIM units, C2 of one unit, a pseudo-resistor of two mirror-image W = 1 um, L = 4 um PMOS halves in series, a minimum PMOS reset switch, and a power-down clamp of lout to ref; the OTA's tail is held at vdd in power-down. The pseudo-resistor's half on inn has its gate on vpr and sits in an n-well on ref with the reset switch, and its half on lout has its gate on vpl and its n-well on lout. Drawn: layout/lna.tcl |
-| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC, whose mirror gate a follower drives, into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so at a wake from power-down vpr and vpl are at their recording levels once they have settled after power-up. After a supply ramp, while pd is high and for about 0.2 s from the reference's start, each replica's gate is driven by a follower from its own drain, with a boost on the drain for the first 4 ms, and the diodes close when that window ends or pd falls. vpr settles within about 14 ms of the ramp only if pd stays high that long; a release before that leaves vpr short of its level until the replica, now a diode on the dac's current, settles. vpl at 70 C is the open item powerup_vpl_hot |
+| trim_dac | circuits/trim_dac.spice (written by scripts/trim_dac_netlist.py) | 4-bit current-steering DAC, whose mirror gate a follower drives, into two diode-connected PMOS replicas of 280 fingers of 10 um at the halves' L = 4 um, one with its source on ref whose gate is vpr, with a leakage compensator, and one with its source on lout whose gate is vpl; it runs through power-down, so at a wake from power-down vpr and vpl are at their recording levels once they have settled after power-up. After a supply ramp, while pd is high and for about 0.2 s from the reference's start, each replica's gate is driven by a follower from its own drain, with a boost on the drain for the first 4 ms, and the diodes close when that window ends or pd falls. vpr settles within about 14 ms of the ramp (within 6 mV 9.1 ms to 13.9 ms after it, signoff sim of the powerup bench at every corner and 70 C crossing) only if pd stays high that long; a release before that leaves vpr short of its level until the replica, now a diode on the dac's current, settles. vpl at 70 C is the open item powerup_vpl_hot |
 | sample_hold | circuits/sample_hold.spice | auto-zeroed flip-around sample-and-hold: 2 pF C_H, telescopic-cascode NMOS-input hold buffer referred to ref with its own cascode bias, sampling switch S_zero with half-size dummies, S_in and S_fb behind a non-overlap delay, S_zero closing again only after they have switched back, a 1.2 pF compensation capacitor switched on while drive is low, a power-down clamp of buf to ref, SW_rec, SW_drive, SW_dis and their inverters, a tie of ain to ref through about 12 kOhm of poly and two switches in series, closed while SW_rec and SW_drive are both open, so that the LNA's reset loop keeps C1 as its load in the wake, and p+ diffusions on elec that return what the switches' n+ diffusions leak from the electrode |
 | output_stage | circuits/output_stage.spice | push-pull source-follower pair at about 4 nA at rest, driven by a PMOS and an NMOS level-shifting follower, whose gm and a 4.3 pF MIM load set the 7.5 kHz upper corner and which slews far above its rest current, buffered by a 4 uA NMOS follower in its own p-well that drives the ADC; in power-down every path of the stage is open, the pair's output is held at vdd and out at vss |
 | bias | circuits/bias.spice | cascode bias legs from ibias, cut by pd, and a self-biased reference of about 0.4 nA for the trim DAC that stays on in power-down, with a start-up that a copy of the reference's own current turns off |

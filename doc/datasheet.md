@@ -23,7 +23,7 @@ Recovery comes from fast stimulation reset. Before the pulse an auto-zeroed samp
 | Block | Function |
 |---|---|
 | lna | PMOS-input folded-cascode OTA with cascoded input pair, C1 = 100 MIM units, C2 = 1 unit, pseudo-resistor of two mirror-image PMOS halves in series, PMOS reset switch; drawn in layout |
-| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down, so at a wake from power-down vpr and vpl are at their recording levels once they have settled after power-up; for about 0.2 s after power-up, or until pd falls, followers drive each replica's gate from its drain, so vpr settles within about 14 ms of the supply ramp if pd stays high that long, while a release before that leaves vpr short of its level until the replica, now a diode on the dac's current, settles; vpl at 70 C is the open item powerup_vpl_hot |
+| trim_dac | 4-bit current DAC into two diode-connected replicas that set vpr and vpl, the gate biases of the pseudo-resistor's halves on inn and on lout; stays on in power-down, so at a wake from power-down vpr and vpl are at their recording levels once they have settled after power-up; for about 0.2 s after power-up, or until pd falls, followers drive each replica's gate from its drain, so vpr settles within about 14 ms of the supply ramp if pd stays high that long (within 6 mV 9.1 ms to 13.9 ms after it, signoff sim of the powerup bench at every corner and 70 C crossing), while a release before that leaves vpr short of its level until the replica, now a diode on the dac's current, settles; vpl at 70 C is the open item powerup_vpl_hot |
 | sample_hold | auto-zeroed flip-around sample-and-hold with a telescopic-cascode hold buffer, SW_rec, SW_drive and SW_dis, and a tie of ain to ref while SW_rec and SW_drive are both open; the buffer's output is held at ref in power-down, so the electrode is neither pulled nor kicked at wake |
 | output_stage | push-pull source-follower pair at about 4 nA at rest that sets the upper corner and slews far above its rest current, and a 4 uA NMOS follower that drives the ADC |
 | bias | cascode bias from ibias, cut in power-down, and a self-biased reference for the DAC |
